@@ -1,0 +1,26 @@
+* TH22 sleep-gated (MTNCL) gate: X = A & B while SLEEP is low, X low while SLEEP is high
+*
+* MP2 parallels the pull-up network and holds ns at VDD in sleep. Its gate is X: X is low
+* in sleep and whenever the set function is false, which is exactly when the pull-up should
+* conduct, so the device never fights the network when awake. A gate on SLEEP would short
+* the pull-up network when awake, and a gate on xb would fight the pull-down whenever the
+* set function is true.
+
+.SUBCKT th22m_1 X A B SLEEP VDD VSS
+*.PININFO A:I B:I SLEEP:I X:O VDD:B VSS:B
+* hold-NULL (pull-up) and its parallel device
+MP0 ns A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+MP1 ns B VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+MP2 ns X VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+* sleep header
+MP3 xb SLEEP ns VDD sg13_lv_pmos w=0.80u l=0.13u
+* go-to-DATA (pull-down) and its sleep device
+MN0 xb A n1 VSS sg13_lv_nmos w=0.54u l=0.13u
+MN1 n1 B VSS VSS sg13_lv_nmos w=0.54u l=0.13u
+MN2 xb SLEEP VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+* output inverter with its own header and sleep device
+MP4 nv xb VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP5 X SLEEP nv VDD sg13_lv_pmos w=1.12u l=0.13u
+MN3 X xb VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN4 X SLEEP VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ENDS

@@ -1,0 +1,32 @@
+* TH23 sleep-gated (MTNCL) gate: X = AB + AC + BC while SLEEP is low, X low while SLEEP is high
+*
+* MP5 parallels the pull-up network and holds ns at VDD in sleep. Its gate is X: X is low
+* in sleep and whenever the set function is false, which is exactly when the pull-up should
+* conduct, so the device never fights the network when awake. A gate on SLEEP would short
+* the pull-up network when awake, and a gate on xb would fight the pull-down whenever the
+* set function is true.
+
+.SUBCKT th23m_1 X A B C SLEEP VDD VSS
+*.PININFO A:I B:I C:I SLEEP:I X:O VDD:B VSS:B
+* hold-NULL (pull-up): (A'+B')(C' + A'B')
+MP0 p1 A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+MP1 p1 B VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+MP2 ns C p1 VDD sg13_lv_pmos w=0.80u l=0.13u
+MP3 p2 A p1 VDD sg13_lv_pmos w=0.80u l=0.13u
+MP4 ns B p2 VDD sg13_lv_pmos w=0.80u l=0.13u
+MP5 ns X VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+* sleep header
+MP6 xb SLEEP ns VDD sg13_lv_pmos w=0.80u l=0.13u
+* go-to-DATA (pull-down): AB + C(A + B)
+MN0 xb A n1 VSS sg13_lv_nmos w=0.54u l=0.13u
+MN1 n1 B VSS VSS sg13_lv_nmos w=0.54u l=0.13u
+MN2 xb C n2 VSS sg13_lv_nmos w=0.54u l=0.13u
+MN3 n2 A VSS VSS sg13_lv_nmos w=0.54u l=0.13u
+MN4 n2 B VSS VSS sg13_lv_nmos w=0.54u l=0.13u
+MN5 xb SLEEP VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+* output inverter with its own header and sleep device
+MP7 nv xb VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP8 X SLEEP nv VDD sg13_lv_pmos w=1.12u l=0.13u
+MN6 X xb VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN7 X SLEEP VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ENDS

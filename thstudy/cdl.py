@@ -1,0 +1,99 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+
+
+class CdlError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w_um: float
+    l_um: float
+
+    @property
+    def kind(self) -> str:
+        return "p" if "pmos" in self.model else "n"
+
+
+@dataclass(frozen=True)
+class Subckt:
+    name: str
+    ports: tuple[str, ...]
+    directions: dict
+    devices: tuple[Device, ...]
+
+    def device(self, name: str) -> Device:
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise CdlError(f"{self.name}: no device {name}")
+
+
+def value_um(text: str, where: str) -> float:
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise CdlError(f"{where}: cannot read the size '{text}'")
+    return float(match.group(1)) * UNITS[match.group(2)] * 1e6
+
+
+def read(path: str | Path, cell: str) -> Subckt:
+    path = Path(path)
+    if not path.is_file():
+        raise CdlError(f"{path}: no such CDL file")
+
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    inside = False
+    ports, directions, devices = (), {}, []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].upper()
+        if head == ".SUBCKT" and len(words) > 1 and words[1] == cell:
+            inside, ports = True, tuple(words[2:])
+        elif not inside:
+            continue
+        elif head == ".ENDS":
+            break
+        elif head == "*.PININFO":
+            for item in words[1:]:
+                name, _, letter = item.partition(":")
+                if letter not in DIRECTIONS:
+                    raise CdlError(f"{path}:{number}: direction '{letter}' of {name} is not I, O or B")
+                directions[name] = DIRECTIONS[letter]
+        elif head.startswith("*"):
+            continue
+        elif head.startswith("M"):
+            if len(words) < 6:
+                raise CdlError(f"{path}:{number}: a MOSFET needs four nodes and a model")
+            params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            if params.get("m", "1") != "1":
+                raise CdlError(f"{path}:{number}: m= is not used in this library")
+            where = f"{path}:{number}"
+            devices.append(Device(words[0], words[1], words[2], words[3], words[4], words[5],
+                                  value_um(params.get("w", ""), where), value_um(params.get("l", ""), where)))
+        else:
+            raise CdlError(f"{path}:{number}: cannot read '{line.strip()}'")
+
+    if not inside:
+        raise CdlError(f"{path}: no subcircuit {cell}")
+    if set(directions) != set(ports):
+        raise CdlError(f"{path}: PININFO of {cell} does not list exactly its ports")
+    return Subckt(cell, ports, directions, tuple(devices))

@@ -1,0 +1,153 @@
+import json
+
+import klayout.db as db
+
+from thstudy import template
+
+LIBRARY = "THSTUDY"
+
+POLY_ENDCAP = 180      # Gat.c
+CONTACT = 160          # Cnt.a
+DIFF_ENCLOSURE = 70    # Cnt.c
+POLY_ENCLOSURE = 70    # Cnt.d
+CONTACT_METAL = 260    # square of Metal1 on a contact, 50 nm all round (M1.c1)
+GATE_BOX_HALF = 110    # gate diffusion reaches the slot boxes
+
+
+def layer(layout, row, name):
+    number, datatype = row.layers[name]
+    return layout.layer(number, datatype)
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def square(x, y, side):
+    half = side // 2
+    return db.Box(x - half, y - half, x + half, y + half)
+
+
+# RAILS AND TIES
+
+class Rails(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("sites", self.TypeInt, "Width in sites", default=4)
+
+    def display_text_impl(self):
+        return f"rails_{self.sites}"
+
+    def produce_impl(self):
+        row = template.load()
+        width = self.sites * row.dbu(row.site.width_um)
+        height = row.dbu(row.site.height_um)
+        shapes = lambda name: self.cell.shapes(layer(self.layout, row, name))
+
+        shapes("prBoundary").insert(db.Box(0, 0, width, height))
+
+        rail = row.dbu(row.rails.width_um) // 2
+        tie = row.dbu(row.ties.activ_height_um) // 2
+        for y in (0, height):
+            shapes("Metal1").insert(db.Box(0, y - rail, width, y + rail))
+            shapes("Activ").insert(db.Box(0, y - tie, width, y + tie))
+            x = row.dbu(row.ties.contact_offset_um)
+            while x < width:
+                shapes("Cont").insert(square(x, y, CONTACT))
+                x += row.dbu(row.ties.contact_pitch_um)
+
+        well = row.dbu(row.nwell.overhang_um)
+        shapes("NWell").insert(db.Box(-well, row.dbu(row.nwell.bottom_um), width + well, row.dbu(row.nwell.top_um)))
+        implant = row.dbu(row.psd.overhang_um)
+        shapes("pSD").insert(db.Box(-implant, row.dbu(row.psd.tie_bottom_um), width + implant, row.dbu(row.psd.tie_top_um)))
+        shapes("pSD").insert(db.Box(-implant, row.dbu(row.psd.pmos_bottom_um), width + implant, row.dbu(row.psd.pmos_top_um)))
+
+
+# TRANSISTOR STACK
+
+class Stack(db.PCellDeclarationHelper):
+    """A row of sg13_lv_nmos or sg13_lv_pmos gates sharing diffusion.
+
+    Columns alternate slot, gate, slot at the template's column pitch. Each slot is
+    a source or drain box (or absent), each gate a device of its own width (or a gap).
+    Contacts stand in slots at the given distances from the stack's anchored edge.
+    """
+
+    def __init__(self):
+        super().__init__()
+        self.param("kind", self.TypeString, "n or p", default="n")
+        self.param("spec", self.TypeString, "Slots and gates as JSON", default="{}")
+
+    def display_text_impl(self):
+        return f"stack_{self.kind}"
+
+    def produce_impl(self):
+        row = template.load()
+        spec = json.loads(self.spec)
+        pitch = row.dbu(row.grid.column_pitch_um)
+        length = row.dbu(row.devices.gate_length_um)
+        activ = self.cell.shapes(layer(self.layout, row, "Activ"))
+        poly = self.cell.shapes(layer(self.layout, row, "GatPoly"))
+        contact = self.cell.shapes(layer(self.layout, row, "Cont"))
+        half = CONTACT // 2 + DIFF_ENCLOSURE
+
+        # slots: [present, extent, contact offsets], gates: width or 0, bridges: same-net gaps
+        # A p stack grows downwards from its origin, an n stack upwards.
+        sign = -1 if self.kind == "p" else 1
+        span = lambda a, b: (min(sign * a, sign * b), max(sign * a, sign * b))
+        slots, gates, bridges = spec["slots"], spec["gates"], spec.get("bridges", [])
+        for index, (present, extent, offsets) in enumerate(slots):
+            if not present:
+                continue
+            x = 2 * index * pitch
+            low, high = span(0, extent)
+            activ.insert(db.Box(x - half, low, x + half, high))
+            for offset in offsets:
+                contact.insert(square(x, sign * offset, CONTACT))
+
+        for index, width in enumerate(gates):
+            x = (2 * index + 1) * pitch
+            if width:
+                low, high = span(0, width)
+                activ.insert(db.Box(x - GATE_BOX_HALF, low, x + GATE_BOX_HALF, high))
+                low, high = span(-POLY_ENDCAP, width + POLY_ENDCAP)
+                poly.insert(db.Box(x - length // 2, low, x + length // 2, high))
+            elif index in bridges:
+                low, high = span(0, min(slots[index][1], slots[index + 1][1]))
+                activ.insert(db.Box(x - GATE_BOX_HALF, low, x + GATE_BOX_HALF, high))
+
+
+# POLY CONTACT
+
+class PolyContact(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("pad", self.TypeInt, "Poly pad side in nm", default=300)
+
+    def display_text_impl(self):
+        return "polycontact"
+
+    def produce_impl(self):
+        row = template.load()
+        self.cell.shapes(layer(self.layout, row, "GatPoly")).insert(square(0, 0, self.pad))
+        self.cell.shapes(layer(self.layout, row, "Cont")).insert(square(0, 0, CONTACT))
+        self.cell.shapes(layer(self.layout, row, "Metal1")).insert(square(0, 0, CONTACT_METAL))
+
+
+class Library(db.Library):
+    def __init__(self):
+        self.description = "NCL threshold-gate cells for SG13G2"
+        self.layout().register_pcell("rails", Rails())
+        self.layout().register_pcell("stack", Stack())
+        self.layout().register_pcell("polycontact", PolyContact())
+        self.register(LIBRARY)
+
+
+_library = None
+
+
+def register():
+    global _library
+    if _library is None:
+        _library = Library()
+    return _library
