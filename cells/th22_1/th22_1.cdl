@@ -1,7 +1,7 @@
 * TH22 static NCL gate: X rises when A and B are high, falls when both are low
 
 .SUBCKT th22_1 X A B VDD VSS
-*.PININFO A:I B:I X:O VDD:B VSS:B
+*.PININFO X:O A:I B:I VDD:B VSS:B
 * go-to-NULL
 MP0 p1 A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 MP1 xb B p1 VDD sg13_lv_pmos w=0.80u l=0.13u

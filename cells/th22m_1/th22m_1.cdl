@@ -7,7 +7,7 @@
 * set function is true.
 
 .SUBCKT th22m_1 X A B SLEEP VDD VSS
-*.PININFO A:I B:I SLEEP:I X:O VDD:B VSS:B
+*.PININFO X:O A:I B:I SLEEP:I VDD:B VSS:B
 * hold-NULL (pull-up) and its parallel device
 MP0 ns A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 MP1 ns B VDD VDD sg13_lv_pmos w=0.80u l=0.13u
@@ -18,9 +18,14 @@ MP3 xb SLEEP ns VDD sg13_lv_pmos w=0.80u l=0.13u
 MN0 xb A n1 VSS sg13_lv_nmos w=0.54u l=0.13u
 MN1 n1 B VSS VSS sg13_lv_nmos w=0.54u l=0.13u
 MN2 xb SLEEP VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-* output inverter with its own header and sleep device
-MP4 nv xb VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-MP5 X SLEEP nv VDD sg13_lv_pmos w=1.12u l=0.13u
+* output stage with its own header and sleep device
+* The two series PMOS are 0.32 um so that X stays below 0.3 VDD when SLEEP falls with
+* the set function false. A schematic probe with 1 fF on X gave worst peaks at the typical
+* corner of 0.20 and 0.28 VDD for th23m_1 (C alone high) with 0.30 and 0.40 um, against
+* 0.80 VDD with 1.12 um. 0.32 um is the narrowest PMOS whose diffusion takes a contact.
+* The wake bench measures the extracted cells.
+MP4 nv xb VDD VDD sg13_lv_pmos w=0.32u l=0.13u
+MP5 X SLEEP nv VDD sg13_lv_pmos w=0.32u l=0.13u
 MN3 X xb VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MN4 X SLEEP VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 .ENDS

@@ -1,7 +1,7 @@
 * TH23 static NCL gate: X rises when two of A, B, C are high, falls when all are low
 
 .SUBCKT th23_1 X A B C VDD VSS
-*.PININFO A:I B:I C:I X:O VDD:B VSS:B
+*.PININFO X:O A:I B:I C:I VDD:B VSS:B
 * go-to-NULL chain A-B-C, with MP3 beside C for the hold A'B'X'
 MP0 p1 A VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 MP1 p2 B p1 VDD sg13_lv_pmos w=0.80u l=0.13u

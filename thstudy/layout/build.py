@@ -3,16 +3,18 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 
 from thstudy import pcells, template
 from thstudy.layout import plan as plans
-from thstudy.layout.router import Grid, Net, RouteError, Terminal
+from thstudy.layout import rules as kit_rules
+from thstudy.layout.router import FAT, M1, M2, POLY, VIA, WIRE, Grid, Net, RouteError, Shapes, Terminal
 
-CONTACT_HALF = pcells.CONTACT // 2 + pcells.DIFF_ENCLOSURE   # 150: a contact and its diffusion
-PAD_HALF = 150                                               # poly pad around a gate contact
-PAD_TO_ACTIV = PAD_HALF + 70                                 # Gat.d
-STEP_TO_POLY = 135                                           # from a narrower gate's centre: 70 nm past its poly
-EDGE_MARGIN = 120                                            # Metal1 to the cell side
+EDGE_MARGIN = {"Metal1": 90, "GatPoly": 90, "Metal2": 105}    # half of M1.b, Gat.b and Mn.b, so any two cells abut
+
+
+GRID = 5               # nm, the manufacturing grid
+PIN_AREA = 96000       # nm2: M1.d with room
 
 
 class LayoutError(Exception):
@@ -21,250 +23,317 @@ class LayoutError(Exception):
 
 @dataclass
 class Geometry:
-    """Everything the drawing needs, in nm, from one plan.
+    """The fixed shapes of one plan, in nm, and the routing grid laid over them.
 
     NMOS diffusion grows up from its anchor and PMOS diffusion grows down from its own,
-    so contacts sit next to the rails and the middle of the cell is left to the wiring.
+    so contacts sit next to the rails and the middle of the cell is left to poly.
     """
 
     plan: plans.Plan
     row: template.Row
+    rules: dict
     pitch: int = 0
-    x0: int = 0
-    anchors: dict = field(default_factory=dict)
-    slot_boxes: dict = field(default_factory=dict)     # (kind, slot) -> list of boxes
-    slot_rows: dict = field(default_factory=dict)      # (kind, slot) -> contact rows allowed
-    extents: dict = field(default_factory=dict)        # (kind, slot) -> (narrow, wide) in nm
-    reach: dict = field(default_factory=dict)          # (kind, grid column) -> far edge of diffusion
-    bridges: dict = field(default_factory=dict)        # kind -> gate indices joined by diffusion
+    step_x: int = 0
+    step_y: int = 0
+    first_row: int = 0
     width: int = 0
+    columns: int = 0
+    anchors: dict = field(default_factory=dict)
+    activ: dict = field(default_factory=dict)          # (kind, slot) -> boxes; ("gate", kind, index) -> box
+    narrow: dict = field(default_factory=dict)         # (kind, slot) -> (low, high) of the contactable box
+    gate_poly: list = field(default_factory=list)      # (net, box) drawn with the stacks and stubs
+    gate_terminals: dict = field(default_factory=dict) # (kind, gate index) -> (i, j)
 
-    def x(self, column: int) -> int:
-        return self.x0 + column * self.pitch
+    def x_slot(self, index: int) -> int:
+        return self.row.dbu(self.row.grid.first_column_um) + (self.plan.left + 2 * index) * self.pitch
 
-    def y(self, row: int) -> int:
-        return self.row.dbu(self.row.grid.first_row_um) + row * self.row.dbu(self.row.grid.row_pitch_um)
+    def x_gate(self, index: int) -> int:
+        return self.x_slot(index) + self.pitch
+
+    def y(self, j: int) -> int:
+        return self.first_row + j * self.step_y
 
     def span(self, kind: str, extent: int):
         anchor = self.anchors[kind]
         return (anchor, anchor + extent) if kind == "n" else (anchor - extent, anchor)
 
-    def far(self, kind: str, extent: int) -> int:
-        return self.span(kind, extent)[1 if kind == "n" else 0]
+    def all_activ(self):
+        boxes = []
+        for value in self.activ.values():
+            boxes.extend(value if isinstance(value, list) else [value])
+        return boxes
 
 
-def measure(plan: plans.Plan, row: template.Row) -> Geometry:
-    geometry = Geometry(plan, row)
+def measure(plan: plans.Plan, row: template.Row, rules: dict) -> Geometry:
+    geometry = Geometry(plan, row, rules)
     geometry.pitch = row.dbu(row.grid.column_pitch_um)
-    geometry.x0 = row.dbu(row.grid.first_column_um) + plan.left * geometry.pitch
+    geometry.step_x = geometry.pitch // 2
+    geometry.step_y = row.dbu(row.grid.row_pitch_um)
+    geometry.first_row = row.dbu(row.grid.first_row_um)
     geometry.anchors = {"n": row.dbu(row.devices.nmos_bottom_um), "p": row.dbu(row.devices.pmos_top_um)}
     limits = {"n": row.dbu(row.devices.nmos_top_max_um), "p": row.dbu(row.devices.pmos_bottom_min_um)}
-    step = geometry.pitch - STEP_TO_POLY
+
+    contact_half = rules["Cnt_a"] // 2 + rules["Cnt_c"]              # a contact and its diffusion
+    gate_half = geometry.pitch - contact_half                         # gate diffusion meets the slot box
+    step = geometry.pitch - (row.dbu(row.devices.gate_length_um) // 2 + rules["Gat_d"])
 
     for kind, (slots, gates) in plan.rows.items():
         widths = [row.dbu(plan.width_um(kind, index)) for index in range(len(gates))]
-        geometry.bridges[kind] = [index for index, name in enumerate(gates)
-                                  if name is None and slots[index].net and slots[index].net == slots[index + 1].net]
-
         for index, slot in enumerate(slots):
             if slot.net is None:
                 continue
             sides = [widths[i] for i in (index - 1, index) if 0 <= i < len(gates) and widths[i]]
-            narrow, wide = (min(sides), max(sides)) if sides else (2 * CONTACT_HALF, 2 * CONTACT_HALF)
-            x = geometry.x(2 * index)
-            boxes = [(x - CONTACT_HALF, *geometry.span(kind, narrow)[:1], x + CONTACT_HALF, geometry.span(kind, narrow)[1])]
-            if wide > narrow:
-                left = x - step if index > 0 and 0 < widths[index - 1] < wide else x - CONTACT_HALF
-                right = x + step if index < len(gates) and 0 < widths[index] < wide else x + CONTACT_HALF
-                low, high = geometry.span(kind, wide)
-                boxes.append((left, low, right, high))
-            geometry.slot_boxes[(kind, index)] = boxes
-            geometry.extents[(kind, index)] = (narrow, wide)
+            if not sides:
+                raise LayoutError(f"{plan.cell}: {kind}mos slot {index} ({slot.net}) touches no device")
+            narrow, wide = min(sides), max(sides)
+            x = geometry.x_slot(index)
             low, high = geometry.span(kind, narrow)
-            geometry.slot_rows[(kind, index)] = [r for r in range(row.grid.rows)
-                                                 if geometry.y(r) - CONTACT_HALF >= low
-                                                 and geometry.y(r) + CONTACT_HALF <= high]
-            edge = geometry.far(kind, wide)
-            if (kind == "n" and edge > limits["n"]) or (kind == "p" and edge < limits["p"]):
-                raise LayoutError(f"{plan.cell}: {kind}mos diffusion reaches {edge} nm, past {limits[kind]}")
-            geometry.reach[(kind, 2 * index)] = edge
-
+            boxes = [db.Box(x - contact_half, low, x + contact_half, high)]
+            if wide > narrow:
+                left = x - step if index > 0 and 0 < widths[index - 1] < wide else x - contact_half
+                right = x + step if index < len(gates) and 0 < widths[index] < wide else x + contact_half
+                low_w, high_w = geometry.span(kind, wide)
+                boxes.append(db.Box(left, low_w, right, high_w))
+            geometry.activ[(kind, index)] = boxes
+            geometry.narrow[(kind, index)] = (low, high)
+            edge = high if kind == "n" else low
+            far = geometry.span(kind, wide)[1 if kind == "n" else 0]
+            if (kind == "n" and far > limits["n"]) or (kind == "p" and far < limits["p"]):
+                raise LayoutError(f"{plan.cell}: {kind}mos diffusion reaches {far} nm, past {limits[kind]}")
         for index, width in enumerate(widths):
-            if index in geometry.bridges[kind]:
-                width = min(geometry.extents[(kind, index)][0], geometry.extents[(kind, index + 1)][0])
             if width:
-                geometry.reach[(kind, 2 * index + 1)] = geometry.far(kind, width)
+                x = geometry.x_gate(index)
+                low, high = geometry.span(kind, width)
+                geometry.activ[("gate", kind, index)] = db.Box(x - gate_half, low, x + gate_half, high)
 
     columns = 2 * len(plan.rows["n"][0]) - 1
     site = row.dbu(row.site.width_um)
-    need = geometry.x(columns - 1 + plan.right) + geometry.pitch
+    need = geometry.x_slot(0) + (columns - 1 + plan.right) * geometry.pitch + geometry.x_slot(0) - plan.left * geometry.pitch
     geometry.width = -(-need // site) * site
+    geometry.columns = geometry.width // geometry.step_x + 1
     return geometry
 
 
-# TERMINALS
+# ROUTING GRID
 
-def gate_groups(plan: plans.Plan):
-    """Poly-connected gate columns: one group for each strap and each lone column."""
-    strapped = {}
-    for number, strap in enumerate(plan.straps):
-        for name in strap:
-            strapped[plans.column_of(plan, name, plan.cell)] = number
-    groups = {}
-    for index in range(plan.columns):
-        nets = {kind: plan.gate_net(kind, index) for kind in ("n", "p")}
-        if nets["n"] and nets["p"] and nets["n"] != nets["p"]:
-            groups[("split-n", index)] = (nets["n"], [index], "n")
-            groups[("split-p", index)] = (nets["p"], [index], "p")
-            continue
-        net = nets["n"] or nets["p"]
-        if net is None:
-            continue
-        key = ("strap", strapped[index]) if index in strapped else ("gate", index)
-        entry = groups.setdefault(key, (net, [], "np"))
-        entry[1].append(index)
-    return groups
+def shapes_of(rules: dict, row: template.Row) -> Shapes:
+    wire = rules["M1_a"] // 2
+    landing = rules["Cnt_a"] // 2 + rules["M1_c1"]
+    poly = rules["Gat_a"] // 2
+    pad = rules["Cnt_a"] // 2 + rules["Cnt_d"]
+    via = rules["V1_a"] // 2
+    metal2 = rules["Mn_a"] // 2
+    return Shapes(
+        step=(row.dbu(row.grid.column_pitch_um) // 2, row.dbu(row.grid.row_pitch_um)),
+        half={(M1, WIRE): (wire, wire), (M1, FAT): (wire, landing),
+              (M1, VIA): (via + rules["V1_c"], via + rules["V1_c1"]),
+              (POLY, WIRE): (poly, poly), (POLY, FAT): (pad, pad),
+              (M2, WIRE): (metal2, metal2), (M2, VIA): (max(metal2, via + rules["Mn_c"]), via + rules["Mn_c1"])},
+        space={M1: rules["M1_b"], POLY: rules["Gat_b"], M2: rules["Mn_b"]},
+    )
 
 
-def channel_rows(geometry: Geometry, column: int, side: str) -> list:
-    """Rows where a poly pad at this column keeps clear of every diffusion."""
-    near = (column - 1, column, column + 1)
-    n_top = max(geometry.reach.get(("n", c), geometry.anchors["n"]) for c in near)
-    p_bottom = min(geometry.reach.get(("p", c), geometry.anchors["p"]) for c in near)
-    rows = [r for r in range(geometry.row.grid.rows)
-            if geometry.y(r) - PAD_TO_ACTIV >= n_top and geometry.y(r) + PAD_TO_ACTIV <= p_bottom]
-    if side == "n":
-        rows = rows[:1]
-    elif side == "p":
-        rows = rows[-1:]
-    return rows
+def box_distance(a: db.Box, b: db.Box) -> float:
+    dx = max(a.left - b.right, b.left - a.right, 0)
+    dy = max(a.bottom - b.top, b.bottom - a.top, 0)
+    if a.overlaps(b):
+        return -1.0
+    return (dx * dx + dy * dy) ** 0.5
 
 
-def terminals(geometry: Geometry):
-    plan = geometry.plan
+def node_box(geometry: Geometry, shapes: Shapes, layer: int, kind: int, i: int, j: int) -> db.Box:
+    hx, hy = shapes.half[(layer, kind)]
+    x, y = i * geometry.step_x, geometry.y(j)
+    return db.Box(x - hx, y - hy, x + hx, y + hy)
+
+
+def legality(geometry: Geometry, shapes: Shapes):
+    row, rules = geometry.row, geometry.rules
+    height = row.dbu(row.site.height_um)
+    rail = row.dbu(row.rails.width_um) // 2
+    columns, rows = geometry.columns, row.grid.rows
+    activ = geometry.all_activ()
+    legal = {}
+
+    # Metal1 keeps M1.e from the wide rails and its margin from the cell sides
+    for kind in (WIRE, FAT, VIA):
+        array = np.zeros((columns, rows), dtype=bool)
+        for i in range(columns):
+            for j in range(rows):
+                box = node_box(geometry, shapes, M1, kind, i, j)
+                array[i, j] = (box.left >= EDGE_MARGIN["Metal1"] and box.right <= geometry.width - EDGE_MARGIN["Metal1"]
+                               and box.bottom >= rail + rules["M1_e"] and box.top <= height - rail - rules["M1_e"])
+        legal[(M1, kind)] = array
+
+    # poly keeps Gat.d from every diffusion, and a pad Cnt.e from it
+    for kind, clearance in ((WIRE, rules["Gat_d"]), (FAT, rules["Gat_d"])):
+        array = np.zeros((columns, rows), dtype=bool)
+        for i in range(columns):
+            for j in range(rows):
+                box = node_box(geometry, shapes, POLY, kind, i, j)
+                if box.left < EDGE_MARGIN["GatPoly"] or box.right > geometry.width - EDGE_MARGIN["GatPoly"]:
+                    continue
+                if kind == FAT:
+                    contact = db.Box(i * geometry.step_x - rules["Cnt_a"] // 2, geometry.y(j) - rules["Cnt_a"] // 2,
+                                     i * geometry.step_x + rules["Cnt_a"] // 2, geometry.y(j) + rules["Cnt_a"] // 2)
+                    if any(box_distance(contact, other) < rules["Cnt_e"] for other in activ):
+                        continue
+                array[i, j] = all(box_distance(box, other) >= clearance for other in activ)
+        legal[(POLY, kind)] = array
+
+    for kind in (WIRE, VIA):
+        array = np.zeros((columns, rows), dtype=bool)
+        for i in range(columns):
+            for j in range(rows):
+                box = node_box(geometry, shapes, M2, kind, i, j)
+                array[i, j] = box.left >= EDGE_MARGIN["Metal2"] and box.right <= geometry.width - EDGE_MARGIN["Metal2"]
+        legal[(M2, kind)] = array
+    return legal
+
+
+def gate_terminals(geometry: Geometry, legal):
+    """Each gate's poly leaves its diffusion into the channel and ends on the first legal node."""
+    plan, row, rules = geometry.plan, geometry.row, geometry.rules
+    length = row.dbu(row.devices.gate_length_um)
+    endcap = rules["Gat_c"]
+    for kind, (slots, gates) in plan.rows.items():
+        for index, name in enumerate(gates):
+            if name is None:
+                continue
+            x = geometry.x_gate(index)
+            i = x // geometry.step_x
+            low, high = geometry.span(kind, row.dbu(plan.width_um(kind, index)))
+            rows = [j for j in range(row.grid.rows) if legal[(POLY, WIRE)][i, j]]
+            rows = [j for j in rows if geometry.y(j) > high] if kind == "n" else [j for j in rows if geometry.y(j) < low]
+            if not rows:
+                raise LayoutError(f"{plan.cell}: gate {name} has no poly node in the channel")
+            j = min(rows) if kind == "n" else max(rows)
+            geometry.gate_terminals[(kind, index)] = (i, j)
+            half = length // 2
+            y_end = geometry.y(j)
+            if kind == "n":
+                box = db.Box(x - half, low - endcap, x + half, y_end + half)
+            else:
+                box = db.Box(x - half, y_end - half, x + half, high + endcap)
+            geometry.gate_poly.append((plan.subckt.device(name).gate, box))
+
+
+def fixed_blocks(geometry: Geometry, shapes: Shapes):
+    """Poly nodes that break Gat.b to a gate of another net, per gate net."""
+    space = geometry.rules["Gat_b"]
+    fixed = {}
+    for net, box in geometry.gate_poly:
+        maps = fixed.setdefault(net, {(POLY, WIRE): np.zeros((geometry.columns, geometry.row.grid.rows), dtype=bool),
+                                      (POLY, FAT): np.zeros((geometry.columns, geometry.row.grid.rows), dtype=bool)})
+        for kind in (WIRE, FAT):
+            hx, hy = shapes.half[(POLY, kind)]
+            i_low = max((box.left - hx - space) // geometry.step_x - 1, 0)
+            i_high = min((box.right + hx + space) // geometry.step_x + 2, geometry.columns)
+            for i in range(i_low, i_high):
+                for j in range(geometry.row.grid.rows):
+                    if box_distance(node_box(geometry, shapes, POLY, kind, i, j), box) < space:
+                        maps[(POLY, kind)][i, j] = True
+    return fixed
+
+
+def terminals(geometry: Geometry, legal):
+    plan, row, rules = geometry.plan, geometry.row, geometry.rules
     ports = set(plan.subckt.ports)
     found = {}
+    contact_reach = rules["Cnt_a"] // 2 + rules["Cnt_c"]
 
     for kind, (slots, gates) in plan.rows.items():
-        index = 0
-        while index < len(slots):
-            slot = slots[index]
-            group = [index]
-            while index + 1 < len(slots) and index in geometry.bridges[kind]:
-                index += 1
-                group.append(index)
-            index += 1
-            if slot.net is None:
+        for index, slot in enumerate(slots):
+            if slot.net is None or slot.contacts == 0:
                 continue
-            limit = min((slots[i].contacts for i in group if slots[i].contacts is not None), default=None)
-            found.setdefault(slot.net, []).append(("slot", kind, group, limit))
+            low, high = geometry.narrow[(kind, index)]
+            i = geometry.x_slot(index) // geometry.step_x
+            candidates = [(M1, i, j) for j in range(row.grid.rows)
+                          if geometry.y(j) - contact_reach >= low and geometry.y(j) + contact_reach <= high
+                          and legal[(M1, FAT)][i, j]]
+            if not candidates:
+                raise LayoutError(f"{plan.cell}: {kind}mos slot {index} ({slot.net}) has no room for a contact")
+            found.setdefault(slot.net, []).append(Terminal(f"{kind}{index}", candidates, FAT))
 
-    for key, (net, columns, side) in gate_groups(plan).items():
-        found.setdefault(net, []).append(("gate", side, columns, key))
+    for (kind, index), (i, j) in geometry.gate_terminals.items():
+        net = plan.gate_net(kind, index)
+        found.setdefault(net, []).append(Terminal(f"gate {plan.rows[kind][1][index]}", [(POLY, i, j)]))
 
-    nets, details = [], {}
+    nets = []
     for net, items in found.items():
-        rail = net in plans.RAILS
-        if len(items) < 2 and not rail and net not in ports:
-            continue
-        terminal_list, detail_list = [], []
-        for item in items:
-            if item[0] == "slot":
-                _, kind, group, limit = item
-                if limit == 0:
-                    continue
-                candidates = [(2 * i, r) for i in group for r in geometry.slot_rows[(kind, i)]]
-                if not candidates:
-                    raise LayoutError(f"{plan.cell}: {net} slot {group} in the {kind}mos row is too narrow for a contact")
-                terminal_list.append(Terminal(candidates, f"{kind}{group}"))
-                detail_list.append(item)
-            else:
-                _, side, columns, key = item
-                if key[0] == "strap":
-                    span = range(2 * min(columns) + 1, 2 * max(columns) + 2)
-                    rows = set.intersection(*[set(channel_rows(geometry, c, "np")) for c in span])
-                    candidates = [(c, r) for c in span for r in sorted(rows)]
-                else:
-                    column = 2 * columns[0] + 1
-                    candidates = [(column, r) for r in channel_rows(geometry, column, side if side != "np" else "np")]
-                if not candidates:
-                    raise LayoutError(f"{plan.cell}: gate of {net} in column {columns} has no room for a contact")
-                terminal_list.append(Terminal(candidates, f"gate{columns}"))
-                detail_list.append(item)
         rail_row = None
         if net == "VSS":
-            rail_row = 0
+            rail_row = min(j for j in range(row.grid.rows) if legal[(M1, WIRE)][:, j].any())
         elif net == "VDD":
-            rail_row = geometry.row.grid.rows - 1
-        nets.append(Net(net, terminal_list, rail_row))
-        details[net] = detail_list
-    return nets, details
+            rail_row = max(j for j in range(row.grid.rows) if legal[(M1, WIRE)][:, j].any())
+        if net in ports and net not in plans.RAILS and not any(item.kind == FAT for item in items):
+            anywhere = [(M1, i, j) for i in range(geometry.columns) for j in range(row.grid.rows) if legal[(M1, WIRE)][i, j]]
+            items.append(Terminal("pin", anywhere))
+        if len(items) < 2 and rail_row is None:
+            continue
+        nets.append(Net(net, items, rail_row))
+    return nets
 
 
-# ROUTING
-
-def route(geometry: Geometry):
-    nets, details = terminals(geometry)
-    order = geometry.plan.order
-    nets.sort(key=lambda net: (order.index(net.name) if net.name in order else len(order),
-                               -len(net.terminals)))
-    columns = (geometry.width - EDGE_MARGIN - geometry.row.dbu(geometry.row.grid.wire_um) // 2 - geometry.x0) // geometry.pitch + 1
-    grid = Grid(columns, geometry.row.grid.rows, first=-geometry.plan.left)
+def route(geometry: Geometry, passes=100, metal2=False):
+    shapes = shapes_of(geometry.rules, geometry.row)
+    legal = legality(geometry, shapes)
+    gate_terminals(geometry, legal)
+    nets = terminals(geometry, legal)
+    nets.sort(key=lambda net: (net.name in plans.RAILS, -len(net.terminals), net.name))
+    grid = Grid(geometry.columns, geometry.row.grid.rows, shapes, legal, fixed_blocks(geometry, shapes), metal2=metal2)
     try:
-        result = grid.route(nets)
+        trees = grid.route(nets, passes=passes)
+        for net in nets:
+            tree = trees[net.name]
+            for group in grid.components(tree):
+                if net.name in plans.RAILS and any(node[1:] in tree.stubs for node in group):
+                    continue
+                grid.extend(trees, net.name, group,
+                            lambda nodes: metal_area(geometry, shapes, tree, nodes) >= PIN_AREA)
     except RouteError as error:
         raise LayoutError(f"{geometry.plan.cell}: {error.args[0]}") from None
-    mend_corners(grid, result)
-    return grid, nets, details, result
+    return shapes, nets, trees
 
 
-def mend_corners(grid: Grid, result):
-    """Two nodes of one net that touch only at a corner get one of the two corner nodes."""
-    for (column, row), net in list(result.owner.items()):
-        for dc, dr in ((1, 1), (1, -1)):
-            other = (column + dc, row + dr)
-            if result.owner.get(other) != net:
-                continue
-            corners = [(column + dc, row), (column, row + dr)]
-            if any(result.owner.get(corner) == net for corner in corners):
-                continue
-            for corner in corners:
-                if grid.free(corner, net, result.owner):
-                    result.owner[corner] = net
-                    break
-            else:
-                raise LayoutError(f"{net}: nodes {(column, row)} and {other} touch at a corner only")
+def metal_area(geometry: Geometry, shapes: Shapes, tree, nodes) -> int:
+    region = db.Region()
+    for node in nodes:
+        region.insert(node_box(geometry, shapes, M1, tree.nodes[node], *node[1:]))
+    return region.merged().area()
 
 
 # DRAWING
 
-def contact_rows(geometry: Geometry, result, net, kind, group, limit, chosen):
-    """Rows of the contacts in a slot: the chosen node, and more where the net already runs."""
-    column, row = chosen
-    rows = [row]
-    if limit == 1:
-        return [(column, row)]
-    allowed = [r for r in geometry.slot_rows[(kind, column // 2)]]
-    for r in allowed:
-        if abs(r - row) < 2 or any(abs(r - other) < 2 for other in rows):
-            continue
-        path = range(min(r, row), max(r, row) + 1)
-        if all(result.owner.get((column, p)) == net for p in path):
-            rows.append(r)
-    rows.sort()
-    if limit:
-        rows = rows[:limit]
-    return [(column, r) for r in rows]
+def mend(region: db.Region, width: int, space: int, others: db.Region, keep_out: db.Region | None, keep_out_space: int):
+    """Fill same-net notches and gaps below the spacing rule, where the fill stays clear of others."""
+    region = region.merged()
+    for _ in range(4):
+        pairs = list(region.space_check(space).each()) + list(region.width_check(width).each())
+        if not pairs:
+            return region
+        fill = db.Region()
+        for pair in pairs:
+            box = pair.bbox()
+            fill.insert(db.Box(box.left // GRID * GRID, box.bottom // GRID * GRID,
+                               -(-box.right // GRID) * GRID, -(-box.top // GRID) * GRID))
+        fill.merge()
+        if not (fill & others).is_empty() or not fill.separation_check(others, space).is_empty():
+            raise LayoutError("a same-net gap cannot be filled without touching another net")
+        if keep_out is not None and (not (fill & keep_out).is_empty()
+                                     or not fill.separation_check(keep_out, keep_out_space).is_empty()):
+            raise LayoutError("a poly gap cannot be filled without nearing diffusion")
+        region = (region + fill).merged()
+    raise LayoutError("same-net gaps remain after four fills")
 
 
-def draw(geometry: Geometry, grid, nets, details, result) -> db.Layout:
-    row = geometry.row
-    plan = geometry.plan
+def draw(geometry: Geometry, shapes: Shapes, nets, trees) -> db.Layout:
+    row, plan, rules = geometry.row, geometry.plan, geometry.rules
     pcells.register()
     layout = db.Layout()
     layout.dbu = row.dbu_um
     top = layout.create_cell(plan.cell)
-    shapes = lambda name: top.shapes(pcells.layer(layout, row, name))
+    layer = lambda name: pcells.layer(layout, row, name)
 
     def place(name, params, x, y):
         cell = layout.create_cell(name, pcells.LIBRARY, params)
@@ -272,97 +341,92 @@ def draw(geometry: Geometry, grid, nets, details, result) -> db.Layout:
 
     place("rails", {"sites": geometry.width // row.dbu(row.site.width_um)}, 0, 0)
 
-    # contacts in slots
+    # diffusion contacts where the routes landed
     contacts = {}
-    for net in nets:
-        for index, item in enumerate(details[net.name]):
-            if item[0] != "slot":
+    by_name = {net.name: net for net in nets}
+    for name, tree in trees.items():
+        net = by_name[name]
+        for index, node in tree.contacts.items():
+            terminal = net.terminals[index]
+            if terminal.kind != FAT:
                 continue
-            node = result.chosen[(net.name, index)]
-            _, kind, group, limit = item
-            for column, r in contact_rows(geometry, result, net.name, kind, group, limit, node):
-                contacts.setdefault((kind, column // 2), []).append(geometry.y(r))
+            kind, slot = terminal.name[0], int(terminal.name[1:])
+            contacts.setdefault((kind, slot), []).append(geometry.y(node[2]))
 
-    # stacks
-    length = row.dbu(row.devices.gate_length_um)
+    # stacks: slot and gate diffusion, gate poly across it, contacts
     for kind, (slots, gates) in plan.rows.items():
         anchor = geometry.anchors[kind]
-        spec = {"slots": [], "gates": [], "bridges": geometry.bridges[kind]}
+        spec = {"slots": [], "gates": []}
         for index, slot in enumerate(slots):
-            narrow = geometry.extents.get((kind, index), (0, 0))[0]
+            low, high = geometry.narrow.get((kind, index), (anchor, anchor))
             offsets = [abs(y - anchor) for y in sorted(contacts.get((kind, index), []))]
-            spec["slots"].append([slot.net is not None, narrow, offsets])
+            spec["slots"].append([slot.net is not None, high - low, offsets])
         spec["gates"] = [row.dbu(plan.width_um(kind, index)) for index in range(len(gates))]
-        place("stack", {"kind": kind, "spec": json.dumps(spec)}, geometry.x0, anchor)
+        place("stack", {"kind": kind, "spec": json.dumps(spec), "pitch": geometry.pitch},
+              geometry.x_slot(0), anchor)
         for index in range(len(slots)):
-            for box in geometry.slot_boxes.get((kind, index), [])[1:]:
-                shapes("Activ").insert(db.Box(*box))
+            for box in geometry.activ.get((kind, index), [])[1:]:
+                top.shapes(layer("Activ")).insert(box)
 
-    # gate poly into the channel, pads and straps
-    pads = {}
-    for net in nets:
-        for index, item in enumerate(details[net.name]):
-            if item[0] == "gate":
-                pads[item[3]] = result.chosen[(net.name, index)]
-    for key, (net, columns, side) in gate_groups(plan).items():
-        if key not in pads:
-            raise LayoutError(f"{plan.cell}: gate {columns} of {net} has no contact")
-        column, r = pads[key]
-        y = geometry.y(r)
-        place("polycontact", {"pad": 2 * PAD_HALF}, geometry.x(column), y)
-        for index in columns:
-            x = geometry.x(2 * index + 1)
-            ends = [y]
-            if side in ("np", "n") and plan.width_um("n", index):
-                ends.append(geometry.far("n", row.dbu(plan.width_um("n", index))))
-            if side in ("np", "p") and plan.width_um("p", index):
-                ends.append(geometry.far("p", row.dbu(plan.width_um("p", index))))
-            shapes("GatPoly").insert(db.Box(x - length // 2, min(ends), x + length // 2, max(ends)))
-        if key[0] == "strap":
-            xs = [geometry.x(2 * index + 1) for index in columns] + [geometry.x(column)]
-            shapes("GatPoly").insert(db.Box(min(xs) - length // 2, y - PAD_HALF, max(xs) + length // 2, y + PAD_HALF))
+    # routed metal and poly, net by net
+    regions = {M1: {}, POLY: {}, M2: {}}
+    for name, tree in trees.items():
+        for (level, i, j), kind in tree.nodes.items():
+            regions[level].setdefault(name, db.Region()).insert(node_box(geometry, shapes, level, kind, i, j))
+        for i, j in tree.stubs:
+            x, y = i * geometry.step_x, geometry.y(j)
+            target = 0 if name == "VSS" else row.dbu(row.site.height_um)
+            hx = shapes.half[(M1, WIRE)][0]
+            regions[M1][name].insert(db.Box(x - hx, min(y, target), x + hx, max(y, target)))
+        for level, i, j in tree.cuts:
+            x, y = i * geometry.step_x, geometry.y(j)
+            if level == POLY:
+                place("polycontact", {"pad": 2 * shapes.half[(POLY, FAT)][0],
+                                      "landing": 2 * shapes.half[(M1, FAT)][1]}, x, y)
+            else:
+                half = rules["V1_a"] // 2
+                top.shapes(layer("Via1")).insert(db.Box(x - half, y - half, x + half, y + half))
+    for net, box in geometry.gate_poly:
+        regions[POLY].setdefault(net, db.Region()).insert(box)
 
-    # metal
-    half = row.dbu(row.grid.wire_um) // 2
-    metal = db.Region()
-    by_net = {}
-    for node, net in result.owner.items():
-        x, y = geometry.x(node[0]), geometry.y(node[1])
-        by_net.setdefault(net, db.Region()).insert(db.Box(x - half, y - half, x + half, y + half))
-    for a, b in result.edges:
-        net = result.owner[a]
-        xa, ya, xb, yb = geometry.x(a[0]), geometry.y(a[1]), geometry.x(b[0]), geometry.y(b[1])
-        by_net[net].insert(db.Box(min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half))
-    for (column, r), net in result.owner.items():
-        for other in ((column + 1, r), (column, r + 1)):
-            if result.owner.get(other) == net:
-                xa, ya, xb, yb = geometry.x(column), geometry.y(r), geometry.x(other[0]), geometry.y(other[1])
-                by_net[net].insert(db.Box(xa - half, ya - half, xb + half, yb + half))
-    height = row.dbu(row.site.height_um)
-    for net, nodes in result.stubs.items():
-        for column, r in nodes:
-            x, y = geometry.x(column), geometry.y(r)
-            target = 0 if net == "VSS" else height
-            by_net[net].insert(db.Box(x - half, min(y, target), x + half, max(y, target)))
-    for net, region in by_net.items():
-        region.merge()
-        metal += region
-    shapes("Metal1").insert(metal)
+    activ = db.Region()
+    for box in geometry.all_activ():
+        activ.insert(box)
+    gate_core = db.Region()
+    for net, box in geometry.gate_poly:
+        gate_core.insert(box)
+    for level, space, width, layer_name in ((M1, rules["M1_b"], rules["M1_a"], "Metal1"),
+                                             (POLY, rules["Gat_b"], rules["Gat_a"], "GatPoly"),
+                                             (M2, rules["Mn_b"], rules["Mn_a"], "Metal2")):
+        for name in list(regions[level]):
+            others = db.Region()
+            for other, region in regions[level].items():
+                if other != name:
+                    others += region
+            try:
+                regions[level][name] = mend(regions[level][name], width, space, others,
+                                            activ if level == POLY else None, rules["Gat_d"])
+            except LayoutError as error:
+                raise LayoutError(f"{plan.cell}: {name} on {layer_name}: {error.args[0]}") from None
+        merged = db.Region()
+        for region in regions[level].values():
+            merged += region
+        top.shapes(layer(layer_name)).insert(merged.merged())
 
     # pins and labels
-    ports = plan.subckt.ports
-    for net in ports:
+    height = row.dbu(row.site.height_um)
+    rail = row.dbu(row.rails.width_um) // 2
+    for net in plan.subckt.ports:
         if net in plans.RAILS:
             y = 0 if net == "VSS" else height
-            rail = row.dbu(row.rails.width_um) // 2
-            shapes("Metal1_pin").insert(db.Box(0, y - rail, geometry.width, y + rail))
-            shapes("Metal1_text").insert(db.Text(net, db.Trans(geometry.width // 2, y)))
+            top.shapes(layer("Metal1_pin")).insert(db.Box(0, y - rail, geometry.width, y + rail))
+            top.shapes(layer("Metal1_text")).insert(db.Text(net, db.Trans(geometry.width // 2, y)))
             continue
-        if net not in by_net:
+        if net not in regions[M1]:
             raise LayoutError(f"{plan.cell}: port {net} has no metal")
-        shapes("Metal1_pin").insert(by_net[net])
-        column, r = label_node(result, net)
-        shapes("Metal1_text").insert(db.Text(net, db.Trans(geometry.x(column), geometry.y(r))))
+        top.shapes(layer("Metal1_pin")).insert(regions[M1][net])
+        point = label_point(regions[M1][net])
+        top.shapes(layer("Metal1_text")).insert(db.Text(net, db.Trans(point)))
 
     top.flatten(True)
     for cell in list(layout.each_cell()):
@@ -371,21 +435,26 @@ def draw(geometry: Geometry, grid, nets, details, result) -> db.Layout:
     return layout
 
 
-def label_node(result, net):
-    """A node of the net with a neighbour of the same net, so a via fits under the label."""
-    nodes = sorted(node for node, owner in result.owner.items() if owner == net)
-    for column, r in nodes:
-        if result.owner.get((column, r + 1)) == net or result.owner.get((column + 1, r)) == net:
-            return (column, r)
-    return nodes[0]
+def label_point(region: db.Region) -> db.Point:
+    """The centre of the net's largest rectangle, so a label sits on metal."""
+    best = None
+    for polygon in region.merged().decompose_trapezoids_to_region().each():
+        box = polygon.bbox()
+        if best is None or box.area() > best.area():
+            best = box
+    return best.center()
 
 
 def build(plan_path, out_path=None) -> db.Layout:
     row = template.load()
     plan = plans.load(plan_path)
-    geometry = measure(plan, row)
-    grid, nets, details, result = route(geometry)
-    layout = draw(geometry, grid, nets, details, result)
+    try:
+        rules = kit_rules.load()
+    except kit_rules.RulesError as error:
+        raise LayoutError(str(error)) from None
+    geometry = measure(plan, row, rules)
+    shapes, nets, trees = route(geometry, metal2=plan.metal2)
+    layout = draw(geometry, shapes, nets, trees)
     if out_path:
         Path(out_path).parent.mkdir(parents=True, exist_ok=True)
         layout.write(str(out_path))

@@ -22,8 +22,8 @@ class Plan:
     cell: str
     subckt: cdl.Subckt
     rows: dict               # "n" or "p" -> (slots, gates); gates hold device names or None
-    straps: list = field(default_factory=list)
-    order: list = field(default_factory=list)
+    search: str = ""         # the command and seed that found the device order
+    metal2: bool = False     # Metal2 jumpers allowed
     left: int = 0            # spare wiring columns before the first slot
     right: int = 0           # and after the last
 
@@ -67,7 +67,7 @@ def load(path: str | Path) -> Plan:
     except tomllib.TOMLDecodeError as error:
         raise PlanError(f"{path}: {error}") from None
 
-    known = {"cell", "schematic", "pmos", "nmos", "straps", "order", "left", "right"}
+    known = {"cell", "schematic", "pmos", "nmos", "search", "left", "right", "metal2"}
     unknown = set(data) - known
     if unknown:
         raise PlanError(f"{path}: unknown keys {sorted(unknown)}")
@@ -82,8 +82,9 @@ def load(path: str | Path) -> Plan:
         raise PlanError(str(error)) from None
 
     rows = {"p": parse_row(data["pmos"], f"{path}: pmos"), "n": parse_row(data["nmos"], f"{path}: nmos")}
-    plan = Plan(data["cell"], subckt, rows, [list(strap) for strap in data.get("straps", [])],
-                list(data.get("order", [])), int(data.get("left", 0)), int(data.get("right", 0)))
+    plan = Plan(data["cell"], subckt, rows, search=str(data.get("search", "")),
+                left=int(data.get("left", 0)), right=int(data.get("right", 0)),
+                metal2=bool(data.get("metal2", False)))
     check(plan, path)
     return plan
 
@@ -113,14 +114,6 @@ def check(plan: Plan, where) -> None:
     if missing or doubled:
         raise PlanError(f"{where}: devices not placed {missing}, placed twice {doubled}")
 
-    for strap in plan.straps:
-        columns = sorted(column_of(plan, name, where) for name in strap)
-        nets = {plan.subckt.device(name).gate for name in strap}
-        if len(nets) != 1:
-            raise PlanError(f"{where}: strap {strap} joins gates of different nets")
-        for index in range(columns[0] + 1, columns[-1]):
-            if plan.rows["n"][1][index] or plan.rows["p"][1][index]:
-                raise PlanError(f"{where}: strap {strap} would cross the gate in column {index}")
 
 
 def column_of(plan: Plan, name: str, where) -> int:

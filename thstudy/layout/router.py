@@ -1,6 +1,12 @@
 import heapq
 from dataclasses import dataclass, field
 
+import numpy as np
+
+M1, POLY, M2 = 0, 1, 2
+WIRE, FAT, VIA = 0, 1, 2      # a wire square; a Cont landing or poly pad; a Via1 landing
+TYPES = {M1: (WIRE, FAT, VIA), POLY: (WIRE, FAT), M2: (WIRE, VIA)}
+
 
 class RouteError(Exception):
     pass
@@ -8,127 +14,201 @@ class RouteError(Exception):
 
 @dataclass
 class Terminal:
-    candidates: list          # grid nodes (column, row), any one will do
-    name: str = ""
+    name: str
+    candidates: list          # (layer, i, j), any one will do
+    kind: int = WIRE          # FAT where a diffusion contact lands
 
 
 @dataclass
 class Net:
     name: str
     terminals: list
-    rail_row: int | None = None    # row whose nodes may drop a stub into the rail
-
-
-@dataclass
-class Result:
-    owner: dict = field(default_factory=dict)      # node -> net
-    chosen: dict = field(default_factory=dict)     # (net, terminal index) -> node
-    stubs: dict = field(default_factory=dict)      # net -> nodes that drop into the rail
-    edges: set = field(default_factory=set)        # pairs of nodes wired together
+    rail_row: int | None = None       # Metal1 row whose nodes drop a stub into the rail
 
 
 @dataclass
 class Tree:
-    nodes: set = field(default_factory=set)
-    edges: set = field(default_factory=set)
-    chosen: dict = field(default_factory=dict)
-    stubs: list = field(default_factory=list)
+    nodes: dict = field(default_factory=dict)      # (layer, i, j) -> WIRE, FAT or VIA
+    contacts: dict = field(default_factory=dict)   # terminal index -> (layer, i, j)
+    cuts: set = field(default_factory=set)         # (layer below, i, j): poly contacts and Via1
+    stubs: list = field(default_factory=list)      # (i, j) dropping into the rail
+
+
+@dataclass
+class Shapes:
+    """Sizes and spacings of the routing layers, in nm."""
+
+    step: tuple                       # (x, y) grid step
+    half: dict                        # (layer, type) -> (half width, half height)
+    space: dict                       # layer -> minimum space
+
+
+@dataclass
+class Costs:
+    via: float = 6.0                  # a poly contact
+    via1: float = 40.0                # a Metal2 jumper is the last resort
+    poly: float = 1.3                 # poly is resistive
+    metal2: float = 3.0
+    bend: float = 0.6
+
+
+def kernel(shapes: Shapes, layer: int, occupant: int, victim: int):
+    """Grid offsets at which a victim shape breaks spacing to an occupant of another net."""
+    ax, ay = shapes.half[(layer, occupant)]
+    bx, by = shapes.half[(layer, victim)]
+    space = shapes.space[layer]
+    sx, sy = shapes.step
+    reach_i = (ax + bx + space) // sx + 1
+    reach_j = (ay + by + space) // sy + 1
+    offsets = []
+    for di in range(-reach_i, reach_i + 1):
+        for dj in range(-reach_j, reach_j + 1):
+            gap_x = max(abs(di) * sx - ax - bx, 0)
+            gap_y = max(abs(dj) * sy - ay - by, 0)
+            if gap_x * gap_x + gap_y * gap_y < space * space:
+                offsets.append((di, dj))
+    return offsets
+
+
+def shift(target, source, di, dj, sign):
+    """target[i + di, j + dj] += sign * source[i, j], clipped to the grid."""
+    columns, rows = source.shape
+    a0, a1 = max(di, 0), columns + min(di, 0)
+    b0, b1 = max(dj, 0), rows + min(dj, 0)
+    if a0 < a1 and b0 < b1:
+        target[a0:a1, b0:b1] += sign * source[a0 - di:a1 - di, b0 - dj:b1 - dj]
 
 
 class Grid:
-    """Metal1 on a grid where two nets never sit on neighbouring nodes, diagonals included.
+    """Poly, Metal1 and Metal2 on one grid, routed by negotiation.
 
-    With 0.26 um wires on a 0.26 um by 0.24 um grid this keeps every pair of nets
-    at least 0.22 um apart, so no spacing rule needs checking during the search.
-    Nets are routed by negotiation: each pass reroutes every net, and nodes where
-    nets still clash grow dearer until no clash is left.
+    Every node is a square of its layer's wire width, or a contact or via landing.
+    Two nets conflict wherever their shapes break the layer's spacing, measured
+    exactly from the shapes, so the result needs no coarser rule. Each pass
+    reroutes every net, and nodes where nets still clash grow dearer.
     """
 
-    def __init__(self, columns, rows, blocked=(), first=0):
-        self.columns, self.rows, self.first = columns, rows, first
-        self.blocked = set(blocked)
+    def __init__(self, columns, rows, shapes: Shapes, legal, fixed=None, costs=None, metal2=False):
+        self.columns, self.rows = columns, rows
+        self.shapes = shapes
+        self.legal = legal                # (layer, type) -> bool array [columns, rows]
+        self.fixed = fixed or {}          # net -> (layer, type) -> bool array: blocked for the others
+        self.costs = costs or Costs()
+        self.layers = (M1, POLY, M2) if metal2 else (M1, POLY)
+        self.kernels = {(layer, a, b): kernel(shapes, layer, a, b)
+                        for layer in self.layers for a in TYPES[layer] for b in TYPES[layer]}
+        self.kernel_sets = {key: set(value) for key, value in self.kernels.items()}
+        self.last = None
 
-    def neighbours(self, node, diagonal=False):
-        column, row = node
-        steps = ((1, 0), (-1, 0), (0, 1), (0, -1))
-        if diagonal:
-            steps += ((1, 1), (1, -1), (-1, 1), (-1, -1))
-        for dc, dr in steps:
-            c, r = column + dc, row + dr
-            if self.first <= c < self.columns and 0 <= r < self.rows and (c, r) not in self.blocked:
-                yield (c, r)
+    # OCCUPANCY
 
-    def free(self, node, net, owner):
-        if node in self.blocked:
-            return False
-        if owner.get(node, net) != net:
-            return False
-        return all(owner.get(other, net) == net for other in self.neighbours(node, True))
+    def blank(self):
+        return {(layer, kind): np.zeros((self.columns, self.rows))
+                for layer in self.layers for kind in TYPES[layer]}
 
-    def route(self, nets, passes=80):
-        history = {}
-        trees = {}
-        wanted = {}
-        for net in nets:
-            for terminal in net.terminals:
-                for node in terminal.candidates:
-                    wanted.setdefault(node, set()).add(net.name)
+    def stamp(self, maps, tree, sign):
+        occupied = {}
+        for (layer, i, j), kind in tree.nodes.items():
+            occupied.setdefault((layer, kind), []).append((i, j))
+        for (layer, kind), nodes in occupied.items():
+            grid = np.zeros((self.columns, self.rows))
+            rows, cols = zip(*nodes)
+            grid[list(rows), list(cols)] = 1.0
+            for victim in TYPES[layer]:
+                target = maps[(layer, victim)]
+                for di, dj in self.kernels[(layer, kind, victim)]:
+                    shift(target, grid, di, dj, sign)
+
+    def fixed_for(self, net):
+        blocked = {}
+        for other, maps in self.fixed.items():
+            if other == net:
+                continue
+            for key, array in maps.items():
+                blocked[key] = array if key not in blocked else (blocked[key] | array)
+        return blocked
+
+    # NEGOTIATION
+
+    def route(self, nets, passes=60):
+        trees, own = {}, {}
+        total = self.blank()
+        history = {key: np.zeros((self.columns, self.rows)) for key in total}
+        wanted = self.wanted(nets)
+        blocked = {net.name: self.fixed_for(net.name) for net in nets}
 
         pressure = 0.5
-        clashes = None
+        clashes = {}
         for _ in range(passes):
             for net in nets:
-                trees.pop(net.name, None)
-                usage = self.usage(trees)
-                trees[net.name] = self.route_net(net, usage, history, pressure, wanted)
-            clashes = self.clashes(trees)
+                if net.name in own:
+                    for key in total:
+                        total[key] -= own[net.name][key]
+                cost = {key: (1.0 + history[key]) * (1.0 + pressure * total[key]) for key in total}
+                trees[net.name] = self.route_net(net, cost, blocked[net.name], wanted[net.name])
+                own[net.name] = self.blank()
+                self.stamp(own[net.name], trees[net.name], +1)
+                for key in total:
+                    total[key] += own[net.name][key]
+
+            clashes = self.clashes(trees, total, own)
             if not clashes:
-                return self.result(trees)
-            for node in clashes:
-                history[node] = history.get(node, 0) + 1
-            pressure *= 1.6
-        self.last = self.result(trees)
-        names = sorted({name for node in clashes for name in self.usage(trees).get(node, ())})
+                self.last = trees
+                return trees
+            for key, nodes in clashes.items():
+                for node in nodes:
+                    history[key][node] += 1.0
+            pressure *= 1.5
+
+        self.last = trees
+        names = sorted({name for (layer, kind), nodes in clashes.items() for node in nodes
+                        for name, tree in trees.items() if (layer, *node) in tree.nodes})
         raise RouteError(f"nets {names} still clash after {passes} passes")
 
-    def usage(self, trees):
-        used = {}
+    def wanted(self, nets):
+        """Nodes that other nets need for their terminals, per net, as extra cost."""
+        claims = {}
+        for net in nets:
+            for terminal in net.terminals:
+                if len(terminal.candidates) > 60:
+                    continue
+                for node in terminal.candidates:
+                    claims.setdefault(node, set()).add(net.name)
+        return {net.name: {node: 2.0 for node, names in claims.items() if names - {net.name}} for net in nets}
+
+    def clashes(self, trees, total, own):
+        found = {}
         for name, tree in trees.items():
-            for node in tree.nodes:
-                used.setdefault(node, set()).add(name)
-        return used
+            for (layer, i, j), kind in tree.nodes.items():
+                key = (layer, kind)
+                if total[key][i, j] - own[name][key][i, j] > 0.5:
+                    found.setdefault(key, set()).add((i, j))
+        return found
 
-    def clashes(self, trees):
-        used = self.usage(trees)
-        bad = set()
-        for node, names in used.items():
-            if len(names) > 1:
-                bad.add(node)
-            for other in self.neighbours(node, True):
-                if len(used.get(other, set()) | names) > 1:
-                    bad.add(node)
-        return bad
+    # ONE NET
 
-    def result(self, trees):
-        result = Result()
-        for name, tree in trees.items():
-            for node in tree.nodes:
-                result.owner[node] = name
-            result.edges |= tree.edges
-            for index, node in tree.chosen.items():
-                result.chosen[(name, index)] = node
-            if tree.stubs:
-                result.stubs[name] = list(tree.stubs)
-        return result
+    def table(self, cost, blocked, foreign):
+        """Entry cost of every node for one net, as nested lists; None where it may not go."""
+        tables = {}
+        for key, values in cost.items():
+            array = values.copy()
+            for (layer, i, j), extra in foreign.items():
+                if layer == key[0]:
+                    array[i, j] += extra
+            closed = ~self.legal[key]
+            if key in blocked:
+                closed = closed | blocked[key]
+            array[closed] = np.inf
+            tables[key] = array.tolist()
+        return tables
 
-    def node_cost(self, node, net, usage, history, pressure, wanted):
-        crowd = 0
-        for other in (node, *self.neighbours(node, True)):
-            crowd += len(usage.get(other, set()) - {net.name})
-        foreign = len(wanted.get(node, set()) - {net.name})
-        return 1 + history.get(node, 0) + pressure * 10 * crowd + 2 * foreign
+    @staticmethod
+    def node_cost(layer, kind, i, j, table):
+        value = table[(layer, kind)][i][j]
+        return None if value == float("inf") else value
 
-    def route_net(self, net, usage, history, pressure, wanted):
+    def route_net(self, net, cost, blocked, foreign):
+        table = self.table(cost, blocked, foreign)
         tree = Tree()
         pending = list(range(len(net.terminals)))
         rail = net.rail_row is not None
@@ -136,72 +216,180 @@ class Grid:
         if not rail:
             first = min(pending, key=lambda index: (len(net.terminals[index].candidates), index))
             pending.remove(first)
+            terminal = net.terminals[first]
+            kind = terminal.kind
+            starts = {}
+            for node in terminal.candidates:
+                entry = self.node_cost(node[0], kind, node[1], node[2], table)
+                if entry is not None:
+                    starts[node] = entry
+            if not starts:
+                raise RouteError(f"{net.name}: {terminal.name} has no legal node")
             if not pending:
-                node = min(net.terminals[first].candidates,
-                           key=lambda n: self.node_cost(n, net, usage, history, pressure, wanted))
-                tree.nodes.add(node)
-                tree.chosen[first] = node
+                node = min(starts, key=lambda n: (starts[n], n))
+                tree.nodes[node] = kind
+                tree.contacts[first] = node
                 return tree
-            path, reached = self.search(net.terminals[first].candidates, net, pending, usage, history, pressure, wanted, False)
-            tree.chosen[first] = path[0]
-            self.grow(tree, path, reached, net, pending, False)
+            path, reached = self.search(starts, net, pending, table)
+            tree.contacts[first] = path[0]
+            tree.nodes[path[0]] = kind
+            self.grow(tree, path, reached, net, pending)
 
         while pending:
-            path, reached = self.search(sorted(tree.nodes), net, pending, usage, history, pressure, wanted, rail)
-            self.grow(tree, path, reached, net, pending, rail and path[0] not in tree.nodes)
+            starts = {node: 0.0 for node in tree.nodes}
+            if rail:
+                for i in range(self.columns):
+                    node = (M1, i, net.rail_row)
+                    if node not in starts:
+                        entry = self.node_cost(M1, WIRE, i, net.rail_row, table)
+                        if entry is not None:
+                            starts[node] = 0.5 + entry
+            path, reached = self.search(starts, net, pending, table)
+            if rail and path[0] not in tree.nodes:
+                tree.stubs.append(path[0][1:])
+            self.grow(tree, path, reached, net, pending)
         return tree
 
-    def grow(self, tree, path, reached, net, pending, from_rail):
-        tree.chosen[reached] = path[-1]
+    @staticmethod
+    def lift(tree, node, kind):
+        tree.nodes[node] = max(tree.nodes.get(node, WIRE), kind)
+
+    def grow(self, tree, path, reached, net, pending):
         pending.remove(reached)
-        tree.nodes.update(path)
-        for a, b in zip(path, path[1:]):
-            tree.edges.add((min(a, b), max(a, b)))
-        if from_rail:
-            tree.stubs.append(path[0])
+        tree.contacts[reached] = path[-1]
+        previous = None
+        for node in path:
+            self.lift(tree, node, WIRE)
+            if previous is not None and previous[1:] == node[1:] and previous[0] != node[0]:
+                if {previous[0], node[0]} == {M1, POLY}:
+                    tree.cuts.add((POLY, *node[1:]))
+                    self.lift(tree, (M1, *node[1:]), FAT)
+                    self.lift(tree, (POLY, *node[1:]), FAT)
+                else:
+                    tree.cuts.add((M1, *node[1:]))
+                    self.lift(tree, (M1, *node[1:]), VIA)
+                    self.lift(tree, (M2, *node[1:]), VIA)
+            previous = node
         for index in list(pending):
-            for node in net.terminals[index].candidates:
+            terminal = net.terminals[index]
+            for node in terminal.candidates:
                 if node in tree.nodes:
-                    tree.chosen[index] = node
+                    tree.contacts[index] = node
                     pending.remove(index)
                     break
+        for index, node in tree.contacts.items():
+            self.lift(tree, node, net.terminals[index].kind)
 
-    def search(self, sources, net, pending, usage, history, pressure, wanted, rail):
+    def search(self, starts, net, pending, table):
         targets = {}
         for index in pending:
-            for node in net.terminals[index].candidates:
-                targets.setdefault(node, index)
+            terminal = net.terminals[index]
+            for node in terminal.candidates:
+                targets.setdefault(node, (index, terminal.kind))
 
         heap, best, parent = [], {}, {}
-        starts = [(node, 0) for node in sources if node not in self.blocked]
-        if rail:
-            starts += [((column, net.rail_row), 0.5) for column in range(self.first, self.columns)
-                       if (column, net.rail_row) not in self.blocked]
-        for node, extra in starts:
-            cost = extra + self.node_cost(node, net, usage, history, pressure, wanted)
-            if cost < best.get(node, float("inf")):
-                best[node] = cost
-                parent[node] = None
-                heapq.heappush(heap, (cost, node))
+        for node, value in starts.items():
+            best[node] = value
+            parent[node] = None
+            heapq.heappush(heap, (value, node))
 
+        costs = self.costs
         while heap:
-            cost, node = heapq.heappop(heap)
-            if cost > best[node]:
+            value, node = heapq.heappop(heap)
+            if value > best[node]:
                 continue
             if node in targets:
                 path = [node]
                 while parent[path[-1]] is not None:
                     path.append(parent[path[-1]])
-                return list(reversed(path)), targets[node]
-            for other in self.neighbours(node):
-                step = self.node_cost(other, net, usage, history, pressure, wanted)
-                before = parent[node]
-                if before is not None and (other[0] - node[0], other[1] - node[1]) != (node[0] - before[0], node[1] - before[1]):
-                    step += 0.5
-                total = cost + step
+                return list(reversed(path)), targets[node][0]
+            layer, i, j = node
+            before = parent[node]
+            if layer == M2:
+                moves = [(M2, i, j + 1), (M2, i, j - 1), (M1, i, j)]
+            else:
+                moves = [(layer, i + 1, j), (layer, i - 1, j), (layer, i, j + 1), (layer, i, j - 1),
+                         (POLY if layer == M1 else M1, i, j)]
+                if layer == M1 and M2 in self.layers:
+                    moves.append((M2, i, j))
+            for other in moves:
+                o_layer, a, b = other
+                if not (0 <= a < self.columns and 0 <= b < self.rows):
+                    continue
+                if o_layer != layer:
+                    pair = {layer, o_layer}
+                    kind = FAT if pair == {M1, POLY} else VIA
+                    here = self.node_cost(layer, kind, i, j, table)
+                    there = self.node_cost(o_layer, kind, a, b, table)
+                    if here is None or there is None:
+                        continue
+                    step = (costs.via if kind == FAT else costs.via1) + here + there
+                else:
+                    kind = targets[other][1] if other in targets else WIRE
+                    step = self.node_cost(o_layer, kind, a, b, table)
+                    if step is None:
+                        continue
+                    if layer == POLY:
+                        step *= costs.poly
+                    elif layer == M2:
+                        step *= costs.metal2
+                    if before is not None and before[0] == layer and (a - i, b - j) != (i - before[1], j - before[2]):
+                        step += costs.bend
+                total = value + step
                 if total < best.get(other, float("inf")):
                     best[other] = total
                     parent[other] = node
                     heapq.heappush(heap, (total, other))
         names = [net.terminals[index].name for index in pending]
         raise RouteError(f"{net.name}: {names} cannot be reached")
+
+    # AFTER ROUTING
+
+    def free(self, trees, name, layer, kind, i, j):
+        """True where a node of this net breaks no spacing to any other net."""
+        if not (0 <= i < self.columns and 0 <= j < self.rows) or not self.legal[(layer, kind)][i, j]:
+            return False
+        blocked = self.fixed_for(name).get((layer, kind))
+        if blocked is not None and blocked[i, j]:
+            return False
+        for other, tree in trees.items():
+            if other == name:
+                continue
+            for (level, a, b), other_kind in tree.nodes.items():
+                if level == layer and (i - a, j - b) in self.kernel_sets[(layer, other_kind, kind)]:
+                    return False
+        return True
+
+    def components(self, tree, layer=M1):
+        """The nodes of one layer in groups that touch, sorted."""
+        nodes = {key for key in tree.nodes if key[0] == layer}
+        groups = []
+        while nodes:
+            stack, group = [nodes.pop()], set()
+            while stack:
+                node = stack.pop()
+                group.add(node)
+                _, i, j = node
+                for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                    other = (layer, i + di, j + dj)
+                    if other in nodes:
+                        nodes.remove(other)
+                        stack.append(other)
+            groups.append(group)
+        return sorted(groups, key=sorted)
+
+    def extend(self, trees, name, group, enough):
+        """Grow one Metal1 group of a net along free nodes until enough(group) says so."""
+        tree = trees[name]
+        while not enough(group):
+            options = []
+            for (layer, i, j) in sorted(group):
+                for di, dj in ((0, 1), (0, -1), (1, 0), (-1, 0)):
+                    node = (M1, i + di, j + dj)
+                    if node not in tree.nodes and self.free(trees, name, M1, WIRE, i + di, j + dj):
+                        options.append((abs(di), node))
+            if not options:
+                raise RouteError(f"{name}: no free Metal1 to grow a piece to its minimum area")
+            node = min(options)[1]
+            tree.nodes[node] = WIRE
+            group.add(node)

@@ -10,7 +10,7 @@ POLY_ENDCAP = 180      # Gat.c
 CONTACT = 160          # Cnt.a
 DIFF_ENCLOSURE = 70    # Cnt.c
 POLY_ENCLOSURE = 70    # Cnt.d
-CONTACT_METAL = 260    # square of Metal1 on a contact, 50 nm all round (M1.c1)
+LANDING = (160, 260)   # Metal1 on a poly contact: M1.a wide, with the M1.c1 endcap above and below
 GATE_BOX_HALF = 110    # gate diffusion reaches the slot boxes
 
 
@@ -77,6 +77,7 @@ class Stack(db.PCellDeclarationHelper):
         super().__init__()
         self.param("kind", self.TypeString, "n or p", default="n")
         self.param("spec", self.TypeString, "Slots and gates as JSON", default="{}")
+        self.param("pitch", self.TypeInt, "Slot to gate pitch in nm", default=260)
 
     def display_text_impl(self):
         return f"stack_{self.kind}"
@@ -84,7 +85,7 @@ class Stack(db.PCellDeclarationHelper):
     def produce_impl(self):
         row = template.load()
         spec = json.loads(self.spec)
-        pitch = row.dbu(row.grid.column_pitch_um)
+        pitch = self.pitch
         length = row.dbu(row.devices.gate_length_um)
         activ = self.cell.shapes(layer(self.layout, row, "Activ"))
         poly = self.cell.shapes(layer(self.layout, row, "GatPoly"))
@@ -123,6 +124,7 @@ class PolyContact(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("pad", self.TypeInt, "Poly pad side in nm", default=300)
+        self.param("landing", self.TypeInt, "Metal1 landing height in nm", default=LANDING[1])
 
     def display_text_impl(self):
         return "polycontact"
@@ -131,7 +133,8 @@ class PolyContact(db.PCellDeclarationHelper):
         row = template.load()
         self.cell.shapes(layer(self.layout, row, "GatPoly")).insert(square(0, 0, self.pad))
         self.cell.shapes(layer(self.layout, row, "Cont")).insert(square(0, 0, CONTACT))
-        self.cell.shapes(layer(self.layout, row, "Metal1")).insert(square(0, 0, CONTACT_METAL))
+        half_x, half_y = LANDING[0] // 2, self.landing // 2
+        self.cell.shapes(layer(self.layout, row, "Metal1")).insert(db.Box(-half_x, -half_y, half_x, half_y))
 
 
 class Library(db.Library):

@@ -1,0 +1,174 @@
+Design review table
+===================
+
+This table has one row for each finding of the design review of the plan and one for each case found since. Every row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or states plainly that its part is not built yet. The findings are those of *Design review of the architecture*, and the parts are named as in *Threshold-gate study for SG13G2: architecture*.
+
+A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 30
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Two cell GDS files written from fresh layouts can each hold a PCell variant under the same generated name with different geometry. KLayout adds same-named cells together when every cell GDS is read into one layout, so ``routed`` fails DRC and LVS.
+     - high
+     - Every cell GDS is written flat, as one top cell. A unit test fails on any subcell.
+     - unit test ``tests/test_cells.py::test_built_gds_is_flat`` opens every built cell GDS and fails on a subcell; ``routed`` is not built yet (central block pending)
+   * - R2
+     - In ``th22_1`` in NULL the current of the off Go-to-DATA stack flows on through the conducting pull-up, so a sum over every device counts it two to four times and misses gate and junction currents.
+     - medium
+     - The device route sums only the currents of terminals tied to VDD, with each device simulated alone at its operating point. It is checked against a hand calculation on a lone inverter.
+     - not built yet; its row stands in signoff/pending (``leakage_PAIR`` bench)
+   * - R3
+     - The Hold-NULL fault changes the cell plan, so the sequence bench runs under a layout fault in which only nets labelled in the top cell keep their names. A charge injected into ``xb`` by name lands on an unknown node and voids the run.
+     - high
+     - The bench finds the storage node by structure, as the one net other than a port on the gates of the devices whose drain or source is X. It exits non-zero when it finds none or several.
+     - not built yet; its row stands in signoff/pending (``sequence_th23_1`` bench)
+   * - R4
+     - ``signoff extract`` matches sizes within 1% of the schematic, so a header drawn at a swept width is refused, and reusing the cell name would delete the signed-off netlist.
+     - medium
+     - One schematic per width is written from the CDL under its own cell name, without reading the layout, and a sweep configuration extracts it into ``build/sweep/extracted``.
+     - not built yet; its row stands in signoff/pending (header-width sweep)
+   * - R5
+     - In ``th23m_1`` SLEEP switches two headers and two pull-down devices once a cycle and draws a few fJ from its own source. The static twin has no such pin, so leaving it out favours MTNCL.
+     - medium
+     - The energy bench counts the energy from every input source, SLEEP included, and prints the parts apart and their sum.
+     - not built yet; its row stands in signoff/pending (``energy_CELL`` bench)
+   * - L1
+     - In the demonstrator ``thxor0m_1`` wakes with A and D high, where X rises higher than with NULL inputs. No limit applied to the peak, although static completion gates downstream latch any pulse past their threshold.
+     - high
+     - The wake bench takes the peak over every input state whose set function is false, and a spec row holds it below 0.3 VDD. The limit is one criterion for the header width.
+     - not built yet; its row stands in signoff/pending (``wake_CELL`` bench)
+   * - L2
+     - With the Hold-NULL device removed, the injection either finds a new dangling node and misses the fault or crashes without a catch.
+     - high
+     - Same fix as R3.
+     - not built yet; its row stands in signoff/pending (``sequence_th23_1`` bench)
+   * - L3
+     - ``th23_1`` with a 4.8% gap between routes and ``th23m_1`` with 4.7% both pass, yet the ratio comes to 5.00 by one route and 5.49 by the other.
+     - medium
+     - One leakage bench per static and sleep-gated pair prints the ratio by each route and ``ratio_gap_pct``, held to 5%. Unit tests cover 4.9% and 5.1% in both orders.
+     - not built yet; its row stands in signoff/pending (``leakage_PAIR`` bench)
+   * - L4
+     - The kit's PSP cards enable gate tunnelling, GIDL and junction currents, a real share of a pA-level total, so the two routes add up different currents.
+     - medium
+     - Same fix as R2. The currents drawn from the input and SLEEP sources are printed apart.
+     - not built yet; its row stands in signoff/pending (``leakage_PAIR`` bench)
+   * - L5
+     - After a change to the Verilog writer the Icarus dump can name X differently, so the comparator matches no sample and ``mismatches = 0`` passes every cell.
+     - high
+     - The bench also prints ``samples_compared`` with the sequence length as its minimum, and exits non-zero when ``iverilog``, ``vvp`` or a parse fails. Unit tests cover a garbled UDP and a missing ``iverilog``.
+     - not built yet; its row stands in signoff/pending (``sequence_CELL`` bench)
+   * - B1
+     - About 110 arcs with two side states, a 7 by 7 grid and two corners make about 21,600 ngspice processes, or 1.5 to 3 hours on two cores against 60 minutes for the whole of CI.
+     - medium
+     - One ngspice process per arc and corner sweeps a grid of at most 5 by 5, side states are compared at the extreme points, and run folders stay outside the project. A make target characterises one cell alone.
+     - not built yet; its row stands in signoff/pending (characteriser)
+   * - B2
+     - ``library.toml`` repeats the central faults, and a fault that names a whole check re-checks all fourteen cells at both corners in each copy. The tally comes to 65 to 70 minutes on two cores.
+     - medium
+     - Each fault is planted in one configuration and names its narrowest item (``lvs:thand0_1``), run folders live outside the project, and CI prints each step's minutes against the budget table of the plan.
+     - the fault ``header_contact_dropped`` sits only in ``signoff/central.toml`` and names ``lvs:th23m_1``; CI step minutes are printed by ``.ci/run``
+   * - B3
+     - In ``th23m_1`` in sleep the device sum comes to about 3.5 times the supply current. A cold start of the supply transient would also measure the charging of an internal node that settles over microseconds at 25 C.
+     - medium
+     - Same fix as R2, and the supply transient starts from the held NULL operating point.
+     - not built yet; its row stands in signoff/pending (``leakage_PAIR`` bench)
+   * - B4
+     - The power ring needs a core of 100 um or more, and with fill only in the top and bottom margins the demonstrator's Metal1 density comes to about 28% against the 35% minimum.
+     - medium
+     - The core is sized from a density estimate at 60% utilisation or more, and the Metal1 rail stripes stop at the core edge so that every margin takes fill. A rule still missed is listed as unmet with its figure.
+     - not built yet; its row stands in signoff/pending (demonstrator)
+   * - B5
+     - Fourteen cells and three kit neighbours make 574 edge pairs, but a run lays at most 500, which would leave 74 junctions unchecked.
+     - medium
+     - ``central.toml`` keeps the three kit neighbours (84 junctions), ``library.toml`` names one in ``library.abuts`` (462 junctions, all laid), and a release run lays every pair.
+     - ``abutment`` in ``signoff/central.toml`` with the default three kit neighbours; ``library.toml`` is not built yet
+   * - C1
+     - No cell has a reset. With the first Early Completion gate high, the second low and the inputs NULL, the pipeline waits for DATA that a source keeping the protocol does not send.
+     - high
+     - A static ``th22n_1`` with RST carries the registers and Early Completion gates, and RST is a port of the demonstrator. ``startup_demo`` starts the block from its initial states.
+     - not built yet; its row stands in signoff/pending (``startup_demo`` bench)
+   * - C2
+     - The wake bench drives ideal inputs, but in a stage the first gate's peak reaches the next gate's input just as that gate recovers, so the glitch grows along a chain.
+     - high
+     - ``wake_chain`` wakes a series of gates as deep as the demonstrator's longest sleep-gated path and holds every X to 0.3 VDD.
+     - not built yet; its row stands in signoff/pending (``wake_chain`` bench)
+   * - C3
+     - No bench runs the demonstrator, so a stage-2 SLEEP of the wrong polarity would pass every cell row.
+     - high
+     - ``cycles_demo`` runs the routed netlist over every operand, checks sums and handshakes, and records delay, energy and leakage of each half with the SLEEP distribution and completion counted.
+     - not built yet; its row stands in signoff/pending (``cycles_demo`` bench)
+   * - C4
+     - A lighter load gives a higher peak and a receiver can sit beside its driver, so the wire load of the wake bench hides the worst peak.
+     - high
+     - The limit holds with the smallest input capacitance in the library and no wire. The peak with routed-wire load is recorded as a second figure.
+     - not built yet; its row stands in signoff/pending (``wake_CELL`` bench)
+   * - S1
+     - Ten reset gates give 1,024 start states a corner, about 4 hours on two cores at transistor level against 20 minutes for the library run.
+     - medium
+     - Every state runs in Icarus, and three named states run at transistor level at both corners. The sequence bench of ``th22n_1`` drives RST against A and B high.
+     - not built yet; its row stands in signoff/pending (``startup_demo`` bench)
+   * - S2
+     - The chain ended in a completion gate, which needs rails of two bits. A register gate with its request high is set by one glitching rail, and its hysteresis keeps the false value.
+     - high
+     - The chain ends in a register gate with the request held high beside the completion gate, and neither may switch.
+     - not built yet; its row stands in signoff/pending (``wake_chain`` bench)
+   * - S3
+     - In the block the SLEEP buffers reach gates at different times, and a gate that wakes late recovers with its neighbour's peak on its inputs. One ideal SLEEP edge hides this.
+     - high
+     - Each chain gate gets its own SLEEP delay, swept in both signs up to the largest SLEEP skew that OpenSTA reports (one kit buffer delay until the demonstrator exists).
+     - not built yet; its row stands in signoff/pending (``wake_chain`` bench)
+   * - S4
+     - Fifteen cells with one kit neighbour make 525 junctions against 500 a run, which would leave 25 unlaid in CI.
+     - medium
+     - ``library.toml`` lays every own pair with no kit neighbour (465 junctions), and ``kit_edges.toml`` lays the eleven cells that are not central against one kit cell (297 junctions).
+     - ``abutment`` in ``signoff/central.toml``; ``library.toml`` and ``kit_edges.toml`` are not built yet
+   * - S5
+     - The rule table left out the Via1 endcaps, so a jumper drawn to it breaks V1.c1 and M2.c1, and a 0.21 um landing takes the neighbouring 0.34 um track. The Metal2 pitch was given as 0.48 um instead of 0.42 um, and the kit's decap cells can break M1.b.
+     - medium
+     - Both endcaps and M2.c are in the table, and a landing is counted as taking the next track. Both blocks use plain fill cells.
+     - ``drc`` and ``lvs`` of ``signoff run signoff/central.toml`` on the four central cells; datasheets with Metal2 area are not built yet
+   * - W1
+     - The wiring was drawn to a stand-in 40% coarser than the rules, with a 0.48 um track pitch against 0.34 um, and ``th22m_1`` did not route. With the kit's widths and spacings two clashes remained, even with up to three spare columns on either side.
+     - high
+     - The generator meets the rule table as drawn. Metal2 jumpers on Via1 are allowed where Metal1 and poly cannot close a cell, declared as OBS and counted in each datasheet.
+     - ``drc`` and ``lvs`` of ``signoff run signoff/central.toml`` on the four central cells; datasheets with Metal2 area are not built yet
+
+Cases from the second review of the plan
+----------------------------------------
+
+The four numbered cases below are those of the section "Second review: cases on the demonstrator and the wake glitch" in *Design review of the architecture*. The plan was changed for each, and each has its own row in the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 14 26
+
+   * - No.
+     - Case
+     - Held for the plan
+     - Entry
+   * - 1
+     - The pipeline has no reset and can power up deadlocked.
+     - yes
+     - C1, not built yet
+   * - 2
+     - The wake bench holds its inputs steady, but in a real stage they glitch too.
+     - yes
+     - C2 (with S2 and S3), not built yet
+   * - 3
+     - No bench runs the demonstrator, so a dead pipeline can be signed off.
+     - yes
+     - C3, not built yet
+   * - 4
+     - The wire load of the wake bench hides the worst glitch.
+     - yes
+     - C4, not built yet

@@ -1,0 +1,92 @@
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from thstudy.layout import build, plan as plans, rules
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = sorted(path.parent.name for path in ROOT.glob("cells/*/*.plan.toml"))
+
+
+# BUILT CELLS
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_built_gds_is_flat(tmp_path, cell):
+    out = tmp_path / f"{cell}.gds"
+    build.build(ROOT / "cells" / cell / f"{cell}.plan.toml", out)
+    layout = db.Layout()
+    layout.read(str(out))
+    names = [item.name for item in layout.each_cell()]
+    assert names == [cell]
+    assert layout.top_cell().child_instances() == 0
+
+
+def test_every_central_cell_has_a_plan():
+    assert {"th22_1", "th23_1", "th22m_1", "th23m_1"} <= set(CELLS)
+
+
+# CELL PLANS
+
+def write_plan(tmp_path, pmos, nmos, extra=""):
+    (tmp_path / "inv.cdl").write_text(
+        ".SUBCKT inv X A VDD VSS\n*.PININFO X:O A:I VDD:B VSS:B\n"
+        "MP0 X A VDD VDD sg13_lv_pmos w=0.80u l=0.13u\n"
+        "MN0 X A VSS VSS sg13_lv_nmos w=0.54u l=0.13u\n.ENDS\n")
+    path = tmp_path / "inv.plan.toml"
+    path.write_text(f'cell = "inv"\npmos = "{pmos}"\nnmos = "{nmos}"\n{extra}')
+    return path
+
+
+def test_inverter_draws(tmp_path):
+    layout = build.build(write_plan(tmp_path, "VDD MP0 X", "VSS MN0 X"))
+    assert layout.top_cell().bbox().height() >= 3780
+
+
+@pytest.mark.parametrize("pmos, nmos, extra, message", [
+    ("VDD MP0 X", "VSS MN0", "", "odd number"),
+    ("VDD MP0 X", "VSS . X", "", "not placed"),
+    ("VDD MN0 X", "VSS MP0 X", "", "wrong row"),
+    ("VDD MP0 VSS", "VSS MN0 X", "", "stands between"),
+    ("VDD MP0 X", "VSS MN0 X", "straps = []\n", "unknown keys"),
+    ("VDD MP0 X . -", "VSS MN0 X", "", "different numbers"),
+], ids=["odd", "missing", "row", "nets", "key", "columns"])
+def test_plan_errors(tmp_path, pmos, nmos, extra, message):
+    with pytest.raises(plans.PlanError, match=message):
+        plans.load(write_plan(tmp_path, pmos, nmos, extra))
+
+
+def test_missing_plan(tmp_path):
+    with pytest.raises(plans.PlanError, match="no such cell plan"):
+        plans.load(tmp_path / "none.plan.toml")
+
+
+# KIT RULES
+
+def test_rules_by_name():
+    values = rules.load()
+    assert (values["M1_a"], values["M1_b"], values["Cnt_a"], values["Gat_b"]) == (160, 180, 160, 180)
+    assert values["M1_d"] == 90000
+
+
+def test_rules_without_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(rules.RulesError, match="PDK_ROOT"):
+        rules.load()
+
+
+def test_rules_wrong_kit(tmp_path):
+    with pytest.raises(rules.RulesError, match="no such file"):
+        rules.load(tmp_path / "nokit")
+
+
+def test_rules_garbled_and_short(tmp_path):
+    path = tmp_path / rules.TECH_JSON
+    path.parent.mkdir(parents=True)
+    path.write_text("{ not json")
+    with pytest.raises(rules.RulesError, match="cannot read"):
+        rules.load(tmp_path)
+    path.write_text(json.dumps({"techParams": {"M1_a": 0.16}}))
+    with pytest.raises(rules.RulesError, match="is missing"):
+        rules.load(tmp_path)

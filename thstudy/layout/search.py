@@ -1,0 +1,239 @@
+import multiprocessing
+import os
+import random
+import tempfile
+from pathlib import Path
+
+from thstudy import cdl, template
+from thstudy.layout import build, plan as plans
+
+MATCH, SPLIT, GAP = 4, 0, -2      # alignment scores: a shared gate, two gates of different nets, an empty gate
+
+
+# ROWS
+
+def chains(devices, rng):
+    """Devices of one kind in a random order that shares diffusion where it can."""
+    left = list(devices)
+    rng.shuffle(left)
+    row = []                      # (name, left net, right net) or None for a break
+    end = None
+    while left:
+        options = [d for d in left if end in (d.drain, d.source)] if end else []
+        if options and rng.random() < 0.9:
+            device = rng.choice(options)
+            near = end
+        else:
+            device = left[0]
+            if row:
+                row.append(None)
+            near = rng.choice((device.drain, device.source))
+        far = device.source if near == device.drain else device.drain
+        if device.drain == device.source:
+            far = near
+        row.append((device.name, near, far, device.gate))
+        left.remove(device)
+        end = far
+    return row
+
+
+def align(p_row, n_row):
+    """Needleman-Wunsch over two rows, so that equal gate nets share a column."""
+    rows, cols = len(p_row), len(n_row)
+    score = [[0] * (cols + 1) for _ in range(rows + 1)]
+    move = [[None] * (cols + 1) for _ in range(rows + 1)]
+    for a in range(1, rows + 1):
+        score[a][0], move[a][0] = score[a - 1][0] + GAP, "p"
+    for b in range(1, cols + 1):
+        score[0][b], move[0][b] = score[0][b - 1] + GAP, "n"
+    for a in range(1, rows + 1):
+        for b in range(1, cols + 1):
+            p, n = p_row[a - 1], n_row[b - 1]
+            if p is None or n is None:
+                pair = 0 if p is None and n is None else GAP
+            else:
+                pair = MATCH if p[3] == n[3] else SPLIT
+            options = [(score[a - 1][b - 1] + pair, "d"), (score[a - 1][b] + GAP, "p"), (score[a][b - 1] + GAP, "n")]
+            score[a][b], move[a][b] = max(options)
+    columns, a, b = [], rows, cols
+    while a or b:
+        step = move[a][b]
+        if step == "d":
+            columns.append((p_row[a - 1], n_row[b - 1]))
+            a, b = a - 1, b - 1
+        elif step == "p":
+            columns.append((p_row[a - 1], None))
+            a -= 1
+        else:
+            columns.append((None, n_row[b - 1]))
+            b -= 1
+    return list(reversed(columns))
+
+
+def row_text(items):
+    """Slots and gates of one row from its column items."""
+    slots = [None] * (len(items) + 1)
+    for index, item in enumerate(items):
+        if item is None:
+            continue
+        name, near, far, _ = item
+        for slot, net in ((index, near), (index + 1, far)):
+            if slots[slot] not in (None, net):
+                return None
+            slots[slot] = net
+    tokens = []
+    for index, slot in enumerate(slots):
+        tokens.append(slot or "-")
+        if index < len(items):
+            tokens.append(items[index][0] if items[index] else ".")
+    return " ".join(tokens)
+
+
+def candidate(subckt, rng, method="align"):
+    if method == "columns":
+        columns = columns_greedy(subckt, rng)
+        if columns is None:
+            return None
+        for _ in range(rng.choice((0, 0, 1, 1, 2))):
+            columns.insert(rng.randrange(len(columns) + 1), (None, None))
+        pmos = row_text([column[0] for column in columns])
+        nmos = row_text([column[1] for column in columns])
+        if pmos is None or nmos is None:
+            return None
+        return score(columns), len(columns), pmos, nmos
+    p_row = chains([d for d in subckt.devices if d.kind == "p"], rng)
+    n_row = chains([d for d in subckt.devices if d.kind == "n"], rng)
+    if rng.random() < 0.5:
+        n_row.reverse()
+        n_row = [None if item is None else (item[0], item[2], item[1], item[3]) for item in n_row]
+    columns = align(p_row, n_row)
+    for _ in range(rng.choice((0, 0, 1, 1, 2))):
+        columns.insert(rng.randrange(len(columns) + 1), (None, None))
+    pmos = row_text([column[0] for column in columns])
+    nmos = row_text([column[1] for column in columns])
+    if pmos is None or nmos is None:
+        return None
+    return score(columns), len(columns), pmos, nmos
+
+
+def score(columns):
+    """Width, and the channel density that the nets' spans make, as one figure."""
+    places = {}
+    for index, pair in enumerate(columns):
+        for item in pair:
+            if item is None:
+                continue
+            name, near, far, gate = item
+            for net, place in ((near, 2 * index), (far, 2 * index + 2), (gate, 2 * index + 1)):
+                if net not in ("VDD", "VSS"):
+                    places.setdefault(net, []).append(place)
+    spans = [(min(value), max(value)) for value in places.values() if len(value) > 1]
+    density = max((sum(1 for low, high in spans if low <= place <= high) for place in range(2 * len(columns) + 1)),
+                  default=0)
+    return 2 * len(columns) + 4 * density + 0.5 * sum(high - low for low, high in spans)
+
+
+def columns_greedy(subckt, rng):
+    """Columns built left to right, each taking a PMOS and an NMOS gate of one net where it can."""
+    left = {"p": [d for d in subckt.devices if d.kind == "p"], "n": [d for d in subckt.devices if d.kind == "n"]}
+    ends = {"p": None, "n": None}
+    columns = []
+    while left["p"] or left["n"]:
+        options = {}
+        for kind in ("p", "n"):
+            options[kind] = [None]
+            for device in left[kind]:
+                if ends[kind] is None:
+                    options[kind] += [(device, device.drain), (device, device.source)]
+                elif ends[kind] in (device.drain, device.source):
+                    options[kind].append((device, ends[kind]))
+        best, pick = None, None
+        for p in options["p"]:
+            for n in options["n"]:
+                if p is None and n is None:
+                    continue
+                value = 2 * (p is not None) + 2 * (n is not None) + rng.random() * 3
+                if p and n and p[0].gate == n[0].gate:
+                    value += 4
+                if best is None or value > best:
+                    best, pick = value, (p, n)
+        if pick is None:
+            return None
+        column = []
+        for kind, choice in zip(("p", "n"), pick):
+            if choice is None:
+                column.append(None)
+                ends[kind] = None
+                continue
+            device, near = choice
+            far = device.source if near == device.drain else device.drain
+            column.append((device.name, near, far, device.gate))
+            left[kind].remove(device)
+            ends[kind] = far
+        columns.append(tuple(column))
+    return columns
+
+
+# SEARCH
+
+def plan_text(cell, pmos, nmos, left, right, metal2, search):
+    return (f'cell = "{cell}"\n'
+            f'search = "{search}"\n'
+            f'pmos = "{pmos}"\n'
+            f'nmos = "{nmos}"\n'
+            f"left = {left}\n"
+            f"right = {right}\n"
+            f"metal2 = {'true' if metal2 else 'false'}\n")
+
+
+def attempt(job):
+    cell, folder, text = job
+    with tempfile.TemporaryDirectory() as scratch:
+        path = Path(scratch) / f"{cell}.plan.toml"
+        path.write_text(text)
+        (Path(scratch) / f"{cell}.cdl").write_text((Path(folder) / f"{cell}.cdl").read_text())
+        try:
+            layout = build.build(path)
+        except (build.LayoutError, plans.PlanError) as error:
+            return text, None, str(error)
+    width = layout.top_cell().bbox().width()
+    return text, width, ""
+
+
+def search(cell, folder, seed, tries, spares=((0, 0), (1, 1), (0, 1), (1, 0)), workers=None, limit=None, progress=None,
+           metal2_options=(False, True), method="align"):
+    """Random device orders, aligned and ranked by width, each routed until the narrowest one closes."""
+    rng = random.Random(seed)
+    subckt = cdl.read(Path(folder) / f"{cell}.cdl", cell)
+    seen, ranked = set(), []
+    for _ in range(tries):
+        found = candidate(subckt, rng, method)
+        if found is None:
+            continue
+        value, columns, pmos, nmos = found
+        if (pmos, nmos) in seen:
+            continue
+        seen.add((pmos, nmos))
+        ranked.append((value, columns, pmos, nmos))
+    ranked.sort(key=lambda item: (item[0], item[2], item[3]))
+
+    command = f"thstudy search {cell} --seed {seed} --tries {tries}"
+    if limit is not None:
+        command += f" --limit {limit}"
+    command += {(False,): " --metal2 no", (True,): " --metal2 only"}.get(tuple(metal2_options), "")
+    if method != "align":
+        command += f" --method {method}"
+    jobs = [(cell, str(folder), plan_text(cell, pmos, nmos, left, right, metal2, command))
+            for metal2 in metal2_options
+            for value, columns, pmos, nmos in ranked[:limit] for left, right in spares]
+    workers = workers or max(os.cpu_count() - 1, 1)
+    results = []
+    with multiprocessing.Pool(workers) as pool:
+        for text, width, error in pool.imap(attempt, jobs, chunksize=1):
+            results.append((text, width, error))
+            if progress:
+                progress(text, width, error)
+            if width is not None:
+                pool.terminate()
+                break
+    return results

@@ -8,14 +8,34 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make all` | builds every cell layout and view from source |
-| `make test` | runs the unit tests and prints the pending list |
+| `make all` | builds every cell layout (`build/gds`) and LEF abstract (`build/lef`) from source |
+| `make test` | runs the unit tests, rebuilds every cell and view, runs `signoff run signoff/central.toml` and prints the pending list |
 
-`.ci/run` runs `make test` after installing what it uses.
+`.ci/run` installs what it uses and runs `make test`. It prints the minutes of each step.
 
 ## Tools
 
-The project needs the machine's `signoff` command, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module and ngspice. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. Everything that is not met or not built yet stands in `signoff/pending`.
+The project needs the machine's `signoff` command, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module, NumPy, Magic, Netgen and ngspice. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows of `signoff/pending`, which lists every figure not met and every part of the plan not built yet.
+
+## Cells
+
+| Cell | Function | Transistors | Width (sites) |
+|---|---|---|---|
+| `th22_1` | static TH22 | 12 | 10 |
+| `th22m_1` | sleep-gated TH22 | 11 | 10 |
+| `th23_1` | static TH23 | 18 | |
+| `th23m_1` | sleep-gated TH23 | 17 | |
+
+Each cell folder `cells/CELL/` holds the CDL, written apart from the layout, and the cell plan: the device order in the PMOS and NMOS rows, found by `thstudy search CELL` with the seed recorded in the plan. `make all` routes each plan again on Metal1 and poly (and on Metal2 jumpers where the plan allows them) and writes a flat GDS with one top cell.
+
+## Working on a cell
+
+| Command | What it does |
+|---|---|
+| `python3 -m thstudy.cli search CELL --seed 1` | searches device orders and writes the first that routes into the cell plan |
+| `python3 -m thstudy.cli gds CELL` | draws one cell into `build/gds` |
+| `signoff run signoff/central.toml --only drc,lvs` | checks the drawn cells with the kit's decks |
+| `make views` | copies the built LEF into `views/lef`, which is committed |
 
 ## Layout
 
@@ -23,7 +43,9 @@ The project needs the machine's `signoff` command, the IHP SG13G2 PDK under `$PD
 |---|---|
 | `template/` | the row template, every number of the SG13G2 row |
 | `thstudy/pcells/` | the PCell library: rails and ties, transistor stacks, poly contacts |
-| `thstudy/layout/` | cell plans, the Metal1 router and the drawing |
+| `thstudy/layout/` | cell plans, the kit's rule values, the router, the order search and the drawing |
 | `cells/CELL/` | each cell's CDL and its cell plan |
 | `views/lef/` | generated LEF, committed |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | the project's review table |
+| `tests/` | unit tests, and planted faults under `tests/faults/` |
