@@ -8,7 +8,7 @@ import numpy as np
 from thstudy import pcells, template
 from thstudy.layout import plan as plans
 from thstudy.layout import rules as kit_rules
-from thstudy.layout.router import FAT, M1, M2, POLY, VIA, WIRE, Grid, Net, RouteError, Shapes, Terminal
+from thstudy.layout.router import FAT, M1, M2, PIN, POLY, VIA, WIRE, CrowdedPin, Grid, Net, RouteError, Shapes, Terminal
 
 EDGE_MARGIN = {"Metal1": 90, "GatPoly": 90, "Metal2": 105}    # half of M1.b, Gat.b and Mn.b, so any two cells abut
 
@@ -127,10 +127,15 @@ def shapes_of(rules: dict, row: template.Row) -> Shapes:
         step=(row.dbu(row.grid.column_pitch_um) // 2, row.dbu(row.grid.row_pitch_um)),
         half={(M1, WIRE): (wire, wire), (M1, FAT): (wire, landing),
               (M1, VIA): (via + rules["V1_c"], via + rules["V1_c1"]),
+              (M1, PIN): (wire, round_up(-(-PIN_AREA // (4 * wire)))),
               (POLY, WIRE): (poly, poly), (POLY, FAT): (pad, pad),
               (M2, WIRE): (metal2, metal2), (M2, VIA): (max(metal2, via + rules["Mn_c"]), via + rules["Mn_c1"])},
         space={M1: rules["M1_b"], POLY: rules["Gat_b"], M2: rules["Mn_b"]},
     )
+
+
+def round_up(value: int) -> int:
+    return -(-value // GRID) * GRID
 
 
 def box_distance(a: db.Box, b: db.Box) -> float:
@@ -156,7 +161,7 @@ def legality(geometry: Geometry, shapes: Shapes):
     legal = {}
 
     # Metal1 keeps M1.e from the wide rails and its margin from the cell sides
-    for kind in (WIRE, FAT, VIA):
+    for kind in (WIRE, FAT, VIA, PIN):
         array = np.zeros((columns, rows), dtype=bool)
         for i in range(columns):
             for j in range(rows):
@@ -276,24 +281,33 @@ def terminals(geometry: Geometry, legal):
 
 
 def route(geometry: Geometry, passes=100, metal2=False):
+    """Route every net; a pin too crowded to reach M1.d is routed again as a bar of that area."""
     shapes = shapes_of(geometry.rules, geometry.row)
     legal = legality(geometry, shapes)
     gate_terminals(geometry, legal)
     nets = terminals(geometry, legal)
     nets.sort(key=lambda net: (net.name in plans.RAILS, -len(net.terminals), net.name))
     grid = Grid(geometry.columns, geometry.row.grid.rows, shapes, legal, fixed_blocks(geometry, shapes), metal2=metal2)
-    try:
-        trees = grid.route(nets, passes=passes)
-        for net in nets:
-            tree = trees[net.name]
-            for group in grid.components(tree):
-                if net.name in plans.RAILS and any(node[1:] in tree.stubs for node in group):
-                    continue
-                grid.extend(trees, net.name, group,
-                            lambda nodes: metal_area(geometry, shapes, tree, nodes) >= PIN_AREA)
-    except RouteError as error:
-        raise LayoutError(f"{geometry.plan.cell}: {error.args[0]}") from None
-    return shapes, nets, trees
+    while True:
+        try:
+            trees = grid.route(nets, passes=passes)
+            for net in nets:
+                tree = trees[net.name]
+                for group in grid.components(tree):
+                    if net.name in plans.RAILS and any(node[1:] in tree.stubs for node in group):
+                        continue
+                    grid.extend(trees, net.name, group,
+                                lambda nodes: metal_area(geometry, shapes, tree, nodes) >= PIN_AREA)
+            return shapes, nets, trees
+        except CrowdedPin as error:
+            pins = [terminal for net in nets if net.name == error.net
+                    for terminal in net.terminals if terminal.name == "pin" and terminal.kind != PIN]
+            if not pins:
+                raise LayoutError(f"{geometry.plan.cell}: {error.args[0]}") from None
+            pins[0].kind = PIN
+            pins[0].candidates = [node for node in pins[0].candidates if legal[(M1, PIN)][node[1], node[2]]]
+        except RouteError as error:
+            raise LayoutError(f"{geometry.plan.cell}: {error.args[0]}") from None
 
 
 def metal_area(geometry: Geometry, shapes: Shapes, tree, nodes) -> int:

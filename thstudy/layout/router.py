@@ -4,19 +4,25 @@ from dataclasses import dataclass, field
 import numpy as np
 
 M1, POLY, M2 = 0, 1, 2
-WIRE, FAT, VIA = 0, 1, 2      # a wire square; a Cont landing or poly pad; a Via1 landing
-TYPES = {M1: (WIRE, FAT, VIA), POLY: (WIRE, FAT), M2: (WIRE, VIA)}
+WIRE, FAT, VIA, PIN = 0, 1, 2, 3   # wire square; Cont landing or poly pad; Via1 landing; pin bar
+TYPES = {M1: (WIRE, FAT, VIA, PIN), POLY: (WIRE, FAT), M2: (WIRE, VIA)}
 
 
 class RouteError(Exception):
     pass
 
 
+class CrowdedPin(RouteError):
+    def __init__(self, net):
+        super().__init__(f"{net}: no free Metal1 to grow a piece to its minimum area")
+        self.net = net
+
+
 @dataclass
 class Terminal:
     name: str
     candidates: list          # (layer, i, j), any one will do
-    kind: int = WIRE          # FAT where a diffusion contact lands
+    kind: int = WIRE          # FAT where a diffusion contact lands, PIN for a pin bar
 
 
 @dataclass
@@ -389,7 +395,7 @@ class Grid:
                     if node not in tree.nodes and self.free(trees, name, M1, WIRE, i + di, j + dj):
                         options.append((abs(di), node))
             if not options:
-                raise RouteError(f"{name}: no free Metal1 to grow a piece to its minimum area")
+                raise CrowdedPin(name)
             node = min(options)[1]
             tree.nodes[node] = WIRE
             group.add(node)
