@@ -15,8 +15,7 @@ build/gds/%.gds: cells/%/*.plan.toml cells/%/*.cdl template/sg13g2_row.toml thst
 	$(PYTHON) -m thstudy.cli gds $*
 
 build/lef/%.lef: build/gds/%.gds thstudy/lef.py
-	@mkdir -p build/lef
-	$(PYTHON) -m thstudy.lef $< $* cells/$*/$*.cdl $@
+	$(PYTHON) -m thstudy.cli lef $*
 
 # committed abstracts, compared with fresh builds by [[rebuilt]]
 views: lef

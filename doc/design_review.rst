@@ -3,7 +3,7 @@ Design review table
 
 This table has one row for each finding of the design review of the plan and one for each case found since. Every row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or states plainly that its part is not built yet. The findings are those of *Design review of the architecture*, and the parts are named as in *Threshold-gate study for SG13G2: architecture*.
 
-A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise.
+A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F6 are cases found while the central cells were drawn.
 
 Findings
 --------
@@ -142,6 +142,36 @@ Findings
      - high
      - The generator meets the rule table as drawn. Metal2 jumpers on Via1 are allowed where Metal1 and poly cannot close a cell, declared as OBS and counted in each datasheet.
      - ``drc`` and ``lvs`` of ``signoff run signoff/central.toml`` on the four central cells; datasheets with Metal2 area are not built yet
+   * - F1
+     - With the PMOS diffusion grown down from 3.16 um, the 1.12 um output PMOS lay 0.29 um inside NWell and its gate 0.28 um inside pSD. Found by ``drc`` (NW.c, pSD.i).
+     - medium
+     - The PMOS anchor is back at 3.18 um, and the routing rows start at 0.46 um on an 85 nm step, so NMOS contacts fall on 0.63 um and PMOS contacts on 3.01 um.
+     - ``drc`` of ``signoff run signoff/central.toml``
+   * - F2
+     - Same-net gaps filled from corner-to-corner spacing edges gave boxes off the 5 nm grid. Found by ``drc`` (offgrid on GatPoly and Metal1).
+     - medium
+     - Fill boxes are rounded outward to the 5 nm grid before they are checked against other nets.
+     - ``drc`` of ``signoff run signoff/central.toml``
+   * - F3
+     - Metal1 pieces cut apart by Metal2 jumpers, and lone pin pads, fell below M1.d. Found by ``drc``.
+     - medium
+     - Every Metal1 piece of a net is grown along free nodes to 0.096 um2. A pin too crowded to grow is routed again as a 0.21 by 0.46 um bar.
+     - ``drc`` of ``signoff run signoff/central.toml``
+   * - F4
+     - The sleep-gated output pull-up of the first CDL (two 1.12 um PMOS) lets X rise to 0.80 VDD on wake in ``th23m_1`` with C alone high, far past the 0.3 VDD limit.
+     - high
+     - Both output PMOS are 0.32 um in ``th22m_1`` and ``th23m_1``. A schematic probe with 1 fF on X gave 0.20 and 0.28 VDD at 0.30 and 0.40 um for ``th23m_1`` at the typical corner. 0.32 um is the narrowest PMOS whose diffusion takes a contact on the row grid.
+     - the reason is in each CDL; the ``wake_th22m_1_peak`` and ``wake_th23m_1_peak`` rows of ``signoff/central.toml`` stand in signoff/pending until the wake bench exists
+   * - F5
+     - A 0.16 um signal pin cannot hold a Via1 landing (0.21 by 0.29 um in the platform's via definitions), so a block router must widen it toward a neighbour.
+     - medium
+     - Every signal pin holds one Via1 landing, drawn by the router as part of the net.
+     - ``lef`` of ``signoff run signoff/central.toml``; pin access in a routed block waits for the central block
+   * - F6
+     - ``th23_1`` and ``th23m_1`` did not close on Metal1 and poly alone in the orders searched, against the aim of no Metal2.
+     - medium
+     - Short vertical Metal2 jumpers on Via1, declared as OBS in the LEF. The Metal2 area of each cell is given in the README.
+     - ``lef`` and ``drc`` of ``signoff run signoff/central.toml``; the aim stays open in the review table
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -90,3 +90,37 @@ def test_rules_garbled_and_short(tmp_path):
     path.write_text(json.dumps({"techParams": {"M1_a": 0.16}}))
     with pytest.raises(rules.RulesError, match="is missing"):
         rules.load(tmp_path)
+
+
+# SAME-NET GAPS
+
+def test_mend_fills_a_notch_on_the_grid():
+    region = db.Region()
+    region.insert(db.Box(0, 0, 160, 600))
+    region.insert(db.Box(260, 650, 420, 1250))        # 112 nm corner to corner, so the check's edges end off the grid
+    region.insert(db.Box(0, 0, 700, 160))
+    region.insert(db.Box(540, 0, 700, 1250))
+    assert any(pair.bbox().left % build.GRID for pair in region.merged().space_check(180).each())
+    mended = build.mend(region, 160, 180, db.Region(), None, 70)
+    assert mended.space_check(180).is_empty()
+    for polygon in mended.each():
+        for point in polygon.each_point_hull():
+            assert point.x % build.GRID == 0 and point.y % build.GRID == 0
+
+
+def test_mend_refuses_to_touch_another_net():
+    region = db.Region()
+    region.insert(db.Box(0, 0, 160, 600))
+    region.insert(db.Box(260, 0, 420, 600))
+    other = db.Region(db.Box(180, 700, 240, 900))     # a foreign wire just above the gap
+    with pytest.raises(build.MendError):
+        build.mend(region, 160, 180, other, None, 70)
+
+
+def test_mend_keeps_poly_off_diffusion():
+    region = db.Region()
+    region.insert(db.Box(0, 0, 130, 600))
+    region.insert(db.Box(230, 0, 360, 600))
+    activ = db.Region(db.Box(130, 650, 230, 800))      # diffusion 50 nm above the gap
+    with pytest.raises(build.MendError):
+        build.mend(region, 130, 180, db.Region(), activ, 70)

@@ -14,11 +14,25 @@ EDGE_MARGIN = {"Metal1": 90, "GatPoly": 90, "Metal2": 105}    # half of M1.b, Ga
 
 
 GRID = 5               # nm, the manufacturing grid
+MEND_ATTEMPTS = 4
+MEND_ROUNDS = 8
 PIN_AREA = 96000       # nm2: M1.d with room
+# Every signal pin holds a Via1 landing (0.21 by 0.29 um), so a block router can reach it
+# from Metal2 without widening the pin toward a neighbour.
 
 
 class LayoutError(Exception):
     pass
+
+
+class MendError(LayoutError):
+    """A same-net gap that cannot be filled, with the fill that failed."""
+
+    def __init__(self, message, fill=None):
+        super().__init__(message)
+        self.fill = fill
+        self.net = None
+        self.level = None
 
 
 @dataclass
@@ -127,7 +141,7 @@ def shapes_of(rules: dict, row: template.Row) -> Shapes:
         step=(row.dbu(row.grid.column_pitch_um) // 2, row.dbu(row.grid.row_pitch_um)),
         half={(M1, WIRE): (wire, wire), (M1, FAT): (wire, landing),
               (M1, VIA): (via + rules["V1_c"], via + rules["V1_c1"]),
-              (M1, PIN): (wire, round_up(-(-PIN_AREA // (4 * wire)))),
+              (M1, PIN): (via + rules["V1_c"], round_up(-(-PIN_AREA // (4 * (via + rules["V1_c"]))))),
               (POLY, WIRE): (poly, poly), (POLY, FAT): (pad, pad),
               (M2, WIRE): (metal2, metal2), (M2, VIA): (max(metal2, via + rules["Mn_c"]), via + rules["Mn_c1"])},
         space={M1: rules["M1_b"], POLY: rules["Gat_b"], M2: rules["Mn_b"]},
@@ -201,6 +215,8 @@ def gate_terminals(geometry: Geometry, legal):
     plan, row, rules = geometry.plan, geometry.row, geometry.rules
     length = row.dbu(row.devices.gate_length_um)
     endcap = rules["Gat_c"]
+    geometry.gate_terminals.clear()
+    geometry.gate_poly.clear()
     for kind, (slots, gates) in plan.rows.items():
         for index, name in enumerate(gates):
             if name is None:
@@ -271,23 +287,28 @@ def terminals(geometry: Geometry, legal):
             rail_row = min(j for j in range(row.grid.rows) if legal[(M1, WIRE)][:, j].any())
         elif net == "VDD":
             rail_row = max(j for j in range(row.grid.rows) if legal[(M1, WIRE)][:, j].any())
-        if net in ports and net not in plans.RAILS and not any(item.kind == FAT for item in items):
-            anywhere = [(M1, i, j) for i in range(geometry.columns) for j in range(row.grid.rows) if legal[(M1, WIRE)][i, j]]
-            items.append(Terminal("pin", anywhere))
+        if net in ports and net not in plans.RAILS:
+            anywhere = [(M1, i, j) for i in range(geometry.columns) for j in range(row.grid.rows) if legal[(M1, VIA)][i, j]]
+            items.append(Terminal("pin", anywhere, VIA))
         if len(items) < 2 and rail_row is None:
             continue
         nets.append(Net(net, items, rail_row))
     return nets
 
 
-def route(geometry: Geometry, passes=100, metal2=False):
-    """Route every net; a pin too crowded to reach M1.d is routed again as a bar of that area."""
+def route(geometry: Geometry, passes=100, metal2=False, avoid=None, retries=0):
+    """Route every net; a pin too crowded to reach M1.d is routed again as a bar of that area.
+
+    With retries, a negotiation that ends in clashes starts again with the clashing nets first.
+    """
     shapes = shapes_of(geometry.rules, geometry.row)
     legal = legality(geometry, shapes)
     gate_terminals(geometry, legal)
     nets = terminals(geometry, legal)
     nets.sort(key=lambda net: (net.name in plans.RAILS, -len(net.terminals), net.name))
     grid = Grid(geometry.columns, geometry.row.grid.rows, shapes, legal, fixed_blocks(geometry, shapes), metal2=metal2)
+    grid.avoid = avoid or {}
+    attempt = 0
     while True:
         try:
             trees = grid.route(nets, passes=passes)
@@ -307,7 +328,11 @@ def route(geometry: Geometry, passes=100, metal2=False):
             pins[0].kind = PIN
             pins[0].candidates = [node for node in pins[0].candidates if legal[(M1, PIN)][node[1], node[2]]]
         except RouteError as error:
-            raise LayoutError(f"{geometry.plan.cell}: {error.args[0]}") from None
+            if attempt >= retries or not grid.clashing:
+                raise LayoutError(f"{geometry.plan.cell}: {error.args[0]}") from None
+            attempt += 1
+            first = set(grid.clashing)
+            nets.sort(key=lambda net: net.name not in first)
 
 
 def metal_area(geometry: Geometry, shapes: Shapes, tree, nodes) -> int:
@@ -319,26 +344,44 @@ def metal_area(geometry: Geometry, shapes: Shapes, tree, nodes) -> int:
 
 # DRAWING
 
+def touches(fill: db.Region, others: db.Region, space: int) -> bool:
+    return not (fill & others).is_empty() or not fill.separation_check(others, space).is_empty()
+
+
+def keep_clear(others: db.Region, space: int) -> db.Region:
+    """Other nets grown by the spacing, kept rectilinear and on the grid."""
+    zone = db.Region()
+    for polygon in others.merged().decompose_trapezoids_to_region().each():
+        zone.insert(polygon.bbox().enlarged(round_up(space), round_up(space)))
+    return zone.merged()
+
+
 def mend(region: db.Region, width: int, space: int, others: db.Region, keep_out: db.Region | None, keep_out_space: int):
     """Fill same-net notches and gaps below the spacing rule, where the fill stays clear of others."""
     region = region.merged()
-    for _ in range(4):
+    for _ in range(MEND_ROUNDS):
         pairs = list(region.space_check(space).each()) + list(region.width_check(width).each())
         if not pairs:
             return region
         fill = db.Region()
         for pair in pairs:
             box = pair.bbox()
-            fill.insert(db.Box(box.left // GRID * GRID, box.bottom // GRID * GRID,
-                               -(-box.right // GRID) * GRID, -(-box.top // GRID) * GRID))
+            grow_x = -(-max(width - box.width(), 0) // 2)
+            grow_y = -(-max(width - box.height(), 0) // 2)
+            fill.insert(db.Box((box.left - grow_x) // GRID * GRID, (box.bottom - grow_y) // GRID * GRID,
+                               -(-(box.right + grow_x) // GRID) * GRID, -(-(box.top + grow_y) // GRID) * GRID))
         fill.merge()
-        if not (fill & others).is_empty() or not fill.separation_check(others, space).is_empty():
-            raise LayoutError("a same-net gap cannot be filled without touching another net")
-        if keep_out is not None and (not (fill & keep_out).is_empty()
-                                     or not fill.separation_check(keep_out, keep_out_space).is_empty()):
-            raise LayoutError("a poly gap cannot be filled without nearing diffusion")
+        if touches(fill, others, space):
+            # fill only what keeps the spacing, and let the next round judge what is left
+            fill = (fill - keep_clear(others, space)).merged()
+            if fill.is_empty() or touches(fill, others, space):
+                raise MendError("a same-net gap cannot be filled without touching another net", fill)
+        if keep_out is not None and touches(fill, keep_out, keep_out_space):
+            fill = (fill - keep_clear(keep_out, keep_out_space)).merged()
+            if fill.is_empty() or touches(fill, keep_out, keep_out_space):
+                raise MendError("a poly gap cannot be filled without nearing diffusion", fill)
         region = (region + fill).merged()
-    raise LayoutError("same-net gaps remain after four fills")
+    raise MendError(f"same-net gaps remain after {MEND_ROUNDS} fills", fill)
 
 
 def draw(geometry: Geometry, shapes: Shapes, nets, trees) -> db.Layout:
@@ -406,9 +449,6 @@ def draw(geometry: Geometry, shapes: Shapes, nets, trees) -> db.Layout:
     activ = db.Region()
     for box in geometry.all_activ():
         activ.insert(box)
-    gate_core = db.Region()
-    for net, box in geometry.gate_poly:
-        gate_core.insert(box)
     for level, space, width, layer_name in ((M1, rules["M1_b"], rules["M1_a"], "Metal1"),
                                              (POLY, rules["Gat_b"], rules["Gat_a"], "GatPoly"),
                                              (M2, rules["Mn_b"], rules["Mn_a"], "Metal2")):
@@ -420,8 +460,10 @@ def draw(geometry: Geometry, shapes: Shapes, nets, trees) -> db.Layout:
             try:
                 regions[level][name] = mend(regions[level][name], width, space, others,
                                             activ if level == POLY else None, rules["Gat_d"])
-            except LayoutError as error:
-                raise LayoutError(f"{plan.cell}: {name} on {layer_name}: {error.args[0]}") from None
+            except MendError as error:
+                error.args = (f"{plan.cell}: {name} on {layer_name}: {error.args[0]}",)
+                error.net, error.level = name, level
+                raise
         merged = db.Region()
         for region in regions[level].values():
             merged += region
@@ -467,8 +509,24 @@ def build(plan_path, out_path=None) -> db.Layout:
     except kit_rules.RulesError as error:
         raise LayoutError(str(error)) from None
     geometry = measure(plan, row, rules)
-    shapes, nets, trees = route(geometry, metal2=plan.metal2)
-    layout = draw(geometry, shapes, nets, trees)
+
+    # a gap that cannot be filled makes its net's nodes there dearer, and the cell is routed again
+    avoid = {}
+    for attempt in range(MEND_ATTEMPTS):
+        shapes, nets, trees = route(geometry, metal2=plan.metal2, avoid=avoid, retries=plan.retries)
+        try:
+            layout = draw(geometry, shapes, nets, trees)
+            break
+        except MendError as error:
+            if attempt == MEND_ATTEMPTS - 1:
+                raise
+            extra = avoid.setdefault(error.net, {})
+            for node, kind in trees[error.net].nodes.items():
+                if node[0] == error.level:
+                    box = db.Region(node_box(geometry, shapes, node[0], kind, node[1], node[2]))
+                    if not box.separation_check(error.fill, shapes.space[node[0]] + 1).is_empty() or \
+                            not (box & error.fill).is_empty():
+                        extra[node] = extra.get(node, 0.0) + 20.0
     if out_path:
         Path(out_path).parent.mkdir(parents=True, exist_ok=True)
         layout.write(str(out_path))

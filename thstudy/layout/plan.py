@@ -24,6 +24,7 @@ class Plan:
     rows: dict               # "n" or "p" -> (slots, gates); gates hold device names or None
     search: str = ""         # the command and seed that found the device order
     metal2: bool = False     # Metal2 jumpers allowed
+    retries: int = 0         # negotiations started again with the clashing nets first
     left: int = 0            # spare wiring columns before the first slot
     right: int = 0           # and after the last
 
@@ -67,7 +68,7 @@ def load(path: str | Path) -> Plan:
     except tomllib.TOMLDecodeError as error:
         raise PlanError(f"{path}: {error}") from None
 
-    known = {"cell", "schematic", "pmos", "nmos", "search", "left", "right", "metal2"}
+    known = {"cell", "schematic", "pmos", "nmos", "search", "left", "right", "metal2", "retries"}
     unknown = set(data) - known
     if unknown:
         raise PlanError(f"{path}: unknown keys {sorted(unknown)}")
@@ -84,7 +85,7 @@ def load(path: str | Path) -> Plan:
     rows = {"p": parse_row(data["pmos"], f"{path}: pmos"), "n": parse_row(data["nmos"], f"{path}: nmos")}
     plan = Plan(data["cell"], subckt, rows, search=str(data.get("search", "")),
                 left=int(data.get("left", 0)), right=int(data.get("right", 0)),
-                metal2=bool(data.get("metal2", False)))
+                metal2=bool(data.get("metal2", False)), retries=int(data.get("retries", 0)))
     check(plan, path)
     return plan
 

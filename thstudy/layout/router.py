@@ -104,6 +104,8 @@ class Grid:
         self.kernels = {(layer, a, b): kernel(shapes, layer, a, b)
                         for layer in self.layers for a in TYPES[layer] for b in TYPES[layer]}
         self.kernel_sets = {key: set(value) for key, value in self.kernels.items()}
+        self.avoid = {}                   # net -> node -> extra cost, where a same-net gap could not be filled
+        self.clashing = []                # nets left clashing by the last negotiation
         self.last = None
 
     # OCCUPANCY
@@ -169,6 +171,7 @@ class Grid:
         self.last = trees
         names = sorted({name for (layer, kind), nodes in clashes.items() for node in nodes
                         for name, tree in trees.items() if (layer, *node) in tree.nodes})
+        self.clashing = names
         raise RouteError(f"nets {names} still clash after {passes} passes")
 
     def wanted(self, nets):
@@ -180,7 +183,13 @@ class Grid:
                     continue
                 for node in terminal.candidates:
                     claims.setdefault(node, set()).add(net.name)
-        return {net.name: {node: 2.0 for node, names in claims.items() if names - {net.name}} for net in nets}
+        result = {}
+        for net in nets:
+            extra = {node: 2.0 for node, names in claims.items() if names - {net.name}}
+            for node, value in self.avoid.get(net.name, {}).items():
+                extra[node] = extra.get(node, 0.0) + value
+            result[net.name] = extra
+        return result
 
     def clashes(self, trees, total, own):
         found = {}

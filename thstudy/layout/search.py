@@ -176,14 +176,15 @@ def columns_greedy(subckt, rng):
 
 # SEARCH
 
-def plan_text(cell, pmos, nmos, left, right, metal2, search):
-    return (f'cell = "{cell}"\n'
+def plan_text(cell, pmos, nmos, left, right, metal2, search, retries=0):
+    text = (f'cell = "{cell}"\n'
             f'search = "{search}"\n'
             f'pmos = "{pmos}"\n'
             f'nmos = "{nmos}"\n'
             f"left = {left}\n"
             f"right = {right}\n"
             f"metal2 = {'true' if metal2 else 'false'}\n")
+    return text + (f"retries = {retries}\n" if retries else "")
 
 
 def attempt(job):
@@ -201,7 +202,7 @@ def attempt(job):
 
 
 def search(cell, folder, seed, tries, spares=((0, 0), (1, 1), (0, 1), (1, 0)), workers=None, limit=None, progress=None,
-           metal2_options=(False, True), method="align"):
+           metal2_options=(False, True), method="align", retries=0):
     """Random device orders, aligned and ranked by width, each routed until the narrowest one closes."""
     rng = random.Random(seed)
     subckt = cdl.read(Path(folder) / f"{cell}.cdl", cell)
@@ -223,7 +224,9 @@ def search(cell, folder, seed, tries, spares=((0, 0), (1, 1), (0, 1), (1, 0)), w
     command += {(False,): " --metal2 no", (True,): " --metal2 only"}.get(tuple(metal2_options), "")
     if method != "align":
         command += f" --method {method}"
-    jobs = [(cell, str(folder), plan_text(cell, pmos, nmos, left, right, metal2, command))
+    if retries:
+        command += f" --retries {retries}"
+    jobs = [(cell, str(folder), plan_text(cell, pmos, nmos, left, right, metal2, command, retries))
             for metal2 in metal2_options
             for value, columns, pmos, nmos in ranked[:limit] for left, right in spares]
     workers = workers or max(os.cpu_count() - 1, 1)
