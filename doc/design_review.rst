@@ -3,7 +3,7 @@ Design review table
 
 This table has one row for each finding of the design review of the plan and one for each case found since. Every row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or states plainly that its part is not built yet. The findings are those of *Design review of the architecture*, and the parts are named as in *Threshold-gate study for SG13G2: architecture*.
 
-A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F6 are cases found while the central cells were drawn.
+A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F7 are cases found while the central cells were drawn.
 
 Findings
 --------
@@ -170,8 +170,13 @@ Findings
    * - F6
      - ``th23_1`` and ``th23m_1`` did not close on Metal1 and poly alone in the orders searched, against the aim of no Metal2.
      - medium
-     - Short vertical Metal2 jumpers on Via1, declared as OBS in the LEF. The Metal2 area of each cell is given in the README.
-     - ``lef`` and ``drc`` of ``signoff run signoff/central.toml``; the aim stays open in the review table
+     - Vertical Metal2 jumpers on Via1, declared as OBS in the LEF: 1.38 um2 in ``th23_1`` and 0.94 um2 in ``th23m_1``, as listed in the README. The aim of no Metal2 is not met for these two cells.
+     - ``lef`` and ``drc`` of ``signoff run signoff/central.toml``
+   * - F7
+     - A same-net notch next to another net could not be filled, because the fill was the whole box of the spacing error. Found while routing ``th23m_1``, and by the unit test of the fill on a notch with a foreign wire above it.
+     - medium
+     - A fill that would break spacing to another net, or come near diffusion on poly, is cut back to what keeps the spacing, and the next round judges what is left. A fill thinner than the width rule is widened to it.
+     - ``tests/test_cells.py`` (the three ``mend`` tests) and ``drc`` of ``signoff run signoff/central.toml``
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -19,12 +19,14 @@ The project needs the machine's `signoff` command, the IHP SG13G2 PDK under `$PD
 
 ## Cells
 
-| Cell | Function | Transistors | Width (sites) |
-|---|---|---|---|
-| `th22_1` | static TH22 | 12 | 10 |
-| `th22m_1` | sleep-gated TH22 | 11 | 10 |
-| `th23_1` | static TH23 | 18 | |
-| `th23m_1` | sleep-gated TH23 | 17 | |
+| Cell | Function | Transistors | Width (sites) | Area (um2) | Metal2 jumpers (um2) |
+|---|---|---|---|---|---|
+| `th22_1` | static TH22 | 12 | 10 | 18.14 | none |
+| `th22m_1` | sleep-gated TH22 | 11 | 10 | 18.14 | none |
+| `th23_1` | static TH23 | 18 | 15 | 27.22 | 1.38 |
+| `th23m_1` | sleep-gated TH23 | 17 | 12 | 21.77 | 0.94 |
+
+The widths and areas are those that `make all` draws from the committed plans, and `signoff run signoff/central.toml` reports the same areas. Each Metal2 jumper is declared as OBS in the cell's LEF.
 
 Each cell folder `cells/CELL/` holds the CDL, written apart from the layout, and the cell plan: the device order in the PMOS and NMOS rows, found by `thstudy search CELL` with the seed recorded in the plan. `make all` routes each plan again on Metal1 and poly (and on Metal2 jumpers where the plan allows them) and writes a flat GDS with one top cell.
 
