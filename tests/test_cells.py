@@ -113,8 +113,9 @@ def test_mend_refuses_to_touch_another_net():
     region.insert(db.Box(0, 0, 160, 600))
     region.insert(db.Box(260, 0, 420, 600))
     other = db.Region(db.Box(180, 700, 240, 900))     # a foreign wire just above the gap
-    with pytest.raises(build.MendError):
+    with pytest.raises(build.MendError, match="touching another net|gaps remain") as caught:
         build.mend(region, 160, 180, other, None, 70)
+    assert not build.touches(caught.value.fill, other, 180)
 
 
 def test_mend_keeps_poly_off_diffusion():
@@ -122,5 +123,6 @@ def test_mend_keeps_poly_off_diffusion():
     region.insert(db.Box(0, 0, 130, 600))
     region.insert(db.Box(230, 0, 360, 600))
     activ = db.Region(db.Box(130, 650, 230, 800))      # diffusion 50 nm above the gap
-    with pytest.raises(build.MendError):
+    with pytest.raises(build.MendError, match="nearing diffusion|gaps remain") as caught:
         build.mend(region, 130, 180, db.Region(), activ, 70)
+    assert not build.touches(caught.value.fill, activ, 70)

@@ -91,3 +91,21 @@ def test_align_pairs_equal_gates():
     n_row = [("N0", "u", "v", "B")]
     columns = search.align(p_row, n_row)
     assert ((p_row[1], n_row[0]) in columns) and len(columns) == 2
+
+
+def test_columns_place_every_device_once():
+    import random
+    from thstudy import cdl
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    subckt = cdl.read(root / "cells" / "th23m_1" / "th23m_1.cdl", "th23m_1")
+    columns = search.columns_greedy(subckt, random.Random(3))
+    placed = [item[0] for column in columns for item in column if item]
+    assert sorted(placed) == sorted(device.name for device in subckt.devices)
+
+
+def test_score_counts_density_in_both_orders():
+    spread = [(("P0", "a", "x", "g"), None), (None, None), (("P1", "x", "a", "g"), None)]
+    tight = [(("P0", "a", "x", "g"), None), (("P1", "x", "a", "g"), None), (None, None)]
+    assert search.score(tight) < search.score(spread)
+    assert search.score(list(reversed(tight))) < search.score(spread)

@@ -94,19 +94,15 @@ def candidate(subckt, rng, method="align"):
         columns = columns_greedy(subckt, rng)
         if columns is None:
             return None
-        for _ in range(rng.choice((0, 0, 1, 1, 2))):
-            columns.insert(rng.randrange(len(columns) + 1), (None, None))
-        pmos = row_text([column[0] for column in columns])
-        nmos = row_text([column[1] for column in columns])
-        if pmos is None or nmos is None:
-            return None
-        return score(columns), len(columns), pmos, nmos
-    p_row = chains([d for d in subckt.devices if d.kind == "p"], rng)
-    n_row = chains([d for d in subckt.devices if d.kind == "n"], rng)
-    if rng.random() < 0.5:
-        n_row.reverse()
-        n_row = [None if item is None else (item[0], item[2], item[1], item[3]) for item in n_row]
-    columns = align(p_row, n_row)
+    else:
+        p_row = chains([d for d in subckt.devices if d.kind == "p"], rng)
+        n_row = chains([d for d in subckt.devices if d.kind == "n"], rng)
+        if rng.random() < 0.5:
+            n_row.reverse()
+            n_row = [None if item is None else (item[0], item[2], item[1], item[3]) for item in n_row]
+        columns = align(p_row, n_row)
+
+    # a few empty columns, as room for wiring
     for _ in range(rng.choice((0, 0, 1, 1, 2))):
         columns.insert(rng.randrange(len(columns) + 1), (None, None))
     pmos = row_text([column[0] for column in columns])
