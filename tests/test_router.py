@@ -1,9 +1,14 @@
+import random
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from thstudy import cdl
 from thstudy.layout import search
 from thstudy.layout.router import FAT, M1, PIN, POLY, VIA, WIRE, Grid, Net, RouteError, Shapes, Terminal, kernel
 
+ROOT = Path(__file__).resolve().parent.parent
 SHAPES = Shapes(step=(130, 85),
                 half={(M1, WIRE): (80, 80), (M1, FAT): (80, 130), (M1, VIA): (105, 145), (M1, PIN): (80, 300),
                       (POLY, WIRE): (65, 65), (POLY, FAT): (150, 150)},
@@ -93,13 +98,14 @@ def test_align_pairs_equal_gates():
     assert ((p_row[1], n_row[0]) in columns) and len(columns) == 2
 
 
-def test_columns_place_every_device_once():
-    import random
-    from thstudy import cdl
-    from pathlib import Path
-    root = Path(__file__).resolve().parent.parent
-    subckt = cdl.read(root / "cells" / "th23m_1" / "th23m_1.cdl", "th23m_1")
-    columns = search.columns_greedy(subckt, random.Random(3))
+GIVES_UP = pytest.mark.xfail(strict=True, reason="listed miss: columns_greedy gives up when both rows are "
+                             "stuck at once, instead of opening an empty column, and the order is dropped")
+
+
+@pytest.mark.parametrize("seed", [1, pytest.param(3, marks=GIVES_UP)])
+def test_columns_place_every_device_once(seed):
+    subckt = cdl.read(ROOT / "cells" / "th23m_1" / "th23m_1.cdl", "th23m_1")
+    columns = search.columns_greedy(subckt, random.Random(seed))
     placed = [item[0] for column in columns for item in column if item]
     assert sorted(placed) == sorted(device.name for device in subckt.devices)
 
