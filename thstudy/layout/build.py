@@ -11,14 +11,10 @@ from thstudy.layout import rules as kit_rules
 from thstudy.layout.router import FAT, M1, M2, PIN, POLY, VIA, WIRE, CrowdedPin, Grid, Net, RouteError, Shapes, Terminal
 
 EDGE_MARGIN = {"Metal1": 90, "GatPoly": 90, "Metal2": 105}    # half of M1.b, Gat.b and Mn.b, so any two cells abut
-
-
 GRID = 5               # nm, the manufacturing grid
-MEND_ATTEMPTS = 4
-MEND_ROUNDS = 8
+MEND_ATTEMPTS = 4      # routings of one cell while same-net gaps cannot be filled
+MEND_ROUNDS = 8        # fills of one net and layer
 PIN_AREA = 96000       # nm2: M1.d with room
-# Every signal pin holds a Via1 landing (0.21 by 0.29 um), so a block router can reach it
-# from Metal2 without widening the pin toward a neighbour.
 
 
 class LayoutError(Exception):
@@ -110,7 +106,6 @@ def measure(plan: plans.Plan, row: template.Row, rules: dict) -> Geometry:
                 boxes.append(db.Box(left, low_w, right, high_w))
             geometry.activ[(kind, index)] = boxes
             geometry.narrow[(kind, index)] = (low, high)
-            edge = high if kind == "n" else low
             far = geometry.span(kind, wide)[1 if kind == "n" else 0]
             if (kind == "n" and far > limits["n"]) or (kind == "p" and far < limits["p"]):
                 raise LayoutError(f"{plan.cell}: {kind}mos diffusion reaches {far} nm, past {limits[kind]}")
@@ -287,6 +282,7 @@ def terminals(geometry: Geometry, legal):
             rail_row = min(j for j in range(row.grid.rows) if legal[(M1, WIRE)][:, j].any())
         elif net == "VDD":
             rail_row = max(j for j in range(row.grid.rows) if legal[(M1, WIRE)][:, j].any())
+        # a signal pin holds a Via1 landing, so a block router reaches it without widening it
         if net in ports and net not in plans.RAILS:
             anywhere = [(M1, i, j) for i in range(geometry.columns) for j in range(row.grid.rows) if legal[(M1, VIA)][i, j]]
             items.append(Terminal("pin", anywhere, VIA))
