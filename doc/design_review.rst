@@ -160,7 +160,7 @@ Findings
    * - F4
      - The sleep-gated output pull-up of the first CDL (two 1.12 um PMOS) lets X rise to 0.80 VDD on wake in ``th23m_1`` with C alone high, far past the 0.3 VDD limit.
      - high
-     - Both output PMOS are 0.32 um in ``th22m_1`` and ``th23m_1``. A schematic probe with 1 fF on X gave 0.20 and 0.28 VDD at 0.30 and 0.40 um for ``th23m_1`` at the typical corner. 0.32 um is the narrowest PMOS whose diffusion takes a contact on the row grid.
+     - Both output PMOS are 0.32 um in ``th22m_1`` and ``th23m_1``. The plan's schematic probe gave 0.11 to 0.20 VDD with 0.3 um and 1 fF on X, and 0.32 um is the narrowest PMOS whose diffusion takes a contact on the row grid.
      - the reason is in each CDL; the ``wake_th22m_1_peak`` and ``wake_th23m_1_peak`` rows of ``signoff/central.toml`` stand in signoff/pending until the wake bench exists
    * - F5
      - A 0.16 um signal pin cannot hold a Via1 landing (0.21 by 0.29 um in the platform's via definitions), so a block router must widen it toward a neighbour.

@@ -26,9 +26,10 @@ MN4 n2 B VSS VSS sg13_lv_nmos w=0.54u l=0.13u
 MN5 xb SLEEP VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 * output stage with its own header and sleep device
 * The two series PMOS are 0.32 um so that X stays below 0.3 VDD when SLEEP falls with
-* the set function false. A schematic probe with 1 fF on X gave worst peaks at the typical
-* corner of 0.20 and 0.28 VDD for th23m_1 (C alone high) with 0.30 and 0.40 um, against
-* 0.80 VDD with 1.12 um. 0.32 um is the narrowest PMOS whose diffusion takes a contact.
+* the set function false. The schematic probe of th23m_1 in the plan ("Threshold-gate study
+* for SG13G2: architecture", section "Sleep-gated (MTNCL) topology") gave 0.58 to 0.80 VDD
+* with 1.12 um, 0.22 to 0.37 VDD with 0.5 um and 0.11 to 0.20 VDD with 0.3 um, with 1 fF
+* on X. 0.32 um is the narrowest PMOS whose diffusion takes a contact on the row grid.
 * The wake bench measures the extracted cells.
 MP7 nv xb VDD VDD sg13_lv_pmos w=0.32u l=0.13u
 MP8 X SLEEP nv VDD sg13_lv_pmos w=0.32u l=0.13u
