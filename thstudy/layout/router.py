@@ -34,7 +34,7 @@ class Net:
 
 @dataclass
 class Tree:
-    nodes: dict = field(default_factory=dict)      # (layer, i, j) -> WIRE, FAT or VIA
+    nodes: dict = field(default_factory=dict)      # (layer, i, j) -> WIRE, FAT, VIA or PIN
     contacts: dict = field(default_factory=dict)   # terminal index -> (layer, i, j)
     cuts: set = field(default_factory=set)         # (layer below, i, j): poly contacts and Via1
     stubs: list = field(default_factory=list)      # (i, j) dropping into the rail
@@ -106,7 +106,6 @@ class Grid:
         self.kernel_sets = {key: set(value) for key, value in self.kernels.items()}
         self.avoid = {}                   # net -> node -> extra cost, where a same-net gap could not be filled
         self.clashing = []                # nets left clashing by the last negotiation
-        self.last = None
 
     # OCCUPANCY
 
@@ -120,8 +119,8 @@ class Grid:
             occupied.setdefault((layer, kind), []).append((i, j))
         for (layer, kind), nodes in occupied.items():
             grid = np.zeros((self.columns, self.rows))
-            rows, cols = zip(*nodes)
-            grid[list(rows), list(cols)] = 1.0
+            across, up = zip(*nodes)
+            grid[list(across), list(up)] = 1.0
             for victim in TYPES[layer]:
                 target = maps[(layer, victim)]
                 for di, dj in self.kernels[(layer, kind, victim)]:
@@ -161,14 +160,12 @@ class Grid:
 
             clashes = self.clashes(trees, total, own)
             if not clashes:
-                self.last = trees
                 return trees
             for key, nodes in clashes.items():
                 for node in nodes:
                     history[key][node] += 1.0
             pressure *= 1.5
 
-        self.last = trees
         names = sorted({name for (layer, kind), nodes in clashes.items() for node in nodes
                         for name, tree in trees.items() if (layer, *node) in tree.nodes})
         self.clashing = names
