@@ -168,9 +168,9 @@ Findings
      - Every signal pin holds one Via1 landing, drawn by the router as part of the net.
      - ``lef`` of ``signoff run signoff/central.toml``; pin access in a routed block waits for the central block
    * - F6
-     - ``th23_1`` and ``th23m_1`` did not close on Metal1 and poly alone in the orders searched, against the aim of no Metal2.
+     - ``th23_1`` did not close on Metal1 and poly alone in the 240 orders and spare-column choices searched, against the aim of no Metal2. ``th23m_1`` closed without Metal2 at 16 sites, against 12 sites with three jumpers.
      - medium
-     - Vertical Metal2 jumpers on Via1, declared as OBS in the LEF: 1.38 um2 in ``th23_1`` and 0.94 um2 in ``th23m_1``, as listed in the README. The aim of no Metal2 is not met for these two cells.
+     - ``th23_1`` carries five vertical Metal2 jumpers on Via1 (1.38 um2), declared as OBS in its LEF. ``th23m_1`` is drawn without Metal2, at the larger width. The aim of no Metal2 is not met for ``th23_1``.
      - ``lef`` and ``drc`` of ``signoff run signoff/central.toml``
    * - F7
      - A same-net notch next to another net could not be filled, because the fill was the whole box of the spacing error. Found while routing ``th23m_1``, and by the unit test of the fill on a notch with a foreign wire above it.

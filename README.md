@@ -24,7 +24,7 @@ The project needs the machine's `signoff` command, the IHP SG13G2 PDK under `$PD
 | `th22_1` | static TH22 | 12 | 10 | 18.14 | none |
 | `th22m_1` | sleep-gated TH22 | 11 | 10 | 18.14 | none |
 | `th23_1` | static TH23 | 18 | 15 | 27.22 | 1.38 |
-| `th23m_1` | sleep-gated TH23 | 17 | 12 | 21.77 | 0.94 |
+| `th23m_1` | sleep-gated TH23 | 17 | 16 | 29.03 | none |
 
 The widths and areas are those that `make all` draws from the committed plans, and `signoff run signoff/central.toml` reports the same areas. Each Metal2 jumper is declared as OBS in the cell's LEF.
 
