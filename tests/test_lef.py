@@ -177,3 +177,14 @@ def test_main_fails_on_error(tmp_path, capsys):
     cdl.write_text(CDL)
     assert main([str(gds), CELL, str(cdl), str(tmp_path / "a.lef")]) != 0
     assert "no Metal1 under it" in capsys.readouterr().err
+
+
+def test_metal2_jumper_is_an_obstruction(tmp_path):
+    def add_jumper(layout, top):
+        top.shapes(layout.layer(10, 0)).insert(db.Box(1160, 600, 1360, 3000))
+
+    text = write_lef(build(tmp_path, add_jumper), CELL, PINS, tmp_path / "a.lef", "test")
+    obstruction = text.split("  OBS\n")[1].split("  END\n")[0]
+    assert "LAYER Metal2 ;" in obstruction
+    assert "RECT 1.16 0.6 1.36 3 ;" in obstruction.split("LAYER Metal2 ;")[1]
+    assert all("Metal2" not in block for block in text.split("  OBS\n")[0].split("  PIN ")[1:])

@@ -13,7 +13,7 @@ LIMIT_UM = 50.0  # anything larger is a length written in nm
 SYMMETRIES = {"X", "Y", "R90"}
 
 # Keys ending in one of these must be strictly positive; other *_um keys are edges.
-POSITIVE_SUFFIXES = ("width_um", "height_um", "pitch_um", "overhang_um", "length_um", "wire_um")
+POSITIVE_SUFFIXES = ("width_um", "height_um", "pitch_um", "overhang_um", "length_um")
 NEGATIVE_KEYS = {"psd.tie_bottom_um"}  # edge below the VSS rail centre
 
 
@@ -78,7 +78,6 @@ class Grid:
     row_pitch_um: float
     first_row_um: float
     rows: int
-    wire_um: float
 
 
 @dataclass(frozen=True)

@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from thstudy import cdl
@@ -114,11 +114,3 @@ def check(plan: Plan, where) -> None:
     doubled = sorted({name for name in placed if placed.count(name) > 1})
     if missing or doubled:
         raise PlanError(f"{where}: devices not placed {missing}, placed twice {doubled}")
-
-
-
-def column_of(plan: Plan, name: str, where) -> int:
-    for kind in ("n", "p"):
-        if name in plan.rows[kind][1]:
-            return plan.rows[kind][1].index(name)
-    raise PlanError(f"{where}: {name} is not placed")
