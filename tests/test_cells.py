@@ -51,7 +51,8 @@ def test_inverter_draws(tmp_path):
     ("VDD MP0 VSS", "VSS MN0 X", "", "stands between"),
     ("VDD MP0 X", "VSS MN0 X", "straps = []\n", "unknown keys"),
     ("VDD MP0 X . -", "VSS MN0 X", "", "different numbers"),
-], ids=["odd", "missing", "row", "nets", "key", "columns"])
+    ("VDD MP0 X:1", "VSS MN0 X", "", "exactly one contact"),
+], ids=["odd", "missing", "row", "nets", "key", "columns", "count"])
 def test_plan_errors(tmp_path, pmos, nmos, extra, message):
     with pytest.raises(plans.PlanError, match=message):
         plans.load(write_plan(tmp_path, pmos, nmos, extra))

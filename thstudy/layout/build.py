@@ -260,7 +260,7 @@ def terminals(geometry: Geometry, legal):
 
     for kind, (slots, gates) in plan.rows.items():
         for index, slot in enumerate(slots):
-            if slot.net is None or slot.contacts == 0:
+            if slot.net is None:
                 continue
             low, high = geometry.narrow[(kind, index)]
             i = geometry.x_slot(index) // geometry.step_x

@@ -13,8 +13,7 @@ class PlanError(Exception):
 
 @dataclass
 class Slot:
-    net: str | None          # None where the row has no diffusion
-    contacts: int | None     # None: as many as fit
+    net: str | None          # None where the row has no diffusion; every other slot takes one contact
 
 
 @dataclass
@@ -43,11 +42,10 @@ class Plan:
 
 def parse_slot(token: str, where: str) -> Slot:
     if token == "-":
-        return Slot(None, 0)
-    net, _, count = token.partition(":")
-    if count and not count.isdigit():
-        raise PlanError(f"{where}: contact count of '{token}' is not a number")
-    return Slot(net, int(count) if count else None)
+        return Slot(None)
+    if ":" in token:
+        raise PlanError(f"{where}: '{token}' gives a contact count, but every slot takes exactly one contact")
+    return Slot(token)
 
 
 def parse_row(text: str, where: str):

@@ -92,11 +92,11 @@ class Stack(db.PCellDeclarationHelper):
         contact = self.cell.shapes(layer(self.layout, row, "Cont"))
         half = CONTACT // 2 + DIFF_ENCLOSURE
 
-        # slots: [present, extent, contact offsets], gates: width or 0, bridges: same-net gaps
+        # slots: [present, extent, contact offsets], gates: width or 0
         # A p stack grows downwards from its origin, an n stack upwards.
         sign = -1 if self.kind == "p" else 1
         span = lambda a, b: (min(sign * a, sign * b), max(sign * a, sign * b))
-        slots, gates, bridges = spec["slots"], spec["gates"], spec.get("bridges", [])
+        slots, gates = spec["slots"], spec["gates"]
         for index, (present, extent, offsets) in enumerate(slots):
             if not present:
                 continue
@@ -113,9 +113,6 @@ class Stack(db.PCellDeclarationHelper):
                 activ.insert(db.Box(x - GATE_BOX_HALF, low, x + GATE_BOX_HALF, high))
                 low, high = span(-POLY_ENDCAP, width + POLY_ENDCAP)
                 poly.insert(db.Box(x - length // 2, low, x + length // 2, high))
-            elif index in bridges:
-                low, high = span(0, min(slots[index][1], slots[index + 1][1]))
-                activ.insert(db.Box(x - GATE_BOX_HALF, low, x + GATE_BOX_HALF, high))
 
 
 # POLY CONTACT
