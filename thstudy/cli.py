@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from thstudy import lef
+from thstudy.characterise import characterise, corners, liberty, logic, measure, run, verilog
 from thstudy.layout import build, plan as plans, search
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +28,24 @@ def main(argv=None) -> int:
     finder.add_argument("--out", type=Path, default=None, help="plan to write (default: the cell's own)")
     finder.add_argument("--method", choices=("align", "columns"), default="align",
                         help="rows drawn apart and aligned, or built column by column")
+    measuring = commands.add_parser("characterise", help="simulate extracted cells into build/characterise")
+    measuring.add_argument("cells", nargs="+")
+    measuring.add_argument("--corner", action="append", choices=sorted(corners.CORNERS),
+                           help="a corner (default: every corner)")
+    measuring.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: nproc)")
+    library = commands.add_parser("liberty", help="write the Liberty of one corner into build/lib")
+    library.add_argument("corner", choices=sorted(corners.CORNERS))
+    library.add_argument("cells", nargs="+")
+    model = commands.add_parser("verilog", help="write the Verilog model of one cell into build/verilog")
+    model.add_argument("cell")
     args = parser.parse_args(argv)
+
+    if args.command == "characterise":
+        return characterise_cells(args.cells, args.corner or list(corners.CORNERS), args.workers)
+    if args.command == "liberty":
+        return write_liberty(args.corner, args.cells)
+    if args.command == "verilog":
+        return write_verilog(args.cell)
 
     folder = ROOT / "cells" / args.cell
     if args.command == "gds":
@@ -57,6 +75,54 @@ def main(argv=None) -> int:
         print(f"thstudy search: no order of {args.cell} closed in {len(results)} attempts", file=sys.stderr)
         return 1
     (args.out or folder / f"{args.cell}.plan.toml").write_text(closed[0])
+    return 0
+
+
+CHARACTERISED = ROOT / "build" / "characterise"
+TYPICAL = "typ_1p20V_25C"
+
+
+def characterise_cells(cells: list[str], corner_names: list[str], workers: int | None) -> int:
+    jobs = []
+    try:
+        for cell in cells:
+            netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+            if not netlist.is_file():
+                raise FileNotFoundError(f"{netlist}: no extracted netlist (signoff extract signoff/central.toml {cell})")
+            function = logic.load(ROOT / "cells" / cell)
+            jobs += [characterise.Job(function, corners.CORNERS[name], netlist) for name in corner_names]
+        results = characterise.characterise(jobs, workers)
+    except (FileNotFoundError, logic.LogicError, run.SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"thstudy characterise: {error}", file=sys.stderr)
+        return 1
+    for (cell, corner), result in results.items():
+        characterise.write(result, CHARACTERISED / corner / f"{cell}.json")
+    print(f"thstudy characterise: {len(jobs)} cell corners in {run.runs_root()}")
+    return 0
+
+
+def write_liberty(corner: str, cells: list[str]) -> int:
+    try:
+        entries = [(logic.load(ROOT / "cells" / cell), liberty.results(CHARACTERISED / corner, cell),
+                    liberty.lef_area(ROOT / "build" / "lef" / f"{cell}.lef")) for cell in cells]
+        lib = liberty.library(corner, entries)
+        liberty.write(lib, ROOT / "build" / "lib" / f"thstudy_{corner}.lib",
+                      f"python3 -m thstudy.cli liberty {corner} {' '.join(cells)}")
+    except (logic.LogicError, liberty.LibertyError) as error:
+        print(f"thstudy liberty: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def write_verilog(cell: str) -> int:
+    try:
+        function = logic.load(ROOT / "cells" / cell)
+        lib = liberty.read(ROOT / "build" / "lib" / f"thstudy_{TYPICAL}.lib")
+        text = verilog.module(function, verilog.delays(lib, function), f"python3 -m thstudy.cli verilog {cell}", TYPICAL)
+        verilog.write(text, ROOT / "build" / "verilog" / f"{cell}.v")
+    except (logic.LogicError, liberty.LibertyError, verilog.VerilogError) as error:
+        print(f"thstudy verilog: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,0 +1,369 @@
+import json
+import random
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from thstudy.characterise import arcs, characterise, corners, liberty, logic, measure, run, verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("th22_1", "th23_1", "th22m_1", "th23m_1")
+TYPICAL = corners.CORNERS["typ_1p20V_25C"]
+
+
+# CROSSINGS AND SLEWS
+
+def ramps():
+    """Input 0 to 1.2 V over 1..2 ns; output 1.2 to 0 V over 1.5..3.5 ns."""
+    time = np.linspace(0, 5e-9, 5001)
+    driver = np.clip((time - 1e-9) / 1e-9, 0, 1) * 1.2
+    output = (1 - np.clip((time - 1.5e-9) / 2e-9, 0, 1)) * 1.2
+    return time, driver, output
+
+
+def test_delay_and_slew_on_known_ramps():
+    time, driver, output = ramps()
+    # 50% of the input at 1.5 ns, of the output at 2.5 ns; 80% to 20% of a 2 ns swing takes 1.2 ns
+    assert measure.delay(time, driver, output, 1.2, True, False, 0.0) == pytest.approx(1.0e-9, rel=1e-6)
+    assert measure.slew(time, output, 1.2, False, 0.0) == pytest.approx(1.2e-9, rel=1e-6)
+    assert measure.slew(time, driver, 1.2, True, 0.0) == pytest.approx(0.6e-9, rel=1e-6)
+
+
+def test_delay_of_the_wrong_output_sense_fails():
+    time, driver, output = ramps()
+    with pytest.raises(measure.MeasureError):
+        measure.delay(time, driver, output, 1.2, True, True, 0.0)
+
+
+def test_crossing_before_the_window_is_not_taken():
+    time, driver, _ = ramps()
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(time, driver, 0.6, True, after=2.5e-9)
+
+
+def test_integral_of_a_constant_current():
+    time = np.linspace(0, 10e-9, 11)
+    assert measure.integral(time, np.full(11, 2e-6), 1.5e-9, 4.5e-9) == pytest.approx(6e-15)
+    with pytest.raises(measure.MeasureError):
+        measure.integral(time, np.full(11, 2e-6), 1e-9, 11e-9)
+
+
+# WAVEFORM FILES
+
+def write_wrdata(path, rows, header="time v(a) v(x)"):
+    path.write_text(header + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    return path
+
+
+def test_wrdata_is_read(tmp_path):
+    rows = [("0", "0", "1.2"), ("1e-9", "0.6", "0.6"), ("2e-9", "1.2", "0")]
+    data = measure.read_wrdata(write_wrdata(tmp_path / "p.txt", rows), ["v(a)", "v(x)"])
+    assert list(data["v(x)"]) == [1.2, 0.6, 0.0]
+
+
+@pytest.mark.parametrize("rows, header", [
+    ([("0", "0", "1.2"), ("1e-9", "0.6", "0.6"), ("2e-9", "1.2")], "time v(a) v(x)"),        # truncated
+    ([("0", "0", "1.2"), ("1e-9", "nan", "0.6"), ("2e-9", "1.2", "0")], "time v(a) v(x)"),    # not finite
+    ([("0", "0", "1.2"), ("1e-9", "0.6v", "0.6"), ("2e-9", "1.2", "0")], "time v(a) v(x)"),   # garbled
+    ([("0", "0", "1.2"), ("1e-9", "0.6", "0.6"), ("2e-9", "1.2", "0")], "time v(x) v(a)"),    # other columns
+    ([("0", "0", "1.2"), ("2e-9", "0.6", "0.6"), ("1e-9", "1.2", "0")], "time v(a) v(x)"),    # time backwards
+    ([("0", "0", "1.2")], "time v(a) v(x)"),                                                    # too short
+])
+def test_bad_wrdata_fails(tmp_path, rows, header):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(write_wrdata(tmp_path / "p.txt", rows, header), ["v(a)", "v(x)"])
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt", ["v(a)"])
+
+
+# SLOWEST SIDE STATE
+
+def test_slowest_side_state_in_both_orders():
+    slow, fast = [1.2, 2.4, 3.1, 5.0], [1.1, 2.3, 3.0, 4.9]
+    assert characterise.slowest([slow, fast]) == 0
+    assert characterise.slowest([fast, slow]) == 1
+
+
+def test_slowest_side_state_by_most_points_then_sum():
+    first = [1.0, 2.0, 3.0, 9.0]       # slowest at one point only
+    second = [1.1, 2.1, 3.1, 4.0]      # slowest at three
+    assert characterise.slowest([first, second]) == 1
+    assert characterise.slowest([second, first]) == 0
+    tied_low, tied_high = [2.0, 1.0, 3.0, 1.0], [1.0, 2.0, 1.0, 3.5]
+    assert characterise.slowest([tied_low, tied_high]) == 1
+    assert characterise.slowest([tied_high, tied_low]) == 0
+
+
+# NGSPICE RUNS
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(run.SimulationError, match="not on PATH"):
+        run.ngspice(tmp_path, "* empty\n.end\n")
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = "* unknown model\nX1 a 0 nosuchcell\nV1 a 0 1\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(run.SimulationError):
+        run.ngspice(tmp_path, deck)
+
+
+@pytest.mark.parametrize("log", ["supply_current = 1e-10\nsupply_current = 2e-10\n",
+                                 "supply_current = 1.0e-10pA\n", "other = 1\n"])
+def test_printed_figure_must_be_one_number(log):
+    with pytest.raises(run.SimulationError):
+        run.printed(log, "supply_current")
+
+
+def test_runs_live_outside_the_project(monkeypatch):
+    monkeypatch.delenv("THSTUDY_RUNS", raising=False)
+    assert ROOT not in run.runs_root().resolve().parents
+
+
+# CELL FUNCTIONS AND ARCS
+
+@pytest.mark.parametrize("text", ["A&", "A&&B", "(A|B", "A|B)", "A + B", "a&b"])
+def test_garbled_set_function_fails(text):
+    with pytest.raises(logic.LogicError):
+        logic.parse(text)
+
+
+def test_set_function_must_name_every_input(tmp_path):
+    folder = tmp_path / "th22_1"
+    folder.mkdir()
+    shutil.copy(ROOT / "cells" / "th22_1" / "th22_1.cdl", folder)
+    (folder / "th22_1.logic.toml").write_text('set = "A"\n')
+    with pytest.raises(logic.LogicError):
+        logic.load(folder)
+
+
+def test_static_gate_holds_between_thresholds():
+    function = logic.load(ROOT / "cells" / "th23_1")
+    assert function.settled({"A": 1, "B": 0, "C": 0}, 0) == 0
+    assert function.settled({"A": 1, "B": 0, "C": 0}, 1) == 1
+    assert function.settled({"A": 1, "B": 0, "C": 1}, 0) == 1
+    assert function.settled({"A": 0, "B": 0, "C": 0}, 1) == 0
+
+
+def test_arcs_of_the_sleep_gated_th23():
+    function = logic.load(ROOT / "cells" / "th23m_1")
+    found = {arc.name: arc for arc in arcs.arcs(function)}
+    assert sorted(found) == sorted(f"{pin}_{edge}" for pin in "A B C SLEEP".split() for edge in ("rise", "fall"))
+    assert found["SLEEP_rise"].output_edge == "fall"
+    assert found["SLEEP_fall"].output_edge == "rise"
+    assert len(found["SLEEP_fall"].sides) == 4
+    assert len(found["A_rise"].sides) == 2
+    for arc in found.values():
+        for side in arc.sides:
+            arcs.check(function, arc, side)
+
+
+def test_static_fall_is_timed_when_the_last_input_clears():
+    function = logic.load(ROOT / "cells" / "th23_1")
+    arc = next(arc for arc in arcs.arcs(function) if arc.name == "B_fall")
+    assert arc.sides == ((("A", 0), ("C", 0)),)
+    assert arcs.preamble(function, arc, arc.sides[0])[-2:] == [("A", 0), ("C", 0)]
+
+
+# LIBERTY
+
+def fake_result(function, corner="typ_1p20V_25C"):
+    """Distinct figures for each arc, so that a table taken from the wrong arc shows."""
+    found = []
+    for number, arc in enumerate(arcs.arcs(function), 1):
+        points = [{"slew_ns": slew, "load_pf": load, "delay_s": number * 1e-9, "output_slew_s": number * 1e-10,
+                   "energy_j": number * 1e-15, "charge_c": (number if arc.edge == "rise" else -number) * 1e-15}
+                  for slew in corners.SLEWS_NS for load in corners.LOADS_PF]
+        found.append({"pin": arc.pin, "edge": arc.edge, "output_edge": arc.output_edge,
+                      "side": dict(arc.sides[0]), "candidates": [], "points": points})
+    leakage = [{"when": when, "power_w": (index + 1) * 1e-10}
+               for index, (when, _, _) in enumerate(characterise.leakage_states(function))]
+    return {"cell": function.cell, "corner": corner, "vdd": 1.2, "temp": 25.0,
+            "slews_ns": list(corners.SLEWS_NS), "loads_pf": list(corners.LOADS_PF),
+            "arcs": found, "leakage": leakage}
+
+
+def arc_number(function, pin, edge):
+    return [arc.name for arc in arcs.arcs(function)].index(f"{pin}_{edge}") + 1
+
+
+def test_liberty_tables_come_from_their_own_arcs():
+    function = logic.load(ROOT / "cells" / "th22m_1")
+    group = liberty.cell_group(function, fake_result(function), 18.144)
+    output = group.get_group("pin", "X")
+    assert output.get("function").value == "!SLEEP & (A&B)"
+    for timing in output.get_groups("timing"):
+        pin = timing.get("related_pin").value
+        rise = timing.get_group("cell_rise").get_array("values")[0, 0]
+        fall = timing.get_group("cell_fall").get_array("values")[0, 0]
+        if pin == "SLEEP":
+            assert timing.get("timing_sense") == "negative_unate"
+            assert (rise, fall) == (arc_number(function, "SLEEP", "fall"), arc_number(function, "SLEEP", "rise"))
+        else:
+            assert timing.get("timing_sense") == "positive_unate"
+            assert (rise, fall) == (arc_number(function, pin, "rise"), arc_number(function, pin, "fall"))
+    pin_b = group.get_group("pin", "B")
+    at_b = arc_number(function, "B", "rise"), arc_number(function, "B", "fall")
+    assert float(pin_b.get("rise_capacitance")) == pytest.approx(at_b[0] * 1e-3 / 1.2, rel=1e-5)
+    assert float(pin_b.get("fall_capacitance")) == pytest.approx(at_b[1] * 1e-3 / 1.2, rel=1e-5)
+
+
+def test_static_liberty_has_a_statetable():
+    function = logic.load(ROOT / "cells" / "th22_1")
+    group = liberty.cell_group(function, fake_result(function), 18.144)
+    table = group.get_group("statetable")
+    assert table.get("table").value == "L L : - : L, L H : - : N, H L : - : N, H H : - : H"
+    assert group.get_group("pin", "X").get("state_function").value == "IX"
+
+
+def test_liberty_needs_three_leakage_states():
+    function = logic.load(ROOT / "cells" / "th22_1")
+    result = fake_result(function)
+    result["leakage"] = result["leakage"][:2]
+    with pytest.raises(liberty.LibertyError):
+        liberty.cell_group(function, result, 18.144)
+
+
+def test_liberty_refuses_results_of_another_grid():
+    function = logic.load(ROOT / "cells" / "th22_1")
+    result = fake_result(function)
+    result["slews_ns"] = result["slews_ns"][:-1]
+    with pytest.raises(liberty.LibertyError):
+        liberty.library("typ_1p20V_25C", [(function, result, 18.144)])
+
+
+def test_liberty_of_an_unknown_kit_corner_fails():
+    with pytest.raises(liberty.LibertyError):
+        liberty.kit_header("nokit")
+
+
+def test_library_reads_back_with_the_kit_units(tmp_path):
+    function = logic.load(ROOT / "cells" / "th23_1")
+    lib = liberty.library("typ_1p20V_25C", [(function, fake_result(function), 27.2160)])
+    out = tmp_path / "lib.lib"
+    liberty.write(lib, out, "a test")
+    back = liberty.read(out)
+    assert out.read_text().startswith("/* Generated by a test. */")
+    assert back.get("time_unit").value == "1ns"
+    assert float(back.get("nom_voltage")) == 1.2
+    assert float(back.get_group("cell", "th23_1").get("area")) == pytest.approx(27.216)
+
+
+# VERILOG
+
+def test_specify_entry_just_past_the_table_fails():
+    function = logic.load(ROOT / "cells" / "th22_1")
+    timing = liberty.cell_group(function, fake_result(function), 18.144).get_group("pin", "X").get_groups("timing")[0]
+    table = timing.get_group("cell_rise")
+    assert verilog.entry(table, corners.SLEWS_NS[-1], corners.LOADS_PF[-1]) == arc_number(function, "A", "rise")
+    with pytest.raises(verilog.VerilogError):
+        verilog.entry(table, corners.SLEWS_NS[-1] * 1.0001, corners.LOADS_PF[-1])
+    with pytest.raises(verilog.VerilogError):
+        verilog.entry(table, corners.SLEWS_NS[0], corners.LOADS_PF[-1] * 1.0001)
+
+
+def test_specify_delays_are_the_liberty_entries():
+    function = logic.load(ROOT / "cells" / "th22m_1")
+    lib = liberty.library("typ_1p20V_25C", [(function, fake_result(function), 18.144)])
+    delays = verilog.delays(lib, function)
+    assert delays["SLEEP"] == (arc_number(function, "SLEEP", "fall"), arc_number(function, "SLEEP", "rise"))
+    text = verilog.module(function, delays, "a test", "typ_1p20V_25C")
+    rise, fall = delays["SLEEP"]
+    assert f"(SLEEP -=> X) = ({rise:.3f}, {fall:.3f});" in text
+    assert f"(A +=> X) = ({delays['A'][0]:.3f}, {delays['A'][1]:.3f});" in text
+
+
+def udp_sequence(function, seed, length=200):
+    generator = random.Random(seed)
+    pins = list(function.pins)
+    levels = {name: 0 for name in pins}
+    steps = [dict(levels)]
+    for _ in range(length):
+        levels[generator.choice(pins)] ^= 1
+        steps.append(dict(levels))
+    return steps
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_udp_in_icarus_follows_the_cell_function(tmp_path, cell):
+    function = logic.load(ROOT / "cells" / cell)
+    pins = list(function.pins)
+    steps = udp_sequence(function, seed=7)
+    expected, stored = [], 0
+    for levels in steps:
+        stored = function.settled(levels, stored)
+        expected.append(stored)
+
+    lines = ["`timescale 1ns/1ps", "module bench;", f"  reg {', '.join(pins)};", "  wire X;",
+             f"  {cell} dut ({', '.join(['X'] + pins)});", "  initial begin"]
+    for levels in steps:
+        lines += [f"    {name} = {levels[name]};" for name in pins]
+        lines += ["    #10 $display(\"%b\", X);"]
+    lines += ["    $finish;", "  end", "endmodule", ""]
+    (tmp_path / "bench.v").write_text("\n".join(lines))
+    model = tmp_path / f"{cell}.v"
+    model.write_text(verilog.module(function, {pin: (0.1, 0.1) for pin in pins}, "a test", "typ_1p20V_25C"))
+    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"),
+                    str(model)], check=True)
+    log = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], check=True, capture_output=True,
+                         text=True).stdout
+    printed = [line.strip() for line in log.splitlines() if line.strip() in ("0", "1", "x", "z")]
+    assert printed == [str(level) for level in expected]
+
+
+# SECOND SIMULATIONS AND HAND CHECKS
+
+def schematic_job(tmp_path, cell):
+    """The cell's CDL as a SPICE netlist, so that the check needs no extraction."""
+    text = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+    lines = ["X" + line if line.startswith("M") else line for line in text.splitlines()
+             if not line.startswith("*.PININFO")]
+    netlist = tmp_path / f"{cell}.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    return characterise.Job(logic.load(ROOT / "cells" / cell), TYPICAL, netlist)
+
+
+@pytest.fixture
+def runs(tmp_path, monkeypatch):
+    monkeypatch.setenv("THSTUDY_RUNS", str(tmp_path / "runs"))
+    return tmp_path
+
+
+def test_pin_capacitance_against_constant_current_charging(runs):
+    """The ramp's charge over swing against the time a 1 uA source takes to lift the pin from 0 to VDD."""
+    job = schematic_job(runs, "th22_1")
+    arc = next(arc for arc in arcs.arcs(job.function) if arc.name == "A_rise")
+    point = run.Point(corners.SLEWS_NS[1], corners.LOADS_PF[0])
+    ramp = characterise.measure_arc(job, arc, arc.sides[0], [point], "ramp")[0]
+    by_ramp = ramp["charge_c"] / TYPICAL.vdd
+
+    folder = run.fresh_folder("current")
+    deck = "\n".join(run.header("th22_1 pin A charged by 1 uA", job.netlist, TYPICAL, "reltol=1e-4") + [
+        f".param vdd={TYPICAL.vdd}", run.instance(job.function.ports, "th22_1"),
+        "Vvdd VDD 0 {vdd}", "Vvss VSS 0 0", "VB B 0 {vdd}", "IA 0 A 1u", f"Cload X 0 {point.load_pf}p",
+        ".ic v(A)=0", ".control", "tran 1p 20n uic", "meas tran full when v(a)=1.2 rise=1", "quit", ".endc",
+        ".end", ""])
+    log = run.ngspice(folder, deck)
+    full = float(next(line.split("=")[1].split()[0] for line in log.splitlines() if line.startswith("full")))
+    by_current = 1e-6 * full / TYPICAL.vdd
+    assert by_ramp == pytest.approx(by_current, rel=0.05)
+
+
+def test_switching_energy_leaves_the_load_to_the_rising_edge(runs):
+    """At 0.3 pF the load's CV2 is 432 fJ at 1.2 V, far above a gate's own energy; taking it from the
+    wrong edge, or only half of it, moves the figures past these bounds."""
+    job = schematic_job(runs, "th22_1")
+    point = run.Point(corners.SLEWS_NS[0], corners.LOADS_PF[-1])
+    load_energy = point.load_pf * 1e-12 * TYPICAL.vdd ** 2
+    figures = {}
+    for arc in arcs.arcs(job.function):
+        if arc.pin == "A":
+            figures[arc.output_edge] = characterise.measure_arc(job, arc, arc.sides[0], [point], "energy")[0]
+    assert 0 < figures["rise"]["energy_j"] < 0.1 * load_energy
+    assert 0 < figures["fall"]["energy_j"] < 0.1 * load_energy

@@ -1,0 +1,89 @@
+import itertools
+from dataclasses import dataclass
+
+from thstudy.characterise.logic import Function
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    edge: str                  # of the pin: "rise" or "fall"
+    output_edge: str           # of X
+    sides: tuple               # candidate side states, each a tuple of (pin, level)
+
+    @property
+    def name(self) -> str:
+        return f"{self.pin}_{self.edge}"
+
+
+def assignments(pins):
+    for levels in itertools.product((0, 1), repeat=len(pins)):
+        yield dict(zip(pins, levels))
+
+
+def arcs(function: Function) -> list[Arc]:
+    found = []
+    for pin in function.inputs:
+        others = [name for name in function.inputs if name != pin]
+        switching = []
+        for side in assignments(others):
+            low = dict(side, **{pin: 0})
+            high = dict(side, **{pin: 1})
+            if not function.set_true(low) and function.set_true(high):
+                switching.append(tuple(side.items()))
+        # a static gate falls only when the last high input falls
+        clearing = [tuple((name, 0) for name in others)]
+        if function.sleep:
+            sleep = ((function.sleep, 0),)
+            found.append(Arc(pin, "rise", "rise", tuple(side + sleep for side in switching)))
+            found.append(Arc(pin, "fall", "fall", tuple(side + sleep for side in switching)))
+        else:
+            found.append(Arc(pin, "rise", "rise", tuple(switching)))
+            found.append(Arc(pin, "fall", "fall", tuple(clearing)))
+
+    if function.sleep:
+        awake = tuple(tuple(state.items()) for state in assignments(function.inputs) if function.set_true(state))
+        found.append(Arc(function.sleep, "rise", "fall", awake))
+        found.append(Arc(function.sleep, "fall", "rise", awake))
+    return found
+
+
+def preamble(function: Function, arc: Arc, side: tuple) -> list[tuple[str, int]]:
+    """Input steps from every pin low (X low) to the state just before the measured edge."""
+    side = dict(side)
+    steps = []
+    if arc.pin == function.sleep:
+        if arc.edge == "fall":
+            steps.append((function.sleep, 1))
+        steps += [(name, 1) for name in function.inputs if side.get(name)]
+        return steps
+
+    if arc.edge == "rise":
+        return [(name, 1) for name in function.inputs if name != arc.pin and side.get(name)]
+
+    if function.sleep:
+        # raise the pin first, then the side inputs that complete the set function
+        steps.append((arc.pin, 1))
+        steps += [(name, 1) for name in function.inputs if name != arc.pin and side.get(name)]
+        return steps
+
+    # static: every input high sets X, then every other input falls while X holds
+    steps += [(name, 1) for name in function.inputs]
+    steps += [(name, 0) for name in function.inputs if name != arc.pin]
+    return steps
+
+
+def check(function: Function, arc: Arc, side: tuple) -> None:
+    """The preamble leaves X at the start of the measured edge, and the edge switches it."""
+    levels = {name: 0 for name in function.pins}
+    stored = 0
+    for name, level in preamble(function, arc, side):
+        levels[name] = level
+        stored = function.settled(levels, stored)
+    if any(levels[name] != level for name, level in side):
+        raise ValueError(f"{function.cell} {arc.name}: the preamble misses the side state {side}")
+    before = 1 if arc.output_edge == "fall" else 0
+    levels[arc.pin] = 1 if arc.edge == "rise" else 0
+    after = function.settled(levels, stored)
+    if stored != before or after != 1 - before:
+        raise ValueError(f"{function.cell} {arc.name}: X does not {arc.output_edge} in side state {side}")

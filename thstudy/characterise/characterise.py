@@ -1,0 +1,190 @@
+import json
+from concurrent.futures import Future
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from thstudy.characterise import arcs as arc_list, corners as grid, logic, measure, run
+from thstudy.characterise.corners import Corner
+
+# the end of each run, where the final state's leakage is read, as a share of the measured window
+LEAKAGE_TAIL = 0.05
+
+
+@dataclass(frozen=True)
+class Job:
+    function: logic.Function
+    corner: Corner
+    netlist: Path
+
+    @property
+    def folder_parts(self) -> tuple[str, str]:
+        return (self.function.cell, self.corner.name)
+
+    key = folder_parts
+
+
+def grid_points() -> list[run.Point]:
+    return [run.Point(slew, load) for slew in grid.SLEWS_NS for load in grid.LOADS_PF]
+
+
+def extreme_points() -> list[run.Point]:
+    return [run.Point(slew, load) for slew in (grid.SLEWS_NS[0], grid.SLEWS_NS[-1])
+            for load in (grid.LOADS_PF[0], grid.LOADS_PF[-1])]
+
+
+# ONE ARC
+
+def side_label(side: tuple) -> str:
+    return "_".join(f"{name}{level}" for name, level in side) or "none"
+
+
+def measure_arc(job: Job, arc: arc_list.Arc, side: tuple, points: list[run.Point], label: str) -> list[dict]:
+    function, corner = job.function, job.corner
+    arc_list.check(function, arc, side)
+    steps = arc_list.preamble(function, arc, side)
+    folder = run.fresh_folder(*job.folder_parts, f"{arc.name}_{side_label(side)}_{label}")
+    title = f"{function.cell} {arc.name} side {side_label(side)} {corner.name}"
+    deck = run.arc_deck(title, job.netlist, function.cell, function.ports, function.pins, function.output,
+                        corner, steps, arc.pin, arc.edge, points)
+    run.ngspice(folder, deck)
+
+    vdd = corner.vdd
+    pin, output = arc.pin, function.output
+    columns = [f"v({pin})", f"v({output})", "i(vvdd)", f"i(v{pin})"]
+    rising_in, rising_out = arc.edge == "rise", arc.output_edge == "rise"
+    results = []
+    for index, point in enumerate(points):
+        where = f"{folder}/point{index}.txt"
+        data = measure.read_wrdata(where, columns)
+        plan = run.schedule(point, len(steps))
+        time = data["time"]
+        if abs(time[-1] - plan.stop) > 1e-3 * plan.stop:
+            raise measure.MeasureError(f"{where}: ends at {time[-1]:.4g} s, not at {plan.stop:.4g} s")
+        volts_in, volts_out = data[columns[0]], data[columns[1]]
+        start_level = 0.0 if rising_out else vdd
+        if abs(np.interp(plan.edge, time, volts_out) - start_level) > 0.02 * vdd:
+            raise measure.MeasureError(f"{where}: X is not at its starting rail when {pin} moves")
+        if not measure.settled(volts_out, vdd - start_level, vdd):
+            raise measure.MeasureError(f"{where}: X has not settled by the end of the run")
+
+        delay = measure.delay(time, volts_in, volts_out, vdd, rising_in, rising_out, plan.edge, grid.DELAY_THRESHOLD)
+        slew = measure.slew(time, volts_out, vdd, rising_out, plan.edge, grid.SLEW_LOWER, grid.SLEW_UPPER)
+
+        # energy from the supply, less the final state's leakage and the load's CV2 where the supply charges it
+        window = plan.stop - plan.edge
+        supply = -measure.integral(time, data["i(vvdd)"], plan.edge, plan.stop) * vdd
+        tail_start = plan.stop - LEAKAGE_TAIL * window
+        leakage = -measure.integral(time, data["i(vvdd)"], tail_start, plan.stop) / (LEAKAGE_TAIL * window)
+        load_energy = point.load_pf * 1e-12 * vdd ** 2 if rising_out else 0.0
+        energy = supply - leakage * vdd * window - load_energy
+
+        charge = -measure.integral(time, data[columns[3]], plan.edge, plan.stop)
+        results.append({"slew_ns": point.slew_ns, "load_pf": point.load_pf, "delay_s": delay,
+                        "output_slew_s": slew, "energy_j": energy, "charge_c": charge})
+    return results
+
+
+def slowest(delays: list[list[float]]) -> int:
+    """Index of the candidate that is slowest at the most extreme points; ties go to the larger sum."""
+    table = np.array(delays)
+    wins = np.sum(table == table.max(axis=0), axis=1)
+    best = max(range(len(delays)), key=lambda index: (wins[index], table[index].sum()))
+    return best
+
+
+# LEAKAGE
+
+def leakage_states(function: logic.Function) -> list[tuple[str, dict, int | None]]:
+    """Three states with their Liberty 'when', the input levels and the stored X that the run starts from."""
+    inputs = function.inputs
+    low = {name: 0 for name in inputs}
+    high = {name: 1 for name in inputs}
+
+    def when(levels, extra=""):
+        return "&".join(("" if levels[name] else "!") + name for name in levels) + extra
+
+    if function.sleep:
+        sleep = function.sleep
+        return [
+            (when({sleep: 1, **low}), {sleep: 1, **low}, None),
+            (when({sleep: 0, **low}), {sleep: 0, **low}, None),
+            (when({sleep: 0, **high}), {sleep: 0, **high}, None),
+        ]
+    partial = dict(low, **{inputs[0]: 1})
+    return [
+        (when(low), low, None),
+        (when(partial, f"&!{function.output}"), partial, 0),
+        (when(high), high, None),
+    ]
+
+
+def measure_leakage(job: Job, index: int, when: str, levels: dict, stored: int | None) -> dict:
+    function, corner = job.function, job.corner
+    folder = run.fresh_folder(*job.folder_parts, f"leakage{index}")
+    deck = run.leakage_deck(f"{function.cell} leakage {when} {corner.name}", job.netlist, function.cell,
+                            function.ports, function.pins, function.output, corner, levels, stored)
+    log = run.ngspice(folder, deck)
+    current = run.printed(log, "supply_current")
+    drawn = {name: run.printed(log, f"input_current_{name}") for name in function.pins}
+    volts = run.printed(log, "output_volts")
+    expected = function.settled(levels, stored or 0)
+    if abs(volts - expected * corner.vdd) > 0.1 * corner.vdd:
+        raise run.SimulationError(f"{folder}: X is {volts:.3g} V in state {when}, expected {expected}")
+    if current <= 0:
+        raise run.SimulationError(f"{folder}: the supply sinks {current:.3g} A in state {when}")
+    # the power of every source: gate leakage through inputs held high is a large share at 25 C
+    inputs = sum(drawn[name] * levels[name] * corner.vdd for name in function.pins)
+    return {"when": when, "supply_current_a": current, "input_currents_a": drawn,
+            "supply_power_w": current * corner.vdd, "input_power_w": inputs,
+            "power_w": current * corner.vdd + inputs}
+
+
+# ONE CELL AT ONE CORNER
+
+def characterise(jobs: list[Job], workers: int | None = None) -> dict:
+    """Every arc, its side state, three leakage states and the pin charges of each job, on one pool."""
+    with run.pool(workers) as executor:
+        leakage, compare, sweeps = {}, {}, {}
+        for job in jobs:
+            for index, (when, levels, stored) in enumerate(leakage_states(job.function)):
+                leakage[job.key, index] = executor.submit(measure_leakage, job, index, when, levels, stored)
+            for arc in arc_list.arcs(job.function):
+                if len(arc.sides) == 1:
+                    sweeps[job.key, arc] = (arc.sides[0], executor.submit(
+                        measure_arc, job, arc, arc.sides[0], grid_points(), "grid"))
+                else:
+                    compare[job.key, arc] = [executor.submit(measure_arc, job, arc, side, extreme_points(), "extremes")
+                                         for side in arc.sides]
+
+        chosen = {}
+        by_key = {job.key: job for job in jobs}
+        for key, futures in compare.items():
+            delays = [[point["delay_s"] for point in future.result()] for future in futures]
+            job, arc = by_key[key[0]], key[1]
+            best = slowest(delays)
+            chosen[key] = [{"side": dict(side), "extreme_delays_s": row} for side, row in zip(arc.sides, delays)]
+            sweeps[key] = (arc.sides[best], executor.submit(measure_arc, job, arc, arc.sides[best],
+                                                             grid_points(), "grid"))
+
+        results = {}
+        for job in jobs:
+            arcs_out = []
+            for arc in arc_list.arcs(job.function):
+                side, future = sweeps[job.key, arc]
+                arcs_out.append({"pin": arc.pin, "edge": arc.edge, "output_edge": arc.output_edge,
+                                 "side": dict(side), "candidates": chosen.get((job.key, arc), []),
+                                 "points": future.result()})
+            results[job.key] = {
+                "cell": job.function.cell, "corner": job.corner.name, "vdd": job.corner.vdd,
+                "temp": job.corner.temp, "slews_ns": list(grid.SLEWS_NS), "loads_pf": list(grid.LOADS_PF),
+                "arcs": arcs_out,
+                "leakage": [leakage[job.key, index].result() for index in range(3)],
+            }
+    return results
+
+
+def write(result: dict, out: Path) -> None:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=1) + "\n")
