@@ -3,7 +3,7 @@ Design review table
 
 This table has one row for each finding of the design review of the plan and one for each case found since. Every row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or states plainly that its part is not built yet. The findings are those of *Design review of the architecture*, and the parts are named as in *Threshold-gate study for SG13G2: architecture*.
 
-A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F7 are cases found while the central cells were drawn.
+A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F7 are cases found while the central cells were drawn, and F8 to F11 cases found while they were characterised.
 
 Findings
 --------
@@ -71,7 +71,7 @@ Findings
      - About 110 arcs with two side states, a 7 by 7 grid and two corners make about 21,600 ngspice processes, or 1.5 to 3 hours on two cores against 60 minutes for the whole of CI.
      - medium
      - One ngspice process per arc and corner sweeps a grid of at most 5 by 5, side states are compared at the extreme points, and run folders stay outside the project. A make target characterises one cell alone.
-     - not built yet; its row stands in signoff/pending (characteriser)
+     - ``make characterise`` (``thstudy/characterise``); CI prints the minutes of the step "characterisation, two corners". The whole library is not built yet, so the budget of 12 minutes on two cores is judged only for the four central cells.
    * - B2
      - ``library.toml`` repeats the central faults, and a fault that names a whole check re-checks all fourteen cells at both corners in each copy. The tally comes to 65 to 70 minutes on two cores.
      - medium
@@ -177,6 +177,26 @@ Findings
      - medium
      - A fill that would break spacing to another net, or come near diffusion on poly, is cut back to what keeps the spacing, and the next round judges what is left. A fill thinner than the width rule is widened to it.
      - ``tests/test_cells.py`` (the three ``mend`` tests) and ``drc`` of ``signoff run signoff/central.toml``
+   * - F8
+     - The first Liberty counted only the VDD source in its leakage, while ``arcs`` counts every source. In ``th22_1`` with A and B high at the typical corner the two came to 81.6 and 144.3 pW, because gate leakage through inputs held high is a large share at 25 C.
+     - medium
+     - Leakage in the Liberty is the power of every source. The supply and input parts stay apart in ``build/characterise``, and the leakage benches print them apart.
+     - the leakage items of ``arcs`` in ``signoff run signoff/central.toml``, which now agree to the printed digit
+   * - F9
+     - A static gate holds between thresholds, so an operating point with only some inputs high can settle with X either way. The first constant-current check of the pin capacitance started from such a point, found X already high, and measured 1.77 fF against 4.45 fF from the ramp.
+     - medium
+     - The characteriser reaches every state from all inputs low by a preamble of input steps, and checks X before each measured edge. A leakage state with X stored names X in its ``when`` and starts from a node set on X, whose level is checked. The constant-current check sets X low at the start.
+     - ``tests/test_characterise.py::test_pin_capacitance_against_constant_current_charging`` (4.36 fF by charging against 4.45 fF by the ramp, held within 5%)
+   * - F10
+     - ``pytest.approx`` has an absolute tolerance of 1e-12 by default, so a comparison of charges in coulombs passed at any value, and the faulty check of F9 passed with it.
+     - medium
+     - Figures are compared in ns or fF, or with ``abs=0``.
+     - ``tests/test_characterise.py``
+   * - F11
+     - With the time step left to ngspice's default (the print step of 1 ps), one sweep took 30 times longer than needed, which would overrun the characterisation budget.
+     - medium
+     - The largest step is the run's length over 1,000. Against 1 ps steps, delays moved by 0.1% and slews by 0.3% at most over the grid's extreme points of ``th22_1``.
+     - ``arcs`` of ``signoff run signoff/central.toml``, which re-simulates with its own settings
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -27,9 +27,9 @@ def ramps():
 def test_delay_and_slew_on_known_ramps():
     time, driver, output = ramps()
     # 50% of the input at 1.5 ns, of the output at 2.5 ns; 80% to 20% of a 2 ns swing takes 1.2 ns
-    assert measure.delay(time, driver, output, 1.2, True, False, 0.0) == pytest.approx(1.0e-9, rel=1e-6)
-    assert measure.slew(time, output, 1.2, False, 0.0) == pytest.approx(1.2e-9, rel=1e-6)
-    assert measure.slew(time, driver, 1.2, True, 0.0) == pytest.approx(0.6e-9, rel=1e-6)
+    assert measure.delay(time, driver, output, 1.2, True, False, 0.0) * 1e9 == pytest.approx(1.0, rel=1e-6)
+    assert measure.slew(time, output, 1.2, False, 0.0) * 1e9 == pytest.approx(1.2, rel=1e-6)
+    assert measure.slew(time, driver, 1.2, True, 0.0) * 1e9 == pytest.approx(0.6, rel=1e-6)
 
 
 def test_delay_of_the_wrong_output_sense_fails():
@@ -46,7 +46,7 @@ def test_crossing_before_the_window_is_not_taken():
 
 def test_integral_of_a_constant_current():
     time = np.linspace(0, 10e-9, 11)
-    assert measure.integral(time, np.full(11, 2e-6), 1.5e-9, 4.5e-9) == pytest.approx(6e-15)
+    assert measure.integral(time, np.full(11, 2e-6), 1.5e-9, 4.5e-9) * 1e15 == pytest.approx(6.0, rel=1e-9)
     with pytest.raises(measure.MeasureError):
         measure.integral(time, np.full(11, 2e-6), 1e-9, 11e-9)
 
@@ -336,7 +336,8 @@ def runs(tmp_path, monkeypatch):
 
 
 def test_pin_capacitance_against_constant_current_charging(runs):
-    """The ramp's charge over swing against the time a 1 uA source takes to lift the pin from 0 to VDD."""
+    """The ramp's charge over swing against the time a 1 uA source takes to lift the pin from 0 to VDD.
+    X is set low at the start: with B high the gate holds, and its operating point could settle either way."""
     job = schematic_job(runs, "th22_1")
     arc = next(arc for arc in arcs.arcs(job.function) if arc.name == "A_rise")
     point = run.Point(corners.SLEWS_NS[1], corners.LOADS_PF[0])
@@ -347,12 +348,12 @@ def test_pin_capacitance_against_constant_current_charging(runs):
     deck = "\n".join(run.header("th22_1 pin A charged by 1 uA", job.netlist, TYPICAL, "reltol=1e-4") + [
         f".param vdd={TYPICAL.vdd}", run.instance(job.function.ports, "th22_1"),
         "Vvdd VDD 0 {vdd}", "Vvss VSS 0 0", "VB B 0 {vdd}", "IA 0 A 1u", f"Cload X 0 {point.load_pf}p",
-        ".ic v(A)=0", ".control", "tran 1p 20n uic", "meas tran full when v(a)=1.2 rise=1", "quit", ".endc",
+        ".ic v(A)=0 v(X)=0", ".control", "tran 1p 20n", "meas tran full when v(a)=1.2 rise=1", "quit", ".endc",
         ".end", ""])
     log = run.ngspice(folder, deck)
     full = float(next(line.split("=")[1].split()[0] for line in log.splitlines() if line.startswith("full")))
     by_current = 1e-6 * full / TYPICAL.vdd
-    assert by_ramp == pytest.approx(by_current, rel=0.05)
+    assert by_ramp * 1e15 == pytest.approx(by_current * 1e15, rel=0.05, abs=0)
 
 
 def test_switching_energy_leaves_the_load_to_the_rising_edge(runs):

@@ -10,6 +10,9 @@ from thstudy.characterise.corners import Corner
 
 # the end of each run, where the final state's leakage is read, as a share of the measured window
 LEAKAGE_TAIL = 0.05
+# X must end this close to its rail, because any charging current left in the tail would be
+# taken for leakage and subtracted over the whole window
+SETTLED = 0.002
 
 
 @dataclass(frozen=True)
@@ -66,7 +69,7 @@ def measure_arc(job: Job, arc: arc_list.Arc, side: tuple, points: list[run.Point
         start_level = 0.0 if rising_out else vdd
         if abs(np.interp(plan.edge, time, volts_out) - start_level) > 0.02 * vdd:
             raise measure.MeasureError(f"{where}: X is not at its starting rail when {pin} moves")
-        if not measure.settled(volts_out, vdd - start_level, vdd):
+        if not measure.settled(volts_out, vdd - start_level, vdd, SETTLED):
             raise measure.MeasureError(f"{where}: X has not settled by the end of the run")
 
         delay = measure.delay(time, volts_in, volts_out, vdd, rising_in, rising_out, plan.edge, grid.DELAY_THRESHOLD)

@@ -9,13 +9,13 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make all` | builds every cell layout (`build/gds`) and LEF abstract (`build/lef`) from source |
-| `make test` | runs the unit tests, rebuilds every cell and view, runs `signoff run signoff/central.toml` and prints the pending list |
+| `make test` | runs the unit tests, rebuilds every cell and view, characterises the cells, runs `signoff run signoff/central.toml` and prints the pending list |
 
 `.ci/run` installs what it uses and runs `make test`. It prints the minutes of each step.
 
 ## Tools
 
-The project needs the machine's `signoff` command, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module, NumPy, Magic, Netgen and ngspice. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows of `signoff/pending`, which lists every figure not met and every part of the plan not built yet.
+The project needs the machine's `signoff` command, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module, NumPy, liberty-parser, Magic, Netgen, ngspice and Icarus Verilog. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows of `signoff/pending`, which lists every figure not met and every part of the plan not built yet.
 
 ## Cells
 
@@ -37,7 +37,9 @@ Each cell folder `cells/CELL/` holds the CDL, written apart from the layout, and
 | `python3 -m thstudy.cli search CELL --seed 1` | searches device orders and writes the first that routes into the cell plan |
 | `python3 -m thstudy.cli gds CELL` | draws one cell into `build/gds` |
 | `signoff run signoff/central.toml --only drc,lvs` | checks the drawn cells with the kit's decks |
-| `make views` | copies the built LEF into `views/lef`, which is committed |
+| `make characterise-CELL` | characterises one cell at both corners into `build/characterise` |
+| `make characterise models` | characterises every cell and writes the Liberty and Verilog into `build/lib` and `build/verilog` |
+| `make views` | copies the built LEF, Liberty and Verilog into `views/`, which is committed |
 
 ## Layout
 
@@ -47,7 +49,42 @@ Each cell folder `cells/CELL/` holds the CDL, written apart from the layout, and
 | `thstudy/pcells/` | the PCell library: rails and ties, transistor stacks, poly contacts |
 | `thstudy/layout/` | cell plans, the kit's rule values, the router, the order search and the drawing |
 | `cells/CELL/` | each cell's CDL and its cell plan |
-| `views/lef/` | generated LEF, committed |
+| `thstudy/characterise/` | the characteriser, the Liberty writer and the Verilog writer |
+| `views/lef/`, `views/lib/`, `views/verilog/` | generated LEF, Liberty and Verilog, committed |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | the project's review table |
 | `tests/` | unit tests, and planted faults under `tests/faults/` |
+
+## Characterisation
+
+The characteriser simulates the netlists that `signoff extract signoff/central.toml` writes into `build/extracted`, with the kit's `cornerMOSlv.lib` at two corners.
+
+| Corner | Models | VDD | Temperature |
+|---|---|---|---|
+| `typ_1p20V_25C` | `mos_tt` | 1.20 V | 25 C |
+| `slow_1p08V_125C` | `mos_ss` | 1.08 V | 125 C |
+
+Delays are taken at 50% and slews from 20% to 80%, with a straight input ramp whose 20% to 80% time is the table's slew. The grid is 5 by 5: input slews of 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns by loads of 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF, all points of the kit's own tables. One ngspice process measures one arc at one corner and sweeps the whole grid with `alterparam` and `reset`. Each run has its own folder under `$THSTUDY_RUNS` (default `/tmp/thstudy-runs`) and one thread, and the runs share a pool of `nproc` workers.
+
+Each arc is timed in the slowest side state that the cell allows:
+- a static gate's input rise where it completes the threshold with X stored low, and its input fall where it clears the last high input with X stored high;
+- a sleep-gated gate's input arcs with SLEEP low, its SLEEP rise with the set function true (X falls), and its SLEEP fall with the set function true (X rises).
+
+Where several side states qualify, each is run at the four corners of the grid and the slowest is swept in full. The same runs give the pin capacitance (charge over swing at 0.0966 ns and 0.001 pF, rise and fall averaged) and the switching energy (supply energy less the final state's leakage and, for a rising X, the load's CV2). Leakage is the power of every source in three states, from an operating point with `gmin` and `abstol` at 1e-18, because the defaults (1e-12) are of the order of a cell's leakage at 25 C. Gate leakage through inputs held high is a large share at 25 C, so it is counted, and `build/characterise` keeps the supply and input parts apart.
+
+Static cells carry a `statetable` with the stored output `IX` as internal node, and a state-holding UDP. Sleep-gated cells carry a plain function (`!SLEEP & (...)`) and a combinational UDP. Each Verilog `specify` delay is the typical Liberty's entry at 0.0966 ns and 0.0234 pF.
+
+Figures of the committed Liberty (`views/lib`), written by `make characterise models` from the extracted netlists. The delay is A to X at 0.0966 ns input slew and 0.0234 pF; leakage is in NULL.
+
+| Cell | Corner | A to X rise (ps) | A to X fall (ps) | A capacitance (fF) | NULL leakage (pW) |
+|---|---|---|---|---|---|
+| `th22_1` | typ | 203.6 | 225.1 | 4.44 | 149.2 |
+| `th23_1` | typ | 296.6 | 305.4 | 4.06 | 186.8 |
+| `th22m_1` | typ | 701.5 | 165.9 | 2.39 | 123.3 asleep, 90.6 awake |
+| `th23m_1` | typ | 721.3 | 288.8 | 4.59 | 160.9 asleep, 133.1 awake |
+| `th22_1` | slow | 307.9 | 346.5 | 4.28 | 547.5 |
+| `th23_1` | slow | 463.4 | 479.4 | 3.88 | 555.8 |
+| `th22m_1` | slow | 1129.2 | 251.5 | 2.30 | 468.3 asleep, 233.3 awake |
+| `th23m_1` | slow | 1167.1 | 449.5 | 4.40 | 479.2 asleep, 277.6 awake |
+
+Asleep, the leakage includes the gate current drawn through SLEEP, which is held high. The slow rise of the sleep-gated cells is the price of their 0.32 um output pull-up, which the wake limit sets. `signoff run signoff/central.toml` re-simulates these tables in its `arcs` check.
