@@ -47,7 +47,7 @@ $(RESULTS):
 build/lib/thstudy_%.lib: $(foreach cell,$(CELLS),build/characterise/%/$(cell).json) $(LEF) $(CHARACTERISER)
 	$(PYTHON) -m thstudy.cli liberty $* $(CELLS)
 
-build/verilog/%.v: build/lib/thstudy_$(TYPICAL).lib cells/%/%.logic.toml $(CHARACTERISER)
+build/verilog/%.v: build/lib/thstudy_$(TYPICAL).lib cells/%/*.logic.toml $(CHARACTERISER)
 	$(PYTHON) -m thstudy.cli verilog $*
 
 models: $(LIB) $(VERILOG)
