@@ -21,13 +21,9 @@ primitive th22m_1_logic (X, A, B, SLEEP);
   input A, B, SLEEP;
   table
   // A B SLEEP : X
-     0 1 0 : 0;
-     0 1 x : 0;
-     0 x 0 : 0;
-     0 x x : 0;
+     0 ? ? : 0;
      1 1 0 : 1;
-     ? 0 0 : 0;
-     ? 0 x : 0;
+     ? 0 ? : 0;
      ? ? 1 : 0;
   endtable
 endprimitive
