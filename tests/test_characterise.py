@@ -335,24 +335,29 @@ def runs(tmp_path, monkeypatch):
     return tmp_path
 
 
-def test_pin_capacitance_against_constant_current_charging(runs):
-    """The ramp's charge over swing against the time a 1 uA source takes to lift the pin from 0 to VDD.
-    X is set low at the start: with B high the gate holds, and its operating point could settle either way."""
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_pin_capacitance_against_constant_current(runs, edge):
+    """The ramp's charge over swing against the time that 1 uA takes to move pin A across the swing,
+    in the side state of the arc. X is set at the start, because the gate holds between thresholds and
+    an operating point could settle either way."""
     job = schematic_job(runs, "th22_1")
-    arc = next(arc for arc in arcs.arcs(job.function) if arc.name == "A_rise")
+    arc = next(arc for arc in arcs.arcs(job.function) if arc.name == f"A_{edge}")
     point = run.Point(corners.SLEWS_NS[1], corners.LOADS_PF[0])
     ramp = characterise.measure_arc(job, arc, arc.sides[0], [point], "ramp")[0]
-    by_ramp = ramp["charge_c"] / TYPICAL.vdd
+    by_ramp = abs(ramp["charge_c"]) / TYPICAL.vdd
 
-    folder = run.fresh_folder("current")
-    deck = "\n".join(run.header("th22_1 pin A charged by 1 uA", job.netlist, TYPICAL, "reltol=1e-4") + [
-        f".param vdd={TYPICAL.vdd}", run.instance(job.function.ports, "th22_1"),
-        "Vvdd VDD 0 {vdd}", "Vvss VSS 0 0", "VB B 0 {vdd}", "IA 0 A 1u", f"Cload X 0 {point.load_pf}p",
-        ".ic v(A)=0 v(X)=0", ".control", "tran 1p 20n", "meas tran full when v(a)=1.2 rise=1", "quit", ".endc",
-        ".end", ""])
+    vdd = TYPICAL.vdd
+    side = dict(arc.sides[0])["B"] * vdd
+    start, stop, current, sense = (0, vdd, "1u", "rise") if edge == "rise" else (vdd, 0, "-1u", "fall")
+    folder = run.fresh_folder(f"current_{edge}")
+    deck = "\n".join(run.header(f"th22_1 pin A moved by {current}A", job.netlist, TYPICAL, "reltol=1e-4") + [
+        f".param vdd={vdd}", run.instance(job.function.ports, "th22_1"),
+        "Vvdd VDD 0 {vdd}", "Vvss VSS 0 0", f"VB B 0 {side}", f"IA 0 A {current}", f"Cload X 0 {point.load_pf}p",
+        f".ic v(A)={start} v(X)={start}", ".control", "tran 1p 20n",
+        f"meas tran full when v(a)={stop} {sense}=1", "quit", ".endc", ".end", ""])
     log = run.ngspice(folder, deck)
     full = float(next(line.split("=")[1].split()[0] for line in log.splitlines() if line.startswith("full")))
-    by_current = 1e-6 * full / TYPICAL.vdd
+    by_current = 1e-6 * full / vdd
     assert by_ramp * 1e15 == pytest.approx(by_current * 1e15, rel=0.05, abs=0)
 
 
