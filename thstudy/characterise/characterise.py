@@ -1,5 +1,4 @@
 import json
-from concurrent.futures import Future
 from dataclasses import dataclass
 from pathlib import Path
 

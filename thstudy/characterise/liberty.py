@@ -1,3 +1,4 @@
+import itertools
 import json
 import re
 from pathlib import Path
@@ -99,7 +100,7 @@ def templates() -> list[Group]:
 
 def statetable(function: logic.Function, node: str) -> Group:
     rows = []
-    for levels in logic.itertools.product((0, 1), repeat=len(function.inputs)):
+    for levels in itertools.product((0, 1), repeat=len(function.inputs)):
         state = dict(zip(function.inputs, levels))
         held = function.settled(state, 0) != function.settled(state, 1)
         result = "N" if held else "H" if function.settled(state, 0) else "L"
