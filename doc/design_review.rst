@@ -71,7 +71,7 @@ Findings
      - About 110 arcs with two side states, a 7 by 7 grid and two corners make about 21,600 ngspice processes, or 1.5 to 3 hours on two cores against 60 minutes for the whole of CI.
      - medium
      - One ngspice process per arc and corner sweeps a grid of at most 5 by 5, side states are compared at the extreme points, and run folders stay outside the project. A make target characterises one cell alone.
-     - ``make characterise`` (``thstudy/characterise``); CI prints the minutes of the step "characterisation, two corners". The whole library is not built yet, so the budget of 12 minutes on two cores is judged only for the four central cells.
+     - ``make characterise`` (``thstudy/characterise``); CI prints the minutes of the step "characterisation, two corners". The four central cells took 2 min 58 s on two cores (``taskset -c 0,1 python3 -m thstudy.cli characterise th22_1 th23_1 th22m_1 th23m_1``) against the budget of 12 minutes. The other cells are not built yet, so the budget is not judged for the whole library.
    * - B2
      - ``library.toml`` repeats the central faults, and a fault that names a whole check re-checks all fourteen cells at both corners in each copy. The tally comes to 65 to 70 minutes on two cores.
      - medium
