@@ -221,6 +221,16 @@ def test_static_liberty_has_a_statetable():
     assert group.get_group("pin", "X").get("state_function").value == "IX"
 
 
+def test_liberty_refuses_two_arcs_that_move_x_the_same_way():
+    function = logic.load(ROOT / "cells" / "th22_1")
+    result = fake_result(function)
+    for arc in result["arcs"]:
+        if arc["pin"] == "A":
+            arc["output_edge"] = "rise"
+    with pytest.raises(liberty.LibertyError):
+        liberty.cell_group(function, result, 18.144)
+
+
 def test_liberty_needs_three_leakage_states():
     function = logic.load(ROOT / "cells" / "th22_1")
     result = fake_result(function)

@@ -177,6 +177,8 @@ def cell_group(function: logic.Function, result: dict, area: float) -> Group:
             Attribute("timing_type", "combinational"),
         ])
         energy = Group("internal_power", attributes=[Attribute("related_pin", quoted(pin))])
+        if {arcs[pin, "rise"]["output_edge"], arcs[pin, "fall"]["output_edge"]} != {"rise", "fall"}:
+            raise LibertyError(f"{function.cell}: the two arcs of {pin} do not move X both ways")
         for edge in ("rise", "fall"):
             arc = arcs[pin, edge]
             out = arc["output_edge"]
