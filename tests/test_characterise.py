@@ -142,6 +142,15 @@ def test_set_function_must_name_every_input(tmp_path):
         logic.load(folder)
 
 
+def test_cell_function_without_its_subcircuit_fails(tmp_path):
+    folder = tmp_path / "th22_1"
+    folder.mkdir()
+    (folder / "th22_1.cdl").write_text(".SUBCKT other X A B VDD VSS\n.ENDS\n")
+    (folder / "th22_1.logic.toml").write_text('set = "A&B"\n')
+    with pytest.raises(logic.LogicError):
+        logic.load(folder)
+
+
 def test_static_gate_holds_between_thresholds():
     function = logic.load(ROOT / "cells" / "th23_1")
     assert function.settled({"A": 1, "B": 0, "C": 0}, 0) == 0

@@ -151,7 +151,7 @@ class Function:
     def liberty_function(self) -> str:
         text = liberty_text(self.set_tree)
         if self.sleep:
-            return f"!{self.sleep} & ({text})" if isinstance(self.set_tree, tuple) else f"!{self.sleep} & {text}"
+            return f"!{self.sleep} & {liberty_text(self.set_tree, top=False)}"
         return text
 
 
@@ -169,7 +169,10 @@ def load(folder: str | Path) -> Function:
     if unknown or "set" not in table:
         raise LogicError(f"{path}: needs 'set', and may hold 'sleep' only (found {sorted(table)})")
 
-    subckt = cdl.read(folder / f"{cell}.cdl", cell)
+    try:
+        subckt = cdl.read(folder / f"{cell}.cdl", cell)
+    except cdl.CdlError as error:
+        raise LogicError(str(error)) from None
     outputs = [port for port in subckt.ports if subckt.directions[port] == "OUTPUT"]
     if len(outputs) != 1:
         raise LogicError(f"{cell}: one output expected, found {outputs}")
