@@ -105,3 +105,18 @@ def read(path: str | Path, cell: str) -> Subckt:
     if set(directions) != set(ports):
         raise CdlError(f"{path}: PININFO of {cell} does not list exactly its ports")
     return Subckt(cell, ports, directions, tuple(devices))
+
+
+def spice(path: str | Path, cell: str) -> str:
+    """The subcircuit as ngspice reads it, each device an instance of the kit's subcircuit.
+
+    Every device takes pre_layout=0, as the extracted netlists do, and leaves its diffusion areas
+    to the model. No wiring is added.
+    """
+    subckt = read(path, cell)
+    lines = [f".subckt {cell} {' '.join(subckt.ports)}"]
+    for device in subckt.devices:
+        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "
+                     f"w={device.w_um:.6g}u l={device.l_um:.6g}u pre_layout=0")
+    lines += [f".ends {cell}", ""]
+    return "\n".join(lines)
