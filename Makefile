@@ -75,7 +75,8 @@ central-block: $(GDS) $(LEF) $(LIB)
 	  DESIGN_CONFIG=$(CURDIR)/blocks/central/config.mk WORK_HOME=$(CURDIR)/$(CENTRAL)/flow \
 	  NUM_CORES=$(NUM_CORES) > $(CENTRAL)/flow.log 2>&1 \
 	  || { tail -n 30 $(CENTRAL)/flow.log; echo "central block: the flow failed"; exit 1; }
-	cp $(CENTRAL_RESULTS)/6_final.odb $(CENTRAL_RESULTS)/6_final.gds $(CENTRAL)/
+	cp $(CENTRAL_RESULTS)/6_final.odb $(CENTRAL_RESULTS)/6_final.gds $(CENTRAL_RESULTS)/6_final.spef \
+	  $(CENTRAL_RESULTS)/6_final.v $(CENTRAL)/
 
 unit:
 	$(PYTHON) -m pytest -q
