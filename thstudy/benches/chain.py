@@ -1,0 +1,364 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import LibertyParserError, parse_liberty
+
+from thstudy.benches import netlist, setting
+from thstudy.benches.setting import BenchError
+from thstudy.characterise import corners as grid
+from thstudy.characterise import measure, run, verilog
+
+DEPTH = 3
+STEPS_EACH_WAY = 5       # steps from zero to the buffer delay, on each side
+
+# kit buffer whose delay bounds the SLEEP skew
+BUFFER = "sg13g2_buf_1"
+BUFFER_INPUT, BUFFER_OUTPUT = "A", "X"
+SLEW_NS = grid.SLEWS_NS[1]
+LOAD_PF = grid.LOADS_PF[1]
+
+# SLEEP edges (20% to 80%). A lone gate peaks highest at 0.3294 ns in every state at both corners
+# and lower at both ends of the grid, and a chain peaks higher at 0.3294 ns than at 0.0966 ns, so
+# the three middle slews of the grid bracket the worst.
+SLEEP_SLEWS_NS = grid.SLEWS_NS[1:4]
+
+# TIMING (ns)
+REQUEST_NS = 0.5         # the request rises while everything sleeps
+QUIET_NS = 2.0           # request edge to the earliest SLEEP edge
+TAIL_NS = 10.0           # end of the last SLEEP edge to the end of the run
+TIME_STEP_NS = 0.005     # worst peak within 0.0005 VDD of a 2 ps step, in under half the time
+SETTLE_NS = 1.0          # window at the end in which every X must be still
+
+# fractions of VDD
+START_LOW = 0.1          # highest X allowed before SLEEP falls
+FLIP = 0.5               # a receiver whose X reaches this has switched
+SETTLE_SHARE = 0.02
+
+
+@dataclass(frozen=True)
+class Gate:
+    name: str
+    cell: str
+    pins: dict           # port -> net, supplies left out
+
+    @property
+    def output(self) -> str:
+        return self.pins["X"]
+
+
+@dataclass(frozen=True)
+class Delay:
+    rise_ns: float
+    fall_ns: float
+
+    @property
+    def largest_ns(self) -> float:
+        return max(self.rise_ns, self.fall_ns)
+
+
+@dataclass(frozen=True)
+class Plan:
+    skews_ns: tuple
+    edge_ns: float       # SLEEP of the first gate starts to fall
+    ramp_ns: float       # full swing of each SLEEP edge
+    stop_ns: float
+
+    def first_edge_ns(self, skew_ns: float) -> float:
+        return self.edge_ns + min(0.0, (DEPTH - 1) * skew_ns)
+
+
+# CIRCUIT
+
+def chain_gates() -> list[Gate]:
+    """Two identical chains, each gate woken one input away from firing."""
+    gates = []
+    for chain in "ab":
+        gates += [
+            Gate(f"{chain.upper()}1", "th23m_1", {"X": f"x{chain}1", "A": "low", "B": "low", "C": "high",
+                                                  "SLEEP": f"s{chain}1"}),
+            Gate(f"{chain.upper()}2", "th22m_1", {"X": f"x{chain}2", "A": f"x{chain}1", "B": "high",
+                                                  "SLEEP": f"s{chain}2"}),
+            Gate(f"{chain.upper()}3", "th23m_1", {"X": f"x{chain}3", "A": f"x{chain}2", "B": "low", "C": "high",
+                                                  "SLEEP": f"s{chain}3"}),
+        ]
+    return gates
+
+
+def receivers() -> list[Gate]:
+    return [
+        Gate("register_a", "th22_1", {"X": "ra", "A": "xa3", "B": "request"}),
+        Gate("register_b", "th22_1", {"X": "rb", "A": "xb3", "B": "request"}),
+        Gate("completion", "th22_1", {"X": "rc", "A": "xa3", "B": "xb3"}),
+    ]
+
+
+def stage(gate: Gate) -> int:
+    return int(gate.name[-1])
+
+
+def instance(gate: Gate, ports: tuple) -> str:
+    nets = dict(gate.pins, VDD="VDD", VSS="VSS")
+    if set(nets) != set(ports):
+        raise BenchError(f"{gate.cell} has ports {' '.join(ports)}, the bench connects {' '.join(sorted(nets))}")
+    return f"X{gate.name} {' '.join(nets[port] for port in ports)} {gate.cell}"
+
+
+def sleep_source(gate: Gate, plan: Plan) -> str:
+    start = f"{plan.edge_ns * 1e-9:.9g}+{stage(gate) - 1}*skew"
+    return (f"V{gate.pins['SLEEP']} {gate.pins['SLEEP']} 0 "
+            f"PWL(0 {{vdd}} {{{start}}} {{vdd}} {{{start}+{plan.ramp_ns * 1e-9:.6g}}} 0)")
+
+
+def vectors() -> list[str]:
+    return [f"v({gate.output})" for gate in chain_gates() + receivers()]
+
+
+def spice_deck(bench: setting.Setting, ports: dict, plan: Plan) -> str:
+    fast = run.FAST_RAMP_S
+    lines = [
+        "* wake chain bench",
+        f".include '{Path(bench.header).resolve()}'",
+        f".include '{Path(bench.netlist).resolve()}'",
+        f".option {run.TIMING_OPTIONS}",
+        ".param skew=0",
+        "Vvdd VDD 0 {vdd}",
+        "Vvss VSS 0 0",
+        "Vhigh high 0 {vdd}",
+        "Vlow low 0 0",
+        # A register with its request high holds either level, so the request starts low and
+        # rises while everything sleeps, which leaves every receiver low at the operating point.
+        f"Vrequest request 0 PWL(0 0 {REQUEST_NS * 1e-9:.6g} 0 {REQUEST_NS * 1e-9 + fast:.6g} {{vdd}})",
+    ]
+    lines += [sleep_source(gate, plan) for gate in chain_gates()]
+    lines += [instance(gate, ports[gate.cell]) for gate in chain_gates() + receivers()]
+    saved = " ".join(vectors())
+    lines += [f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for index, skew in enumerate(plan.skews_ns):
+        lines += [
+            f"alterparam skew={skew * 1e-9:.9g}",
+            "reset",
+            f"tran {TIME_STEP_NS}n {plan.stop_ns:.9g}n 0 {TIME_STEP_NS}n",
+            f"wrdata skew{index}.txt {saved}",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# SKEW
+
+def skews(largest_ns: float, steps: int = STEPS_EACH_WAY) -> list[float]:
+    if not math.isfinite(largest_ns) or largest_ns <= 0:
+        raise BenchError(f"a largest skew of {largest_ns} ns gives no sweep")
+    if steps < 1:
+        raise BenchError(f"{steps} skew steps each way")
+    return [k * largest_ns / steps for k in range(-steps, steps + 1)]
+
+
+def timing(largest_ns: float, slew_ns: float = SLEW_NS) -> Plan:
+    swept = tuple(skews(largest_ns))
+    ramp = slew_ns / (grid.SLEW_UPPER - grid.SLEW_LOWER)
+    edge = round(REQUEST_NS + QUIET_NS + (DEPTH - 1) * largest_ns, 4)
+    stop = round(edge + (DEPTH - 1) * largest_ns + ramp + TAIL_NS, 4)
+    return Plan(swept, edge, ramp, stop)
+
+
+def buffer_delay(path: Path) -> Delay:
+    """Rise and fall of the kit buffer, A to X, at the bench's slew and load."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such Liberty")
+    try:
+        library = parse_liberty(path.read_text())
+    except (LibertyParserError, ValueError) as error:
+        raise BenchError(f"{path}: cannot read the Liberty ({str(error).strip()[:200]})") from None
+    cells = library.get_groups("cell", BUFFER)
+    if len(cells) != 1:
+        raise BenchError(f"{path}: {len(cells)} cells {BUFFER}")
+    pins = cells[0].get_groups("pin", BUFFER_OUTPUT)
+    if len(pins) != 1:
+        raise BenchError(f"{path}: {BUFFER} has {len(pins)} pins {BUFFER_OUTPUT}")
+    arcs = [arc for arc in pins[0].get_groups("timing") if str(arc.get("related_pin")).strip('"') == BUFFER_INPUT]
+    if len(arcs) != 1:
+        raise BenchError(f"{path}: {BUFFER} has {len(arcs)} arcs from {BUFFER_INPUT}")
+    values = []
+    for table in ("cell_rise", "cell_fall"):
+        groups = arcs[0].get_groups(table)
+        if len(groups) != 1:
+            raise BenchError(f"{path}: {BUFFER} has {len(groups)} tables {table}")
+        try:
+            values.append(verilog.entry(groups[0], SLEW_NS, LOAD_PF))
+        except verilog.VerilogError as error:
+            raise BenchError(f"{path}: {error}") from None
+        except (KeyError, IndexError, TypeError, ValueError, AttributeError) as error:
+            raise BenchError(f"{path}: cannot read the {table} table of {BUFFER} ({error})") from None
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise BenchError(f"{path}: {BUFFER} delays {values} ns")
+    return Delay(values[0], values[1])
+
+
+# WAVEFORMS
+
+def check_length(time, stop_s: float) -> None:
+    if time[-1] < stop_s * (1 - 1e-6):
+        raise BenchError(f"the waveform ends at {time[-1] * 1e9:.3f} ns, before {stop_s * 1e9:.3f} ns")
+
+
+def check_start_low(time, wave: dict, names: list[str], vdd: float, start_s: float, stop_s: float) -> None:
+    """Every X low while everything sleeps with the request high."""
+    for name in names:
+        highest = setting.peak(time, wave[name], start_s, stop_s) / vdd
+        if highest >= START_LOW:
+            raise BenchError(f"{name} reaches {highest:.3f} VDD before SLEEP falls, {START_LOW} VDD at most")
+
+
+def check_settled(time, wave: dict, names: list[str], vdd: float) -> None:
+    late = time >= time[-1] - SETTLE_NS * 1e-9
+    for name in names:
+        swing = float(np.ptp(wave[name][late])) / vdd
+        if swing > SETTLE_SHARE:
+            raise BenchError(f"{name} still moves by {swing:.3f} VDD in the last {SETTLE_NS:g} ns")
+
+
+def chain_peaks(time, wave: dict, gates: list[Gate], vdd: float, start_s: float) -> dict:
+    """Highest X of each chain gate over VDD, from the first SLEEP edge to the end."""
+    return {gate.name: setting.peak(time, wave[f"v({gate.output})"], start_s, float(time[-1])) / vdd
+            for gate in gates}
+
+
+def receiver_highs(time, wave: dict, gates: list[Gate], vdd: float, start_s: float | None = None) -> dict:
+    """Highest X of each receiver over VDD, over the whole run unless a start is given."""
+    start = float(time[0]) if start_s is None else start_s
+    return {gate.name: setting.peak(time, wave[f"v({gate.output})"], start, float(time[-1])) / vdd
+            for gate in gates}
+
+
+def worst(peaks: dict) -> tuple:
+    """(run, gate, fraction) of the highest peak; peaks maps each run to {gate: fraction}."""
+    found = None
+    for key, gates in peaks.items():
+        for name, value in gates.items():
+            if found is None or value > found[2]:
+                found = (key, name, value)
+    if found is None:
+        raise BenchError("no peak measured")
+    return found
+
+
+def flips(highs: dict) -> list[tuple]:
+    """(run, receiver, fraction) of every receiver whose X reached FLIP."""
+    return [(key, name, value) for key, gates in highs.items() for name, value in gates.items()
+            if value >= FLIP]
+
+
+def read_skew(path: Path, vdd: float, plan: Plan, skew_ns: float) -> tuple[dict, dict, dict]:
+    """Chain peaks, receiver highs over the run and receiver highs after the first SLEEP edge."""
+    names = vectors()
+    wave = measure.read_wrdata(path, names)
+    time = wave["time"]
+    check_length(time, plan.stop_ns * 1e-9)
+    first = plan.first_edge_ns(skew_ns) * 1e-9
+
+    # the request edge kicks the registers by about 0.01 VDD, so the start check waits for it to pass
+    quiet = (REQUEST_NS + run.FAST_RAMP_S * 1e9 + 0.5 * QUIET_NS) * 1e-9
+    check_start_low(time, wave, names, vdd, quiet, first)
+    check_settled(time, wave, names, vdd)
+    return (chain_peaks(time, wave, chain_gates(), vdd, first), receiver_highs(time, wave, receivers(), vdd),
+            receiver_highs(time, wave, receivers(), vdd, first))
+
+
+# BENCH
+
+@dataclass(frozen=True)
+class Result:
+    buffer: Delay
+    plans: dict          # SLEEP slew -> plan
+    peaks: dict          # (slew, skew) -> {gate: fraction}
+    highs: dict          # (slew, skew) -> {receiver: fraction}
+    woken: dict          # the same from the first SLEEP edge
+
+
+def cell_ports(path: Path) -> dict:
+    ports = {}
+    for gate in chain_gates() + receivers():
+        if gate.cell not in ports:
+            _, cell = netlist.read_file(path, gate.cell)
+            ports[gate.cell] = cell.ports
+    return ports
+
+
+def simulate(bench: setting.Setting, plan: Plan, folder: Path | None = None) -> tuple[dict, dict, dict]:
+    folder = folder or bench.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    run.ngspice(folder, spice_deck(bench, cell_ports(bench.netlist), plan), "chain")
+    peaks, highs, woken = {}, {}, {}
+    for index, skew in enumerate(plan.skews_ns):
+        peaks[skew], highs[skew], woken[skew] = read_skew(folder / f"skew{index}.txt", bench.vdd, plan, skew)
+    return peaks, highs, woken
+
+
+def run_bench(bench: setting.Setting, slews_ns=SLEEP_SLEWS_NS) -> Result:
+    buffer = buffer_delay(grid.kit_liberty(bench.corner.name))
+    plans = {slew: timing(buffer.largest_ns, slew) for slew in slews_ns}
+    with run.pool(len(plans)) as workers:
+        futures = {slew: workers.submit(simulate, bench, plan, bench.folder / f"slew{index}")
+                   for index, (slew, plan) in enumerate(plans.items())}
+        runs = {slew: future.result() for slew, future in futures.items()}
+    peaks, highs, woken = {}, {}, {}
+    for slew, (slew_peaks, slew_highs, slew_woken) in runs.items():
+        for skew in plans[slew].skews_ns:
+            peaks[slew, skew], highs[slew, skew], woken[slew, skew] = \
+                slew_peaks[skew], slew_highs[skew], slew_woken[skew]
+    return Result(buffer, plans, peaks, highs, woken)
+
+
+def report(result: Result) -> None:
+    cells = {gate.name: gate.cell for gate in chain_gates()}
+    print(f"kit buffer {BUFFER}, {BUFFER_INPUT} to {BUFFER_OUTPUT} at {SLEW_NS} ns and {LOAD_PF} pF: "
+          f"rise {result.buffer.rise_ns * 1e3:.1f} ps, fall {result.buffer.fall_ns * 1e3:.1f} ps")
+    for (slew, skew), gates in result.peaks.items():
+        gate, peak = max(gates.items(), key=lambda item: item[1])
+        receiver, high = max(result.highs[slew, skew].items(), key=lambda item: item[1])
+        awake = max(result.woken[slew, skew].values())
+        print(f"SLEEP slew {slew} ns, skew {skew * 1e3:+.1f} ps: chain peak {peak:.4f} VDD at {gate} ({cells[gate]}), "
+              f"highest receiver {high:.4f} VDD at {receiver} ({awake:.4f} VDD after the first SLEEP edge)")
+    for number in range(1, DEPTH + 1):
+        highest = max(value for gates in result.peaks.values() for name, value in gates.items()
+                      if name.endswith(str(number)))
+        print(f"stage {number}: highest peak {highest:.4f} VDD over both chains, every slew and every skew")
+    (slew, skew), gate, peak = worst(result.peaks)
+    print(f"worst chain gate: {gate} ({cells[gate]}) at SLEEP slew {slew} ns and skew {skew * 1e3:+.1f} ps, "
+          f"{peak:.4f} VDD")
+    flipped = flips(result.highs)
+    for (slew, skew), receiver, high in flipped:
+        print(f"receiver flip: {receiver} at SLEEP slew {slew} ns and skew {skew * 1e3:+.1f} ps reaches {high:.4f} VDD")
+    counts = {len(plan.skews_ns) for plan in result.plans.values()}
+    if len(counts) != 1:
+        raise BenchError(f"the slews swept {sorted(counts)} skews")
+    print(f"skew_max_ps = {result.buffer.largest_ns * 1e3:.3f}")
+    print(f"skews_tried = {counts.pop()}")
+    print(f"slews_tried = {len(result.plans)}")
+    print(f"depth = {DEPTH}")
+    print(f"peak_fraction = {peak:.4f}")
+    print(f"receiver_flips = {len(flipped)}")
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="chain", description="wake glitch along chains of sleep-gated gates, with skewed SLEEP edges")
+    parser.parse_args(argv)
+    try:
+        result = run_bench(setting.from_signoff())
+        report(result)
+    except (BenchError, netlist.NetlistError, measure.MeasureError, run.SimulationError, RuntimeError) as error:
+        print(f"wake chain: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
