@@ -3,7 +3,7 @@ Design review table
 
 This table has one row for each finding of the design review of the plan and one for each case found since. Every row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or states plainly that its part is not built yet. The findings are those of *Design review of the architecture*, and the parts are named as in *Threshold-gate study for SG13G2: architecture*.
 
-A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F7 are cases found while the central cells were drawn, F8 to F11 cases found while they were characterised, and F12 onwards cases found with the central block and the sequence bench.
+A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F7 are cases found while the central cells were drawn, F8 to F11 cases found while they were characterised, F12 to F14 cases found with the central block and the sequence bench, and F15 onwards cases found with the leakage, energy and wake benches.
 
 Findings
 --------
@@ -26,12 +26,12 @@ Findings
      - In ``th22_1`` in NULL the current of the off Go-to-DATA stack flows on through the conducting pull-up, so a sum over every device counts it two to four times and misses gate and junction currents.
      - medium
      - The device route sums only the currents of terminals tied to VDD, with each device simulated alone at its operating point. It is checked against a hand calculation on a lone inverter.
-     - not built yet; its row stands in signoff/pending (``leakage_PAIR`` bench)
+     - ``leakage_th22`` and ``leakage_th23`` of ``signoff run signoff/central.toml``, whose ``route_gap_pct`` rows pass at both corners (1e-4% at most); unit test ``tests/test_leakage.py::test_inverter_leakage_by_hand``, where one off NMOS (16.23 pA) and the gate current of the on PMOS (17.65 pA) add up to 33.88 pA, which both routes give within 0.1% at the typical corner
    * - R3
      - The Hold-NULL fault changes the cell plan, so the sequence bench runs under a layout fault in which only nets labelled in the top cell keep their names. A charge injected into ``xb`` by name lands on an unknown node and voids the run.
      - high
      - The bench finds the storage node by structure, as the one net other than a port on the gates of the devices whose drain or source is X. It exits non-zero when it finds none or several.
-     - the fault ``th23_hold_null_removed`` in ``signoff/central.toml``, caught by ``spec:sequence_th23_1_mismatches`` (17 mismatches at each corner, see F12); unit tests ``tests/test_sequence.py::test_missing_storage_net_fails`` and ``test_ambiguous_storage_net_fails
+     - the fault ``th23_hold_null_removed`` in ``signoff/central.toml``, caught by ``spec:sequence_th23_1_mismatches`` (17 mismatches at each corner, see F12); unit tests ``tests/test_sequence.py::test_missing_storage_net_fails`` and ``test_ambiguous_storage_net_fails``
    * - R4
      - ``signoff extract`` matches sizes within 1% of the schematic, so a header drawn at a swept width is refused, and reusing the cell name would delete the signed-off netlist.
      - medium
@@ -41,12 +41,12 @@ Findings
      - In ``th23m_1`` SLEEP switches two headers and two pull-down devices once a cycle and draws a few fJ from its own source. The static twin has no such pin, so leaving it out favours MTNCL.
      - medium
      - The energy bench counts the energy from every input source, SLEEP included, and prints the parts apart and their sum.
-     - not built yet; its row stands in signoff/pending (``energy_CELL`` bench)
+     - the ``energy_CELL`` benches of ``signoff run signoff/central.toml``, which print ``supply_fj``, ``inputs_fj``, ``sleep_fj`` and ``total_fj`` at both corners (SLEEP is 5.67 and 6.07 fJ of 43.09 and 57.72 fJ at the typical corner); unit test ``tests/test_energy.py::test_sleep_charge_against_its_capacitance``, where ``th23m_1`` draws 4.51 fC on SLEEP against 5.21 fC from 4.34 fF worked out by hand
    * - L1
      - In the demonstrator ``thxor0m_1`` wakes with A and D high, where X rises higher than with NULL inputs. No limit applied to the peak, although static completion gates downstream latch any pulse past their threshold.
      - high
      - The wake bench takes the peak over every input state whose set function is false, and a spec row holds it below 0.3 VDD. The limit is one criterion for the header width.
-     - not built yet; its row stands in signoff/pending (``wake_CELL`` bench)
+     - ``wake_th22m_1_peak`` and ``wake_th23m_1_peak`` of ``signoff run signoff/central.toml`` over every state whose set function is false and every slew of the grid, with ``wake_CELL_states`` holding the number of states (worst 0.144 VDD, ``th23m_1`` with C high at the typical corner); unit tests ``tests/test_wake.py::test_state_list_one_short_fails`` and ``test_wrong_sense_node_gives_a_peak_of_vdd``
    * - L2
      - With the Hold-NULL device removed, the injection either finds a new dangling node and misses the fault or crashes without a catch.
      - high
@@ -56,12 +56,12 @@ Findings
      - ``th23_1`` with a 4.8% gap between routes and ``th23m_1`` with 4.7% both pass, yet the ratio comes to 5.00 by one route and 5.49 by the other.
      - medium
      - One leakage bench per static and sleep-gated pair prints the ratio by each route and ``ratio_gap_pct``, held to 5%. Unit tests cover 4.9% and 5.1% in both orders.
-     - not built yet; its row stands in signoff/pending (``leakage_PAIR`` bench)
+     - ``leakage_th22_ratio_gap`` and ``leakage_th23_ratio_gap`` of ``signoff run signoff/central.toml``; unit tests ``tests/test_leakage.py::test_gap_just_inside_five_percent`` and ``test_gap_just_past_five_percent`` (4.9% and 5.1%, with either route first) and the ratio gap in both orders
    * - L4
      - The kit's PSP cards enable gate tunnelling, GIDL and junction currents, a real share of a pA-level total, so the two routes add up different currents.
      - medium
      - Same fix as R2. The currents drawn from the input and SLEEP sources are printed apart.
-     - not built yet; its row stands in signoff/pending (``leakage_PAIR`` bench)
+     - as for R2; the currents of the input and SLEEP sources are printed apart (``*_inputs_pa``, ``*_sleep_pa``)
    * - L5
      - After a change to the Verilog writer the Icarus dump can name X differently, so the comparator matches no sample and ``mismatches = 0`` passes every cell.
      - high
@@ -81,7 +81,7 @@ Findings
      - In ``th23m_1`` in sleep the device sum comes to about 3.5 times the supply current. A cold start of the supply transient would also measure the charging of an internal node that settles over microseconds at 25 C.
      - medium
      - Same fix as R2, and the supply transient starts from the held NULL operating point.
-     - not built yet; its row stands in signoff/pending (``leakage_PAIR`` bench)
+     - as for R2; the supply route averages from 2 to 4 us of a transient that starts from the held state's operating point and fails when the two halves of that window differ by more than 1% (``tests/test_leakage.py::test_drifting_supply_current_fails``)
    * - B4
      - The power ring needs a core of 100 um or more, and with fill only in the top and bottom margins the demonstrator's Metal1 density comes to about 28% against the 35% minimum.
      - medium
@@ -101,7 +101,7 @@ Findings
      - The wake bench drives ideal inputs, but in a stage the first gate's peak reaches the next gate's input just as that gate recovers, so the glitch grows along a chain.
      - high
      - ``wake_chain`` wakes a series of gates as deep as the demonstrator's longest sleep-gated path and holds every X to 0.3 VDD.
-     - not built yet; its row stands in signoff/pending (``wake_chain`` bench)
+     - ``wake_chain_peak`` of ``signoff run signoff/central.toml`` on two chains of three gates (0.194 VDD at most, at the first gate); the depth stays open in signoff/pending until the demonstrator's longest sleep-gated path is known
    * - C3
      - No bench runs the demonstrator, so a stage-2 SLEEP of the wrong polarity would pass every cell row.
      - high
@@ -111,7 +111,7 @@ Findings
      - A lighter load gives a higher peak and a receiver can sit beside its driver, so the wire load of the wake bench hides the worst peak.
      - high
      - The limit holds with the smallest input capacitance in the library and no wire. The peak with routed-wire load is recorded as a second figure.
-     - not built yet; its row stands in signoff/pending (``wake_CELL`` bench)
+     - ``wake_CELL_peak`` with 2.29 fF (typ) and 2.20 fF (slow), the smallest input of the committed Liberty, and ``wake_CELL_wired_peak`` with a ``th22_1`` input and the central block's median routed wire (0.82 fF); unit tests of the least pin and of the SPEF median in ``tests/test_wake.py``
    * - S1
      - Ten reset gates give 1,024 start states a corner, about 4 hours on two cores at transistor level against 20 minutes for the library run.
      - medium
@@ -121,12 +121,12 @@ Findings
      - The chain ended in a completion gate, which needs rails of two bits. A register gate with its request high is set by one glitching rail, and its hysteresis keeps the false value.
      - high
      - The chain ends in a register gate with the request held high beside the completion gate, and neither may switch.
-     - not built yet; its row stands in signoff/pending (``wake_chain`` bench)
+     - ``wake_chain_flips`` of ``signoff run signoff/central.toml``: each chain ends in a ``th22_1`` register with its request high, beside a ``th22_1`` completion gate on both chains, and no receiver passes 0.5 VDD (``tests/test_chain.py::test_receiver_flip_is_half_vdd``)
    * - S3
      - In the block the SLEEP buffers reach gates at different times, and a gate that wakes late recovers with its neighbour's peak on its inputs. One ideal SLEEP edge hides this.
      - high
      - Each chain gate gets its own SLEEP delay, swept in both signs up to the largest SLEEP skew that OpenSTA reports (one kit buffer delay until the demonstrator exists).
-     - not built yet; its row stands in signoff/pending (``wake_chain`` bench)
+     - ``wake_chain`` sweeps the skew between neighbours over eleven points from minus to plus one ``sg13g2_buf_1`` delay (149.2 ps typ, 217.9 ps slow), held by ``wake_chain_skews``; the skew range stays open in signoff/pending until OpenSTA reports the demonstrator's
    * - S4
      - Fifteen cells with one kit neighbour make 525 junctions against 500 a run, which would leave 25 unlaid in CI.
      - medium
@@ -212,6 +212,21 @@ Findings
      - medium
      - The central block carries its own grid (``blocks/central/pdn.tcl``): Metal1 followpins and TopMetal1 straps, which are also its supply pins. The core is 40.8 by 37.8 um.
      - ``routed`` of ``signoff run signoff/central.toml``, whose LVS of the block passes
+   * - F15
+     - The wake bench loads X with a capacitor, but in a chain the load is the input of a gate that wakes at nearly the same time. At the typical corner the first ``th23m_1`` of the chain, with C high, peaked at 0.1765 VDD with 0.0966 ns SLEEP edges, where the lone gate peaks at 0.1217 VDD with the same edge on 2.29 fF. With 0.3294 ns edges, the lone gate's worst slew, the chain peaked at 0.194 VDD (typ) and 0.182 VDD (slow), against 0.144 and 0.131 VDD for the lone gate. The chain first swept its skew at 0.0966 ns only, so it missed its own worst slew.
+     - high
+     - ``wake_chain`` sweeps the SLEEP slew over the three middle points of the grid (0.0966, 0.3294 and 1.263 ns), which bracket the lone gate's worst, as well as the skew. ``wake_chain_slews`` holds the count. Every peak stays under 0.3 VDD, so no cell changes.
+     - ``wake_chain_peak`` and ``wake_chain_slews`` of ``signoff run signoff/central.toml``; ``tests/test_chain.py::test_sleep_slews_are_the_middle_of_the_grid``
+   * - F16
+     - A hand estimate of the capacitance on SLEEP of ``th23m_1`` that takes the drawn gate length (0.13 um) times Cox counts 5.93 fF of gate, and the measured SLEEP charge comes to 0.52 of it. A hand check in that form would fail a correct bench by a factor near 2.
+     - medium
+     - The hand check takes the charged channel length of the kit's PSP cards (L plus LVAR less twice LAP plus DLQ, 0.037 um for the lv NMOS and 0.025 um for the lv PMOS) and the overlap capacitance apart. It then gives 4.34 fF, and the measured 4.51 fC is 0.87 of C times VDD.
+     - ``tests/test_energy.py::test_sleep_charge_against_its_capacitance``, held to 0.7 to 1.4
+   * - F17
+     - The two leakage routes read the same models at the same operating point, so they agree to 1e-4% or better in every state and corner. The ``route_gap_pct`` rows confirm the bookkeeping of the device route (each VDD terminal once, junction geometry carried over) and cannot show a fault of the models.
+     - medium
+     - None to the benches. The study says what the gap shows, and the hand check of ``tests/test_leakage.py`` ties the device route to the off current of a lone device.
+     - ``tests/test_leakage.py::test_inverter_leakage_by_hand``; the leakage section of ``docs/study.md``
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -55,6 +55,7 @@ Each cell folder `cells/CELL/` holds the CDL, written apart from the layout, and
 | `views/lef/`, `views/lib/`, `views/verilog/` | generated LEF, Liberty and Verilog, committed |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | the project's review table |
+| `docs/` | the study, with the figures of the pair benches |
 | `tests/` | unit tests, and planted faults under `tests/faults/` |
 
 ## Characterisation
@@ -107,6 +108,22 @@ Every subset of the inputs rises in every order and falls in every order, one in
 A hold cannot show a floating storage node on its own, because the node keeps its charge for the length of the run. In every step the bench therefore injects 10 fC into the storage node of its own copy of the netlist, from 2.5 ns to 3.7 ns after the edge (a 1 ns flat top with 0.1 ns ramps), pushing against the level the node should hold. The node is found by structure, as the one net other than a port on the gates of the devices whose drain or source is X (`xb` in every central cell), because a layout fault does not keep net names. A driven node moves by 0.1 VDD at most and recovers, and a floating one flips. The planted fault `tests/faults/th23_hold_null_removed.patch` removes the Hold-NULL device MP3 from `th23_1`, and the bench finds 17 mismatches at each corner, every one in a hold with C alone high.
 
 The bench prints `mismatches` and `samples_compared`, whose spec rows hold them to 0 and to the sequence length. It exits non-zero when it finds no storage net or several, and when `iverilog`, `vvp`, ngspice or the parse of either run fails.
+
+## Pair benches
+
+Three more benches measure what the study compares, on the extracted netlists at both corners, as `[[bench]]` entries of `signoff/central.toml`. The figures are in `docs/study.md`.
+
+| Bench | Cells | What it measures | Rows |
+|---|---|---|---|
+| `leakage_th22`, `leakage_th23` | a static cell and its sleep-gated twin | VDD current in NULL (static), NULL asleep and NULL awake (sleep-gated), by two routes, and the static to sleep-gated ratios | `route_gap_pct` of each state and `ratio_gap_pct`, at most 5% |
+| `energy_CELL` | each central cell | energy of one DATA-NULL cycle at 5 fF, from the supply and from each input and SLEEP | recorded |
+| `wake_th22m_1`, `wake_th23m_1` | each sleep-gated cell | peak of X when SLEEP falls, over every input state whose set function is false and every slew of the grid | `peak_fraction` at most 0.3 |
+| `wake_chain` | two chains of three sleep-gated gates and three `th22_1` receivers | the highest X of the chain and any receiver that switches, over SLEEP skew and slew | `peak_fraction` at most 0.3, `receiver_flips` 0 |
+
+- The leakage supply route averages the VDD current from 2 to 4 us of a transient that starts from the held state's operating point, and the device route simulates every transistor alone at its operating-point voltages and sums the currents of its terminals on VDD. Both run with `gmin` and `abstol` at 1e-18. The currents of the input and SLEEP sources are printed apart.
+- An input's energy is its charge from the start of its rise to the start of its fall, times VDD, because an ideal source gets back on the fall what it gave on the rise. A sleep-gated cell takes its NULL asleep.
+- The wake bench loads X with the smallest input capacitance of the committed Liberty at the same corner and no wire. It also records the peak with one `th22_1` input and the median routed wire of the central block, read from `build/blocks/central/6_final.spef`, which `make central-block` copies there with the block's netlist.
+- In the chain each gate is one input short of firing, each chain ends in a `th22_1` register gate with its request held high, and a third `th22_1` is the completion gate on both chains. The skew between neighbouring SLEEP edges is swept over eleven points from minus to plus one `sg13g2_buf_1` delay at the same corner, and the SLEEP slew over 0.0966, 0.3294 and 1.263 ns.
 
 ## Central block
 
