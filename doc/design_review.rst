@@ -41,7 +41,7 @@ Findings
      - In ``th23m_1`` SLEEP switches two headers and two pull-down devices once a cycle and draws a few fJ from its own source. The static twin has no such pin, so leaving it out favours MTNCL.
      - medium
      - The energy bench counts the energy from every input source, SLEEP included, and prints the parts apart and their sum.
-     - the ``energy_CELL`` benches of ``signoff run signoff/central.toml``, which print ``supply_fj``, ``inputs_fj``, ``sleep_fj`` and ``total_fj`` at both corners (SLEEP is 5.67 and 6.07 fJ of 43.09 and 57.72 fJ at the typical corner); unit test ``tests/test_energy.py::test_sleep_charge_against_its_capacitance``, where ``th23m_1`` draws 4.51 fC on SLEEP against 5.21 fC from 4.34 fF worked out by hand
+     - the ``energy_CELL`` benches of ``signoff run signoff/central.toml``, which print ``supply_fj``, ``inputs_fj``, ``sleep_fj`` and ``total_fj`` at both corners (SLEEP is 5.67 and 6.07 fJ of 43.09 and 57.72 fJ at the typical corner); unit test ``tests/test_energy.py::test_sleep_charge_against_its_capacitance``, where ``th23m_1`` draws 4.51 fC on SLEEP against 5.21 fC from the 4.34 fF that the test computes from the device sizes, the kit's PSP cards and the extracted wiring
    * - L1
      - In the demonstrator ``thxor0m_1`` wakes with A and D high, where X rises higher than with NULL inputs. No limit applied to the peak, although static completion gates downstream latch any pulse past their threshold.
      - high

@@ -58,7 +58,7 @@ Energy of one cycle (fJ):
 
 At 5 fF the two topologies spend the same energy per cycle within 3.5%. The sleep-gated TH22 is 0.8% below its static twin at both corners, and the sleep-gated TH23 is 2.6% (typ) and 3.3% (slow) above its twin. SLEEP is 10 to 13% of the sleep-gated total. The paper's 1.8 times lower active energy for MTNCL (Section 5.4.2 of the same paper) is not seen in these cells.
 
-The SLEEP charge is checked by hand in `tests/test_energy.py` at the typical corner. The capacitance on SLEEP of `th23m_1` works out to 4.34 fF (3.02 fF of gate on the two headers and two sleep NMOS, with the oxide thickness and effective lengths of the kit's PSP cards, and 1.32 fF of extracted wiring), which gives 5.21 fC at 1.2 V. The schematic run draws 4.51 fC, 0.87 of the estimate.
+The SLEEP charge is compared with a hand calculation in `tests/test_energy.py` at the typical corner. The capacitance on SLEEP of `th23m_1` comes to 4.34 fF (3.02 fF of gate on the two headers and two sleep NMOS, with the oxide thickness and effective lengths of the kit's PSP cards, and 1.32 fF of extracted wiring), which gives 5.21 fC at 1.2 V. The schematic run draws 4.51 fC, 0.87 of the estimate.
 
 ### Wake glitch
 
