@@ -304,7 +304,7 @@ def simulate(bench: setting.Setting, plan: Plan, folder: Path | None = None) -> 
 def run_bench(bench: setting.Setting, slews_ns=SLEEP_SLEWS_NS) -> Result:
     buffer = buffer_delay(grid.kit_liberty(bench.corner.name))
     plans = {slew: timing(buffer.largest_ns, slew) for slew in slews_ns}
-    with run.pool(len(plans)) as workers:
+    with run.pool(min(len(plans), run.workers())) as workers:
         futures = {slew: workers.submit(simulate, bench, plan, bench.folder / f"slew{index}")
                    for index, (slew, plan) in enumerate(plans.items())}
         runs = {slew: future.result() for slew, future in futures.items()}

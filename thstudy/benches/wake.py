@@ -2,7 +2,6 @@ import argparse
 import itertools
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -362,7 +361,7 @@ def block_file(name: str) -> Path:
 
 def measure_loads(function: logic.Function, bench: setting.Setting, loads: dict[str, float]):
     runs = points(function)
-    with ThreadPoolExecutor(max_workers=2) as workers:
+    with run.pool(min(len(loads), run.workers())) as workers:
         futures = {name: workers.submit(run_load, bench.folder / name, function, bench, load, runs)
                    for name, load in loads.items()}
         return {name: future.result() for name, future in futures.items()}
