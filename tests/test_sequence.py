@@ -102,6 +102,14 @@ def test_transistor_without_width_fails():
         netlist.read_file(CASES / "no_width.spice", "hold_1")
 
 
+def test_instance_parameters_are_kept_and_a_garbled_one_fails():
+    text = (ROOT / "tests" / "cases" / "leakage" / "pair.spice").read_text()
+    cell = netlist.read(text, "pair_1")
+    assert cell.parameters["X1"][-3:] == ("w=1.12u", "l=0.13u", "pre_layout=0")
+    with pytest.raises(netlist.NetlistError, match="cannot read the parameters of X0"):
+        netlist.read_file(ROOT / "tests" / "cases" / "leakage" / "pair_garbled.spice", "pair_1")
+
+
 def test_extracted_sizes_are_read():
     _, cell = netlist.read_file(CASES / "inverter_pair.spice", "hold_1")
     assert (cell.transistors[3].w_um, cell.transistors[3].l_um) == pytest.approx((1.12, 0.13), rel=1e-9, abs=0)

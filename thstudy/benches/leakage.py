@@ -8,7 +8,6 @@ from pathlib import Path
 
 import numpy as np
 
-from thstudy import cdl
 from thstudy.benches import netlist
 from thstudy.benches.setting import BenchError, Setting, from_signoff
 from thstudy.characterise import logic, measure, run
@@ -82,30 +81,15 @@ def read_cell(path: Path, name: str) -> Cell:
     """The cell's ports and its transistors with every instance parameter, because junction
     currents depend on ad, as, pd and ps."""
     try:
-        text, checked = netlist.read_file(path, name)
+        _, read = netlist.read_file(path, name)
     except netlist.NetlistError as error:
         raise BenchError(str(error)) from None
-    inside, transistors = False, []
-    for number, line in cdl.joined_lines(text):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1] == name:
-            inside = True
-        elif inside and head == ".ends":
-            break
-        elif inside and head.startswith("x") and len(words) >= 6 and netlist.MOS.match(words[5]):
-            parameters = tuple(words[6:])
-            if not all("=" in word for word in parameters):
-                raise BenchError(f"{path}:{number}: cannot read the parameters of {words[0]}")
-            transistors.append(Transistor(words[0], tuple(words[1:5]), words[5], parameters))
-    if [t.name for t in transistors] != [t.name for t in checked.transistors]:
-        raise BenchError(f"{path}: the two readings of {name} differ in its transistors")
     for port in (SUPPLY, GROUND):
-        if port not in checked.ports:
+        if port not in read.ports:
             raise BenchError(f"{name} has no port {port}")
-    return Cell(name, checked.ports, tuple(transistors))
+    transistors = tuple(Transistor(t.name, (t.drain, t.gate, t.source, t.bulk), t.model, read.parameters[t.name])
+                        for t in read.transistors)
+    return Cell(name, read.ports, transistors)
 
 
 def node(net: str, cell: Cell) -> str:

@@ -17,10 +17,13 @@ class Cell:
     ports: tuple[str, ...]
     transistors: tuple[cdl.Device, ...]
     capacitors: tuple[tuple[str, str, float], ...]
+    parameters: dict          # each transistor's instance parameters as written, "ad=0.1p" and so on
 
 
 def transistor(words: list[str], where: str) -> cdl.Device:
-    params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+    if not all("=" in word for word in words[6:]):
+        raise NetlistError(f"{where}: cannot read the parameters of {words[0]}")
+    params = dict(word.lower().split("=", 1) for word in words[6:])
     return cdl.Device(words[0], *words[1:6], cdl.value_um(params.get("w", ""), where),
                       cdl.value_um(params.get("l", ""), where))
 
@@ -35,7 +38,7 @@ def read(text: str, cell: str, where: str = "netlist") -> Cell:
 
 def subcircuit(text: str, cell: str, where: str) -> Cell:
     inside, ports = False, ()
-    transistors, capacitors = [], []
+    transistors, capacitors, parameters = [], [], {}
     for number, line in cdl.joined_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -53,6 +56,7 @@ def subcircuit(text: str, cell: str, where: str) -> Cell:
             break
         elif head.startswith("x") and len(words) >= 6 and MOS.match(words[5]):
             transistors.append(transistor(words, place))
+            parameters[words[0]] = tuple(words[6:])
         elif head.startswith("c") and len(words) == 4:
             capacitors.append((words[1], words[2], cdl.value(words[3], place)))
         else:
@@ -63,7 +67,7 @@ def subcircuit(text: str, cell: str, where: str) -> Cell:
         raise NetlistError(f"{where}: subcircuit {cell} has no .ends")
     if not transistors:
         raise NetlistError(f"{where}: subcircuit {cell} has no transistor")
-    return Cell(cell, ports, tuple(transistors), tuple(capacitors))
+    return Cell(cell, ports, tuple(transistors), tuple(capacitors), parameters)
 
 
 def storage_net(cell: Cell, output: str) -> str:
