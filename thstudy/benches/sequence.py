@@ -1,6 +1,5 @@
 import argparse
 import itertools
-import os
 import re
 import shutil
 import subprocess
@@ -10,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from thstudy.benches import netlist
+from thstudy.benches import netlist, setting
+from thstudy.benches.setting import BenchError
 from thstudy.characterise import corners as grid
 from thstudy.characterise import logic, measure, run
 
@@ -33,10 +33,6 @@ CHARGE_FC = 10.0
 HIGH, LOW = 0.8, 0.2
 
 SAMPLE = re.compile(r"^sample (\d+) ([01xzXZ])$")
-
-
-class BenchError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -285,19 +281,13 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR", "VDD")}
-        missing = [f"SIGNOFF_{name}" for name, value in environment.items() if not value]
-        if missing:
-            raise BenchError(f"{', '.join(missing)} not set: run under signoff")
-        folder = Path(environment["DIR"])
-        folder.mkdir(parents=True, exist_ok=True)
+        bench = setting.from_signoff()
         function = logic.load(Path("cells") / args.cell)
         steps = wavefronts(function)
         verilog = args.verilog or Path("views/verilog") / f"{args.cell}.v"
 
-        digital = run_icarus(folder, function, verilog, steps)
-        store, analog = run_spice(folder, function, Path(environment["NETLIST"]), Path(environment["HEADER"]),
-                                  float(environment["VDD"]), steps, args.charge_fc)
+        digital = run_icarus(bench.folder, function, verilog, steps)
+        store, analog = run_spice(bench.folder, function, bench.netlist, bench.header, bench.vdd, steps, args.charge_fc)
         differ, compared = compare(analog, digital, len(steps))
     except (BenchError, netlist.NetlistError, logic.LogicError, measure.MeasureError, run.SimulationError,
             ValueError) as error:
