@@ -1,4 +1,5 @@
 import json
+import math
 import os
 from pathlib import Path
 
@@ -26,14 +27,18 @@ def load(pdk_root=None) -> dict:
         params = json.loads(path.read_text())["techParams"]
     except FileNotFoundError:
         raise RulesError(f"{path}: no such file; is PDK_ROOT the kit's root?") from None
-    except (json.JSONDecodeError, KeyError) as error:
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
         raise RulesError(f"{path}: cannot read techParams ({error})") from None
+    if not isinstance(params, dict):
+        raise RulesError(f"{path}: techParams is not a table")
 
     values = {}
     for name in NAMES:
         if name not in params:
             raise RulesError(f"{path}: rule {name} is missing")
-        value = float(params[name])
+        value = params[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise RulesError(f"{path}: rule {name} is {value!r}, not a positive number")
         scale = 1e6 if name.endswith("_d") and name.startswith("M") else 1e3
         values[name] = round(value * scale)
     return values

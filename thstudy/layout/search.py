@@ -1,6 +1,7 @@
 import multiprocessing
 import os
 import random
+import sys
 import tempfile
 from pathlib import Path
 
@@ -183,6 +184,28 @@ def plan_text(cell, pmos, nmos, left, right, metal2, search, retries=0):
     return text + (f"retries = {retries}\n" if retries else "")
 
 
+def orders(subckt, rng, tries, method="align"):
+    """Distinct candidates ranked by score, and the number of tries that had no column assignment."""
+    seen, ranked, failed = set(), [], 0
+    for _ in range(tries):
+        found = candidate(subckt, rng, method)
+        if found is None:
+            failed += 1
+            continue
+        value, columns, pmos, nmos = found
+        if (pmos, nmos) in seen:
+            continue
+        seen.add((pmos, nmos))
+        ranked.append((value, columns, pmos, nmos))
+    ranked.sort(key=lambda item: (item[0], item[2], item[3]))
+    return ranked, failed
+
+
+def pool_size():
+    """Cores this process may run on, less one left free."""
+    return max(len(os.sched_getaffinity(0)) - 1, 1)
+
+
 def attempt(job):
     cell, folder, text = job
     with tempfile.TemporaryDirectory() as scratch:
@@ -202,17 +225,10 @@ def search(cell, folder, seed, tries, spares=((0, 0), (1, 1), (0, 1), (1, 0)), w
     """Random device orders, aligned and ranked by width, each routed until the narrowest one closes."""
     rng = random.Random(seed)
     subckt = cdl.read(Path(folder) / f"{cell}.cdl", cell)
-    seen, ranked = set(), []
-    for _ in range(tries):
-        found = candidate(subckt, rng, method)
-        if found is None:
-            continue
-        value, columns, pmos, nmos = found
-        if (pmos, nmos) in seen:
-            continue
-        seen.add((pmos, nmos))
-        ranked.append((value, columns, pmos, nmos))
-    ranked.sort(key=lambda item: (item[0], item[2], item[3]))
+    ranked, failed = orders(subckt, rng, tries, method)
+    if failed:
+        print(f"thstudy search: warning: {failed} of {tries} tries of {cell} had no column assignment "
+              f"and were dropped", file=sys.stderr, flush=True)
 
     command = f"thstudy search {cell} --seed {seed} --tries {tries}"
     if limit is not None:
@@ -225,7 +241,7 @@ def search(cell, folder, seed, tries, spares=((0, 0), (1, 1), (0, 1), (1, 0)), w
     jobs = [(cell, str(folder), plan_text(cell, pmos, nmos, left, right, metal2, command, retries))
             for metal2 in metal2_options
             for value, columns, pmos, nmos in ranked[:limit] for left, right in spares]
-    workers = workers or max(os.cpu_count() - 1, 1)
+    workers = workers or pool_size()
     results = []
     with multiprocessing.Pool(workers) as pool:
         for text, width, error in pool.imap(attempt, jobs, chunksize=1):

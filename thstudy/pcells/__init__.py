@@ -1,17 +1,46 @@
 import json
+from dataclasses import dataclass
 
 import klayout.db as db
 
 from thstudy import template
+from thstudy.layout import rules as kit_rules
 
 LIBRARY = "THSTUDY"
+SITES = 4              # default width of a bare rails cell in the PCell browser; every placement passes its own
 
-POLY_ENDCAP = 180      # Gat.c
-CONTACT = 160          # Cnt.a
-DIFF_ENCLOSURE = 70    # Cnt.c
-POLY_ENCLOSURE = 70    # Cnt.d
-LANDING = (160, 260)   # Metal1 on a poly contact: M1.a wide, with the M1.c1 endcap above and below
-GATE_BOX_HALF = 110    # gate diffusion reaches the slot boxes
+
+# RULE VALUES
+
+@dataclass(frozen=True)
+class Sizes:
+    contact: int                 # Cnt.a
+    diff_enclosure: int          # Cnt.c
+    poly_enclosure: int          # Cnt.d
+    poly_endcap: int             # Gat.c
+    landing: tuple[int, int]     # Metal1 on a poly contact
+    pitch: int                   # slot to gate, from the row template
+
+    @property
+    def slot_half(self) -> int:
+        return self.contact // 2 + self.diff_enclosure
+
+    @property
+    def pad(self) -> int:
+        return self.contact + 2 * self.poly_enclosure
+
+
+def load_sizes(pdk_root=None, row=None) -> Sizes:
+    values = kit_rules.load(pdk_root)
+    row = row or template.load()
+    return Sizes(
+        contact=values["Cnt_a"],
+        diff_enclosure=values["Cnt_c"],
+        poly_enclosure=values["Cnt_d"],
+        poly_endcap=values["Gat_c"],
+        landing=(values["M1_a"], values["Cnt_a"] + 2 * values["M1_c1"]),    # M1.a wide, M1.c1 above and below
+        pitch=row.dbu(row.grid.column_pitch_um),
+    )
 
 
 def layer(layout, row, name):
@@ -31,9 +60,10 @@ def square(x, y, side):
 # RAILS AND TIES
 
 class Rails(db.PCellDeclarationHelper):
-    def __init__(self):
+    def __init__(self, sizes: Sizes):
         super().__init__()
-        self.param("sites", self.TypeInt, "Width in sites", default=4)
+        self.sizes = sizes
+        self.param("sites", self.TypeInt, "Width in sites", default=SITES)
 
     def display_text_impl(self):
         return f"rails_{self.sites}"
@@ -53,7 +83,7 @@ class Rails(db.PCellDeclarationHelper):
             shapes("Activ").insert(db.Box(0, y - tie, width, y + tie))
             x = row.dbu(row.ties.contact_offset_um)
             while x < width:
-                shapes("Cont").insert(square(x, y, CONTACT))
+                shapes("Cont").insert(square(x, y, self.sizes.contact))
                 x += row.dbu(row.ties.contact_pitch_um)
 
         well = row.dbu(row.nwell.overhang_um)
@@ -73,11 +103,12 @@ class Stack(db.PCellDeclarationHelper):
     Contacts stand in slots at the given distances from the stack's anchored edge.
     """
 
-    def __init__(self):
+    def __init__(self, sizes: Sizes):
         super().__init__()
+        self.sizes = sizes
         self.param("kind", self.TypeString, "n or p", default="n")
         self.param("spec", self.TypeString, "Slots and gates as JSON", default="{}")
-        self.param("pitch", self.TypeInt, "Slot to gate pitch in nm", default=260)
+        self.param("pitch", self.TypeInt, "Slot to gate pitch in nm", default=sizes.pitch)
 
     def display_text_impl(self):
         return f"stack_{self.kind}"
@@ -90,7 +121,9 @@ class Stack(db.PCellDeclarationHelper):
         activ = self.cell.shapes(layer(self.layout, row, "Activ"))
         poly = self.cell.shapes(layer(self.layout, row, "GatPoly"))
         contact = self.cell.shapes(layer(self.layout, row, "Cont"))
-        half = CONTACT // 2 + DIFF_ENCLOSURE
+        sizes = self.sizes
+        half = sizes.slot_half
+        gate_half = pitch - half                      # gate diffusion meets the slot boxes (Cnt.a, Cnt.c)
 
         # slots: [present, extent, contact offsets], gates: width or 0
         # A p stack grows downwards from its origin, an n stack upwards.
@@ -104,24 +137,25 @@ class Stack(db.PCellDeclarationHelper):
             low, high = span(0, extent)
             activ.insert(db.Box(x - half, low, x + half, high))
             for offset in offsets:
-                contact.insert(square(x, sign * offset, CONTACT))
+                contact.insert(square(x, sign * offset, sizes.contact))
 
         for index, width in enumerate(gates):
             x = (2 * index + 1) * pitch
             if width:
                 low, high = span(0, width)
-                activ.insert(db.Box(x - GATE_BOX_HALF, low, x + GATE_BOX_HALF, high))
-                low, high = span(-POLY_ENDCAP, width + POLY_ENDCAP)
+                activ.insert(db.Box(x - gate_half, low, x + gate_half, high))
+                low, high = span(-sizes.poly_endcap, width + sizes.poly_endcap)
                 poly.insert(db.Box(x - length // 2, low, x + length // 2, high))
 
 
 # POLY CONTACT
 
 class PolyContact(db.PCellDeclarationHelper):
-    def __init__(self):
+    def __init__(self, sizes: Sizes):
         super().__init__()
-        self.param("pad", self.TypeInt, "Poly pad side in nm", default=300)
-        self.param("landing", self.TypeInt, "Metal1 landing height in nm", default=LANDING[1])
+        self.sizes = sizes
+        self.param("pad", self.TypeInt, "Poly pad side in nm", default=sizes.pad)
+        self.param("landing", self.TypeInt, "Metal1 landing height in nm", default=sizes.landing[1])
 
     def display_text_impl(self):
         return "polycontact"
@@ -129,17 +163,18 @@ class PolyContact(db.PCellDeclarationHelper):
     def produce_impl(self):
         row = template.load()
         self.cell.shapes(layer(self.layout, row, "GatPoly")).insert(square(0, 0, self.pad))
-        self.cell.shapes(layer(self.layout, row, "Cont")).insert(square(0, 0, CONTACT))
-        half_x, half_y = LANDING[0] // 2, self.landing // 2
+        self.cell.shapes(layer(self.layout, row, "Cont")).insert(square(0, 0, self.sizes.contact))
+        half_x, half_y = self.sizes.landing[0] // 2, self.landing // 2
         self.cell.shapes(layer(self.layout, row, "Metal1")).insert(db.Box(-half_x, -half_y, half_x, half_y))
 
 
 class Library(db.Library):
-    def __init__(self):
+    def __init__(self, sizes: Sizes):
         self.description = "NCL threshold-gate cells for SG13G2"
-        self.layout().register_pcell("rails", Rails())
-        self.layout().register_pcell("stack", Stack())
-        self.layout().register_pcell("polycontact", PolyContact())
+        self.sizes = sizes
+        self.layout().register_pcell("rails", Rails(sizes))
+        self.layout().register_pcell("stack", Stack(sizes))
+        self.layout().register_pcell("polycontact", PolyContact(sizes))
         self.register(LIBRARY)
 
 
@@ -147,7 +182,12 @@ _library = None
 
 
 def register():
+    """The library, with rule values read once from the kit.
+
+    The rules are read here and not in produce_impl, because KLayout prints an
+    exception raised there and leaves the cell empty.
+    """
     global _library
     if _library is None:
-        _library = Library()
+        _library = Library(load_sizes())
     return _library
