@@ -1,11 +1,10 @@
-import random
 import shutil
+import tempfile
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from thstudy.benches import sequence
 from thstudy.characterise import arcs, characterise, corners, liberty, logic, measure, run, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -125,6 +124,40 @@ def test_runs_live_outside_the_project(monkeypatch):
     assert ROOT not in run.runs_root().resolve().parents
 
 
+def test_each_checkout_has_its_own_runs(monkeypatch, tmp_path):
+    monkeypatch.delenv("THSTUDY_RUNS", raising=False)
+    first, second = run.runs_root(tmp_path / "a-b" / "c"), run.runs_root(tmp_path / "a" / "b-c")
+    assert first != second
+    assert first.parent == second.parent == Path(tempfile.gettempdir())
+    assert run.runs_root(tmp_path / "a-b" / "c") == first
+    monkeypatch.setenv("THSTUDY_RUNS", str(tmp_path / "own"))
+    assert run.runs_root() == tmp_path / "own"
+
+
+def test_a_run_removes_only_its_own_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("THSTUDY_RUNS", str(tmp_path / "runs"))
+    monkeypatch.delenv("THSTUDY_KEEP_RUNS", raising=False)
+    mine, other = run.fresh_folder("th22_1", "typ", "A_rise"), run.fresh_folder("th22_1", "typ", "B_rise")
+    (other / "deck.sp").write_text("* another run\n")
+    run.done(mine)
+    assert not mine.exists() and (other / "deck.sp").is_file()
+    run.prune()
+    assert other.is_dir()
+    run.done(other)
+    run.prune()
+    assert not (tmp_path / "runs").exists()
+
+
+def test_a_kept_run_stays(monkeypatch, tmp_path):
+    monkeypatch.setenv("THSTUDY_RUNS", str(tmp_path / "runs"))
+    monkeypatch.setenv("THSTUDY_KEEP_RUNS", "1")
+    folder = run.fresh_folder("th22_1", "typ", "A_rise")
+    (folder / "deck.sp").write_text("* a kept run\n")
+    run.done(folder)
+    run.prune()
+    assert (folder / "deck.sp").is_file()
+
+
 # CELL FUNCTIONS AND ARCS
 
 @pytest.mark.parametrize("text", ["A&", "A&&B", "(A|B", "A|B)", "A + B", "a&b"])
@@ -192,9 +225,16 @@ def fake_result(function, corner="typ_1p20V_25C"):
                       "side": dict(arc.sides[0]), "candidates": [], "points": points})
     leakage = [{"when": when, "power_w": (index + 1) * 1e-10}
                for index, (when, _, _) in enumerate(characterise.leakage_states(function))]
-    return {"cell": function.cell, "corner": corner, "vdd": 1.2, "temp": 25.0,
-            "slews_ns": list(corners.SLEWS_NS), "loads_pf": list(corners.LOADS_PF),
-            "arcs": found, "leakage": leakage}
+    result = {"cell": function.cell, "corner": corner, "vdd": 1.2, "temp": 25.0,
+              "slews_ns": list(corners.SLEWS_NS), "loads_pf": list(corners.LOADS_PF),
+              "arcs": found, "leakage": leakage}
+    if function.sleep:
+        result["sleep_energy"] = [
+            {"when": characterise.level_label(levels), "levels": levels,
+             "rise": [{"slew_ns": slew, "energy_j": (index + 1) * 1e-15} for slew in corners.SLEWS_NS],
+             "fall": [{"slew_ns": slew, "energy_j": (index + 1) * 1e-14} for slew in corners.SLEWS_NS]}
+            for index, levels in enumerate(characterise.quiet_states(function))]
+    return result
 
 
 def arc_number(function, pin, edge):
@@ -203,7 +243,7 @@ def arc_number(function, pin, edge):
 
 def test_liberty_tables_come_from_their_own_arcs():
     function = logic.load(ROOT / "cells" / "th22m_1")
-    group = liberty.cell_group(function, fake_result(function), 18.144)
+    group = liberty.cell_group(function, fake_result(function), 18.144, 0.1)
     output = group.get_group("pin", "X")
     assert output.get("function").value == "!SLEEP & (A&B)"
     for timing in output.get_groups("timing"):
@@ -224,7 +264,7 @@ def test_liberty_tables_come_from_their_own_arcs():
 
 def test_static_liberty_has_a_statetable():
     function = logic.load(ROOT / "cells" / "th22_1")
-    group = liberty.cell_group(function, fake_result(function), 18.144)
+    group = liberty.cell_group(function, fake_result(function), 18.144, 0.1)
     table = group.get_group("statetable")
     assert table.get("table").value == "L L : - : L, L H : - : N, H L : - : N, H H : - : H"
     assert group.get_group("pin", "X").get("state_function").value == "IX"
@@ -237,7 +277,7 @@ def test_liberty_refuses_two_arcs_that_move_x_the_same_way():
         if arc["pin"] == "A":
             arc["output_edge"] = "rise"
     with pytest.raises(liberty.LibertyError):
-        liberty.cell_group(function, result, 18.144)
+        liberty.cell_group(function, result, 18.144, 0.1)
 
 
 def test_liberty_needs_three_leakage_states():
@@ -245,7 +285,7 @@ def test_liberty_needs_three_leakage_states():
     result = fake_result(function)
     result["leakage"] = result["leakage"][:2]
     with pytest.raises(liberty.LibertyError):
-        liberty.cell_group(function, result, 18.144)
+        liberty.cell_group(function, result, 18.144, 0.1)
 
 
 def test_liberty_refuses_results_of_another_grid():
@@ -253,7 +293,7 @@ def test_liberty_refuses_results_of_another_grid():
     result = fake_result(function)
     result["slews_ns"] = result["slews_ns"][:-1]
     with pytest.raises(liberty.LibertyError):
-        liberty.library("typ_1p20V_25C", [(function, result, 18.144)])
+        liberty.library("thstudy", "typ_1p20V_25C", [(function, result, 18.144, 0.1)])
 
 
 def test_liberty_of_an_unknown_kit_corner_fails():
@@ -263,7 +303,7 @@ def test_liberty_of_an_unknown_kit_corner_fails():
 
 def test_library_reads_back_with_the_kit_units(tmp_path):
     function = logic.load(ROOT / "cells" / "th23_1")
-    lib = liberty.library("typ_1p20V_25C", [(function, fake_result(function), 27.2160)])
+    lib = liberty.library("thstudy", "typ_1p20V_25C", [(function, fake_result(function), 27.2160, 0.1)])
     out = tmp_path / "lib.lib"
     liberty.write(lib, out, "a test")
     back = liberty.read(out)
@@ -273,11 +313,125 @@ def test_library_reads_back_with_the_kit_units(tmp_path):
     assert float(back.get_group("cell", "th23_1").get("area")) == pytest.approx(27.216)
 
 
+def test_sleep_pin_carries_its_energy_in_each_quiet_state():
+    function = logic.load(ROOT / "cells" / "th23m_1")
+    group = liberty.cell_group(function, fake_result(function), 29.03, 0.1)
+    powers = group.get_group("pin", "SLEEP").get_groups("internal_power")
+    assert [power.get("when").value for power in powers] == ["!A&!B&!C", "!A&!B&C", "!A&B&!C", "A&!B&!C"]
+    fourth = powers[3]
+    assert list(fourth.get_group("rise_power").get_array("values")[0]) == pytest.approx([4e-3] * 5)
+    assert list(fourth.get_group("fall_power").get_array("values")[0]) == pytest.approx([4e-2] * 5)
+    assert group.get("cell_footprint").value == "th23m"
+    assert float(group.get_group("pin", "X").get("max_capacitance")) == 0.1
+
+
+def test_sleep_energy_missing_fails():
+    function = logic.load(ROOT / "cells" / "th22m_1")
+    result = fake_result(function)
+    del result["sleep_energy"]
+    with pytest.raises(liberty.LibertyError, match="no SLEEP energy"):
+        liberty.cell_group(function, result, 18.144, 0.1)
+    result = fake_result(function)
+    result["sleep_energy"][0]["fall"] = result["sleep_energy"][0]["fall"][:-1]
+    with pytest.raises(liberty.LibertyError, match="no SLEEP fall energy"):
+        liberty.cell_group(function, result, 18.144, 0.1)
+
+
+# MAX CAPACITANCE
+
+def with_transitions(result, by_load_ns, pin="A", edge="rise"):
+    """Output transitions of one arc set to a curve over the loads, the same at every input slew."""
+    for arc in result["arcs"]:
+        if (arc["pin"], arc["edge"]) == (pin, edge):
+            for point in arc["points"]:
+                point["output_slew_s"] = by_load_ns[corners.LOADS_PF.index(point["load_pf"])] * 1e-9
+    return result
+
+
+CURVE = [0.05, 0.4, 1.0, 2.5, 4.0]      # ns over 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF
+
+
+def test_max_capacitance_just_under_and_over_a_grid_point():
+    function = logic.load(ROOT / "cells" / "th22_1")
+    result = with_transitions(fake_result(function), CURVE)
+    under = liberty.max_capacitance([result], limit_ns=2.5 - 1e-6)
+    over = liberty.max_capacitance([result], limit_ns=2.5 + 1e-6)
+    assert 0.0648 < under < 0.18
+    assert under == pytest.approx(0.18, abs=1e-6)
+    assert 0.18 < over < 0.3
+    assert over == pytest.approx(0.18, abs=1e-6)
+    assert liberty.max_capacitance([result], limit_ns=1.75) == pytest.approx(0.0648 + 0.5 * (0.18 - 0.0648))
+
+
+def test_max_capacitance_takes_the_least_of_two_corners_in_either_order():
+    function = logic.load(ROOT / "cells" / "th22_1")
+    fast = with_transitions(fake_result(function), CURVE)
+    slow = with_transitions(fake_result(function, "slow_1p08V_125C"), [value * 2 for value in CURVE])
+    assert liberty.max_capacitance([fast, slow]) == liberty.max_capacitance([slow, fast])
+    assert liberty.max_capacitance([fast, slow]) == pytest.approx(liberty.max_capacitance([slow]))
+    assert liberty.max_capacitance([slow]) < liberty.max_capacitance([fast])
+
+
+def test_max_capacitance_takes_the_slowest_arc_in_either_order():
+    function = logic.load(ROOT / "cells" / "th22_1")
+    result = fake_result(function)
+    with_transitions(result, CURVE, "A", "rise")
+    with_transitions(result, [value * 2 for value in CURVE], "B", "fall")
+    first = liberty.max_capacitance([result], limit_ns=2.5)
+    result["arcs"].reverse()
+    assert liberty.max_capacitance([result], limit_ns=2.5) == first
+    assert first == pytest.approx(0.0648 + (2.5 - 2.0) / (5.0 - 2.0) * (0.18 - 0.0648))
+
+
+def test_max_capacitance_is_the_grid_end_when_never_reached_and_fails_past_the_first_load():
+    function = logic.load(ROOT / "cells" / "th22_1")
+    result = with_transitions(fake_result(function), CURVE)
+    assert liberty.max_capacitance([result], limit_ns=10) == corners.LOADS_PF[-1]
+    with pytest.raises(liberty.LibertyError, match="lightest load"):
+        liberty.max_capacitance([result], limit_ns=0.01)
+    with pytest.raises(liberty.LibertyError):
+        liberty.max_capacitance([])
+
+
+def test_max_capacitance_of_th23m_1_against_a_linear_read_of_the_slow_grid():
+    """The committed slow Liberty of th23m_1. Over every arc and input slew, X's slowest transition is
+    1.3603 ns at 0.0234 pF and 2.9668 ns at 0.0648 pF, both on the SLEEP arc at 2.5074 ns input slew.
+    The limit of 2.5074 ns falls between them, at 0.0234 + (2.5074 - 1.3603) / (2.9668 - 1.3603)
+    x (0.0648 - 0.0234) = 0.0234 + 0.71404 x 0.0414 = 0.05296 pF. The static cells never reach the
+    limit on the grid (1.896 ns for th22_1 and 1.919 ns for th23_1 at 0.3 pF), so they keep 0.3 pF."""
+    lib = liberty.read(ROOT / "views" / "lib" / "central_slow_1p08V_125C.lib")
+    output = lib.get_group("cell", "th23m_1").get_group("pin", "X")
+    curves = [timing.get_group(name).get_array("values").max(axis=0)
+              for timing in output.get_groups("timing") for name in ("rise_transition", "fall_transition")]
+    slowest = np.max(curves, axis=0)
+    assert slowest[1] == pytest.approx(1.3603, abs=1e-4)
+    assert slowest[2] == pytest.approx(2.9668, abs=1e-4)
+    read = 0.0234 + (2.5074 - 1.3603) / (2.9668 - 1.3603) * (0.0648 - 0.0234)
+    assert read == pytest.approx(0.05296, abs=1e-5)
+    assert float(output.get("max_capacitance")) == pytest.approx(read, abs=1e-5)
+    for cell in ("th22_1", "th23_1"):
+        assert float(lib.get_group("cell", cell).get_group("pin", "X").get("max_capacitance")) == 0.3
+
+
+def test_missing_and_garbled_liberty_inputs_fail(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no such Liberty"):
+        liberty.read(tmp_path / "nokit.lib")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) { cell (y) { area : 1 ; \n")
+    with pytest.raises(liberty.LibertyError, match="does not parse"):
+        liberty.read(garbled)
+    with pytest.raises(liberty.LibertyError, match="no characterisation results"):
+        liberty.results(tmp_path, "nokit")
+    (tmp_path / "th22_1.json").write_text("{ not json")
+    with pytest.raises(liberty.LibertyError, match="does not parse"):
+        liberty.results(tmp_path, "th22_1")
+
+
 # VERILOG
 
 def test_specify_entry_just_past_the_table_fails():
     function = logic.load(ROOT / "cells" / "th22_1")
-    timing = liberty.cell_group(function, fake_result(function), 18.144).get_group("pin", "X").get_groups("timing")[0]
+    timing = liberty.cell_group(function, fake_result(function), 18.144, 0.1).get_group("pin", "X").get_groups("timing")[0]
     table = timing.get_group("cell_rise")
     assert verilog.entry(table, corners.SLEWS_NS[-1], corners.LOADS_PF[-1]) == arc_number(function, "A", "rise")
     with pytest.raises(verilog.VerilogError):
@@ -288,36 +442,13 @@ def test_specify_entry_just_past_the_table_fails():
 
 def test_specify_delays_are_the_liberty_entries():
     function = logic.load(ROOT / "cells" / "th22m_1")
-    lib = liberty.library("typ_1p20V_25C", [(function, fake_result(function), 18.144)])
+    lib = liberty.library("thstudy", "typ_1p20V_25C", [(function, fake_result(function), 18.144, 0.1)])
     delays = verilog.delays(lib, function)
     assert delays["SLEEP"] == (arc_number(function, "SLEEP", "fall"), arc_number(function, "SLEEP", "rise"))
     text = verilog.module(function, delays, "a test", "typ_1p20V_25C")
     rise, fall = delays["SLEEP"]
     assert f"(SLEEP -=> X) = ({rise:.3f}, {fall:.3f});" in text
     assert f"(A +=> X) = ({delays['A'][0]:.3f}, {delays['A'][1]:.3f});" in text
-
-
-def udp_sequence(function, seed, length=200):
-    generator = random.Random(seed)
-    pins = list(function.pins)
-    levels = {name: 0 for name in pins}
-    steps = [sequence.Step(dict(levels), "start")]
-    for _ in range(length):
-        name = generator.choice(pins)
-        levels[name] ^= 1
-        steps.append(sequence.Step(dict(levels), f"{name} toggles"))
-    return steps
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_udp_in_icarus_follows_the_cell_function(tmp_path, cell):
-    function = logic.load(ROOT / "cells" / cell)
-    steps = udp_sequence(function, seed=7)
-    model = tmp_path / f"{cell}.v"
-    model.write_text(verilog.module(function, {pin: (0.1, 0.1) for pin in function.pins}, "a test",
-                                    "typ_1p20V_25C"))
-    printed = sequence.run_icarus(tmp_path, function, model, steps)
-    assert printed == [str(level) for level in sequence.expected_outputs(function, steps)]
 
 
 # SECOND SIMULATIONS AND HAND CHECKS

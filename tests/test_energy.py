@@ -5,7 +5,7 @@ import pytest
 
 from thstudy import cdl
 from thstudy.benches import energy, netlist, setting
-from thstudy.characterise import corners, logic, measure, run
+from thstudy.characterise import corners, liberty, logic, measure, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "energy"
@@ -329,3 +329,62 @@ def test_sleep_charge_against_its_capacitance(tmp_path):
     ratio = charge / (capacitance * TYPICAL.vdd)
     assert 0.7 <= ratio <= 1.4, f"SLEEP drew {charge * 1e15:.3f} fC against {capacitance * TYPICAL.vdd * 1e15:.3f} fC"
     assert found.sleep_fj == pytest.approx(charge * TYPICAL.vdd * 1e15, rel=1e-12, abs=0)
+
+
+# SLEEP ENERGY OF THE LIBERTY
+
+JUNCTIONS = {   # cjorbot (fF/um2), cjorsti and cjorgat (fF/um), vbirbot (V), pbot, from the PSP cards
+    "n": (0.97636, 0.025279, 0.030, 0.70829, 0.31309),
+    "p": (0.86306, 0.031915, 0.027474, 0.7686, 0.3618),
+}
+# diffusions on xb in build/extracted/th23m_1.spice: kind, area (um2), perimeter (um), gate width (um)
+XB_DIFFUSIONS = [("n", 0.1053, 0.93, 0.54), ("n", 0.1053, 0.93, 0.54), ("n", 0.1035, 1.29, 0.30),
+                 ("p", 0.276, 2.29, 0.80)]
+XB_WIRING_FF = 1.4768      # the eleven Cw on xb in the same netlist
+XB_SLEEP_FF = 0.33573      # Cw30, counted twice because SLEEP falls while xb rises
+
+
+def junction_capacitance(kind: str, area: float, perimeter: float, width: float, volts: float) -> float:
+    """Charge over swing of a reverse-biased junction taken from 0 to volts, in fF."""
+    bottom, sti, gate, built_in, grading = JUNCTIONS[kind]
+    zero_bias = area * bottom + (perimeter - width) * sti + width * gate
+    charge = built_in / (1 - grading) * ((1 + volts / built_in) ** (1 - grading) - 1)
+    return zero_bias * charge / volts
+
+
+def test_sleep_internal_power_against_the_charge_of_xb():
+    """SLEEP of th23m_1 in the committed typical Liberty, in NULL (!A&!B&!C) at 0.0966 ns.
+
+    Asleep, MN5 holds xb at 0 V while MP5 keeps the header's source ns at VDD, so waking costs the
+    supply the charge of xb (the other header node does not move in NULL):
+
+    | Part | fF |
+    |---|---|
+    | wiring on xb, SLEEP to xb counted twice | 1.477 + 0.336 |
+    | gates of MP7 and MN6, as in the SLEEP charge check | 0.375 + 1.197 |
+    | junctions of MN0, MN2, MN5 and MP6 on xb, 0 to 1.2 V | 0.583 |
+    | C | 3.968 |
+
+    C x VDD^2 is 5.71 fJ. The Liberty gives -0.05 fJ on the rise and 8.01 fJ on the fall, 7.95 fJ in all,
+    a ratio of 1.39. In a run of the same edge with the header's drain and the output stage's source
+    split out, the header carried 4.81 fC into xb against C x VDD = 4.76 fC, the output stage 0.60 fC
+    (recharging nv and the wake glitch) and other paths 1.28 fC. The band 0.9 to 2.0 fails at half or
+    twice the Liberty figure, and at the 1.0 fJ that an ideal SLEEP source integrates to.
+    """
+    cell = "th23m_1"
+    subckt = cdl.read(ROOT / "cells" / cell / f"{cell}.cdl", cell)
+    on_xb = [device for device in subckt.devices if device.gate == "xb"]
+    assert sorted(device.name for device in on_xb) == ["MN6", "MP7"]
+    vdd = TYPICAL.vdd
+    gates = sum(gate_capacitance(device) for device in on_xb) * 1e15
+    junctions = sum(junction_capacitance(*diffusion, vdd) for diffusion in XB_DIFFUSIONS)
+    capacitance = XB_WIRING_FF + XB_SLEEP_FF + gates + junctions
+    assert capacitance == pytest.approx(3.968, abs=0.002)
+
+    lib = liberty.read(ROOT / "views" / "lib" / "central_typ_1p20V_25C.lib")
+    sleep = lib.get_group("cell", cell).get_group("pin", "SLEEP")
+    null = next(group for group in sleep.get_groups("internal_power") if group.get("when").value == "!A&!B&!C")
+    at = list(corners.SLEWS_NS).index(0.0966)
+    total_fj = sum(null.get_group(f"{edge}_power").get_array("values")[0][at] for edge in ("rise", "fall")) * 1e3
+    ratio = total_fj / (capacitance * vdd ** 2)
+    assert 0.9 <= ratio <= 2.0, f"Liberty {total_fj:.3f} fJ against C x VDD^2 = {capacitance * vdd ** 2:.3f} fJ"

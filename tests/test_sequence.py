@@ -1,4 +1,5 @@
 import itertools
+import random
 from pathlib import Path
 
 import numpy as np
@@ -171,10 +172,23 @@ def test_garbled_logic_output_fails():
 
 # LOGIC RUN
 
+def random_walk(th, start: dict, seed: int, length: int = 200) -> list:
+    """Single-pin toggles in any order, SLEEP included, beyond the monotonic wavefronts."""
+    generator = random.Random(seed)
+    levels = dict(start)
+    steps = []
+    for _ in range(length):
+        name = generator.choice(list(th.pins))
+        levels[name] ^= 1
+        steps.append(sequence.Step(dict(levels), f"{name} toggles"))
+    return steps
+
+
 @pytest.mark.parametrize("cell", CELLS)
-def test_udp_follows_the_cell_function_over_the_sequence(cell, tmp_path):
+def test_udp_follows_the_cell_function(cell, tmp_path):
     th = function(cell)
     steps = sequence.wavefronts(th)
+    steps += random_walk(th, steps[-1].levels, seed=7)
     digital = sequence.run_icarus(tmp_path, th, ROOT / "views" / "verilog" / f"{cell}.v", steps)
     assert digital == [str(level) for level in sequence.expected_outputs(th, steps)]
 

@@ -23,7 +23,8 @@ def main(argv=None) -> int:
     finder.add_argument("--limit", type=int, default=None, help="orders routed at most")
     finder.add_argument("--metal2", choices=("no", "last", "only"), default="last",
                         help="Metal2 jumpers: never, after every order failed without, or at once")
-    finder.add_argument("--workers", type=int, default=None)
+    finder.add_argument("--workers", type=int, default=None,
+                        help="plans routed at once (default: the cores this process may use, less one)")
     finder.add_argument("--retries", type=int, default=0, help="fresh negotiations after one ends in clashes")
     finder.add_argument("--out", type=Path, default=None, help="plan to write (default: the cell's own)")
     finder.add_argument("--method", choices=("align", "columns"), default="align",
@@ -36,6 +37,7 @@ def main(argv=None) -> int:
     library = commands.add_parser("liberty", help="write the Liberty of one corner into build/lib")
     library.add_argument("corner", choices=sorted(corners.CORNERS))
     library.add_argument("cells", nargs="+")
+    library.add_argument("--name", default="thstudy", help="library name: build/lib/NAME_CORNER.lib")
     model = commands.add_parser("verilog", help="write the Verilog model of one cell into build/verilog")
     model.add_argument("cell")
     args = parser.parse_args(argv)
@@ -43,7 +45,7 @@ def main(argv=None) -> int:
     if args.command == "characterise":
         return characterise_cells(args.cells, args.corner or list(corners.CORNERS), args.workers)
     if args.command == "liberty":
-        return write_liberty(args.corner, args.cells)
+        return write_liberty(args.name, args.corner, args.cells)
     if args.command == "verilog":
         return write_verilog(args.cell)
 
@@ -97,17 +99,21 @@ def characterise_cells(cells: list[str], corner_names: list[str], workers: int |
         return 1
     for (cell, corner), result in results.items():
         characterise.write(result, CHARACTERISED / corner / f"{cell}.json")
-    print(f"thstudy characterise: {len(jobs)} cell corners in {run.runs_root()}")
+    run.prune()
+    print(f"thstudy characterise: {len(jobs)} cell corners, runs in {run.runs_root()}")
     return 0
 
 
-def write_liberty(corner: str, cells: list[str]) -> int:
+def write_liberty(name: str, corner: str, cells: list[str]) -> int:
     try:
-        entries = [(logic.load(ROOT / "cells" / cell), liberty.results(CHARACTERISED / corner, cell),
-                    liberty.lef_area(ROOT / "build" / "lef" / f"{cell}.lef")) for cell in cells]
-        lib = liberty.library(corner, entries)
-        liberty.write(lib, ROOT / "build" / "lib" / f"thstudy_{corner}.lib",
-                      f"python3 -m thstudy.cli liberty {corner} {' '.join(cells)}")
+        entries = []
+        for cell in cells:
+            limit = liberty.max_capacitance([liberty.results(CHARACTERISED / liberty.LIMIT_CORNER, cell)])
+            entries.append((logic.load(ROOT / "cells" / cell), liberty.results(CHARACTERISED / corner, cell),
+                            liberty.lef_area(ROOT / "build" / "lef" / f"{cell}.lef"), limit))
+        lib = liberty.library(name, corner, entries)
+        liberty.write(lib, ROOT / "build" / "lib" / f"{name}_{corner}.lib",
+                      f"python3 -m thstudy.cli liberty {corner} {' '.join(cells)} --name {name}")
     except (logic.LogicError, liberty.LibertyError) as error:
         print(f"thstudy liberty: {error}", file=sys.stderr)
         return 1

@@ -20,8 +20,8 @@ export WORK_HOME ?= $(PROJECT_DIR)/build/blocks/central/flow
 # ADDITIONAL_SLOW_LIBS), not ADDITIONAL_LIBS.
 export ADDITIONAL_LEFS = $(THSTUDY_CELLS:%=$(PROJECT_DIR)/build/lef/%.lef)
 export ADDITIONAL_GDS = $(THSTUDY_CELLS:%=$(PROJECT_DIR)/build/gds/%.gds)
-export ADDITIONAL_TYP_LIBS = $(PROJECT_DIR)/build/lib/thstudy_typ_1p20V_25C.lib
-export ADDITIONAL_SLOW_LIBS = $(PROJECT_DIR)/build/lib/thstudy_slow_1p08V_125C.lib
+export ADDITIONAL_TYP_LIBS = $(PROJECT_DIR)/build/lib/central_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(PROJECT_DIR)/build/lib/central_slow_1p08V_125C.lib
 
 # FLOORPLAN
 

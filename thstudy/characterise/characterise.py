@@ -85,6 +85,7 @@ def measure_arc(job: Job, arc: arc_list.Arc, side: tuple, points: list[run.Point
         charge = -measure.integral(time, data[columns[3]], plan.edge, plan.stop)
         results.append({"slew_ns": point.slew_ns, "load_pf": point.load_pf, "delay_s": delay,
                         "output_slew_s": slew, "energy_j": energy, "charge_c": charge})
+    run.done(folder)
     return results
 
 
@@ -94,6 +95,58 @@ def slowest(delays: list[list[float]]) -> int:
     wins = np.sum(table == table.max(axis=0), axis=1)
     best = max(range(len(delays)), key=lambda index: (wins[index], table[index].sum()))
     return best
+
+
+# SLEEP ENERGY WITH X STEADY
+
+def quiet_states(function: logic.Function) -> list[dict]:
+    """Data input levels whose set function is false, in which X stays low while SLEEP toggles."""
+    return [state for state in arc_list.assignments(function.inputs) if not function.set_true(state)]
+
+
+def level_label(levels: dict) -> str:
+    return "&".join(("" if level else "!") + name for name, level in levels.items())
+
+
+def measure_sleep(job: Job, levels: dict, edge: str) -> list[dict]:
+    """Supply energy of one SLEEP edge at every slew of the grid, less leakage, with X held low."""
+    function, corner = job.function, job.corner
+    sleep, output, vdd = function.sleep, function.output, corner.vdd
+    steps = [(name, 1) for name in function.inputs if levels[name]]
+    if edge == "fall":
+        steps.append((sleep, 1))
+    folder = run.fresh_folder(*job.folder_parts, f"{sleep}_{edge}_quiet_{side_label(tuple(levels.items()))}")
+    points = [run.Point(slew, grid.LOADS_PF[0]) for slew in grid.SLEWS_NS]
+    title = f"{function.cell} {sleep} {edge} with X low, {level_label(levels)} {corner.name}"
+    deck = run.arc_deck(title, job.netlist, function.cell, function.ports, function.pins, output, corner,
+                        steps, sleep, edge, points)
+    run.ngspice(folder, deck)
+
+    columns = [f"v({sleep})", f"v({output})", "i(vvdd)", f"i(v{sleep})"]
+    results = []
+    for index, point in enumerate(points):
+        where = f"{folder}/point{index}.txt"
+        data = measure.read_wrdata(where, columns)
+        plan = run.schedule(point, len(steps))
+        time, volts_out = data["time"], data[columns[1]]
+        if abs(time[-1] - plan.stop) > 1e-3 * plan.stop:
+            raise measure.MeasureError(f"{where}: ends at {time[-1]:.4g} s, not at {plan.stop:.4g} s")
+        window = time >= plan.edge
+        peak = float(volts_out[window].max())
+        if peak >= grid.DELAY_THRESHOLD * vdd:
+            raise measure.MeasureError(f"{where}: X reaches {peak:.3g} V while SLEEP moves in {level_label(levels)}")
+        if not measure.settled(volts_out, 0.0, vdd, SETTLED):
+            raise measure.MeasureError(f"{where}: X has not settled low by the end of the run")
+
+        length = plan.stop - plan.edge
+        supply = -measure.integral(time, data["i(vvdd)"], plan.edge, plan.stop) * vdd
+        tail_start = plan.stop - LEAKAGE_TAIL * length
+        leakage = -measure.integral(time, data["i(vvdd)"], tail_start, plan.stop) / (LEAKAGE_TAIL * length)
+        charge = -measure.integral(time, data[columns[3]], plan.edge, plan.stop)
+        results.append({"slew_ns": point.slew_ns, "energy_j": supply - leakage * vdd * length,
+                        "charge_c": charge, "peak_v": peak})
+    run.done(folder)
+    return results
 
 
 # LEAKAGE
@@ -138,6 +191,7 @@ def measure_leakage(job: Job, index: int, when: str, levels: dict, stored: int |
         raise run.SimulationError(f"{folder}: the supply sinks {current:.3g} A in state {when}")
     # the power of every source: gate leakage through inputs held high is a large share at 25 C
     inputs = sum(drawn[name] * levels[name] * corner.vdd for name in function.pins)
+    run.done(folder)
     return {"when": when, "supply_current_a": current, "input_currents_a": drawn,
             "supply_power_w": current * corner.vdd, "input_power_w": inputs,
             "power_w": current * corner.vdd + inputs}
@@ -159,6 +213,13 @@ def characterise(jobs: list[Job], workers: int | None = None) -> dict:
                 else:
                     compare[job.key, arc] = [executor.submit(measure_arc, job, arc, side, extreme_points(), "extremes")
                                          for side in arc.sides]
+
+        quiet = {}
+        for job in jobs:
+            if job.function.sleep:
+                for index, levels in enumerate(quiet_states(job.function)):
+                    for edge in ("rise", "fall"):
+                        quiet[job.key, index, edge] = executor.submit(measure_sleep, job, levels, edge)
 
         chosen = {}
         by_key = {job.key: job for job in jobs}
@@ -184,6 +245,11 @@ def characterise(jobs: list[Job], workers: int | None = None) -> dict:
                 "arcs": arcs_out,
                 "leakage": [leakage[job.key, index].result() for index in range(3)],
             }
+            if job.function.sleep:
+                results[job.key]["sleep_energy"] = [
+                    {"when": level_label(levels), "levels": levels,
+                     "rise": quiet[job.key, index, "rise"].result(), "fall": quiet[job.key, index, "fall"].result()}
+                    for index, levels in enumerate(quiet_states(job.function))]
     return results
 
 

@@ -1,3 +1,5 @@
+import contextlib
+import hashlib
 import os
 import re
 import shutil
@@ -33,9 +35,17 @@ class SimulationError(Exception):
 
 # RUN FOLDERS
 
-def runs_root() -> Path:
-    """Outside the project tree, so that signoff does not copy run folders into each fault's copy."""
-    return Path(os.environ.get("THSTUDY_RUNS") or Path(tempfile.gettempdir()) / "thstudy-runs")
+CHECKOUT = Path(__file__).resolve().parents[2]
+
+
+def runs_root(checkout: Path = CHECKOUT) -> Path:
+    """One folder per checkout, outside the tree, because signoff copies the tree into each fault's copy."""
+    if os.environ.get("THSTUDY_RUNS"):
+        return Path(os.environ["THSTUDY_RUNS"])
+    path = str(checkout.resolve())
+    digest = hashlib.sha1(path.encode()).hexdigest()[:8]
+    readable = re.sub(r"[^A-Za-z0-9_.]+", "-", path).strip("-")[-48:]
+    return Path(tempfile.gettempdir()) / f"thstudy-runs-{readable}-{digest}"
 
 
 def fresh_folder(*parts: str) -> Path:
@@ -44,6 +54,26 @@ def fresh_folder(*parts: str) -> Path:
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     return folder
+
+
+def kept() -> bool:
+    return os.environ.get("THSTUDY_KEEP_RUNS", "") not in ("", "0")
+
+
+def done(folder: Path) -> None:
+    """Removes a run's folder once its figures are read; a failed run keeps it for its log."""
+    if not kept():
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def prune() -> None:
+    """Removes the empty folders that finished runs leave under the checkout's root."""
+    root = runs_root()
+    if not root.is_dir():
+        return
+    for folder, _, _ in os.walk(root, topdown=False):
+        with contextlib.suppress(OSError):
+            os.rmdir(folder)
 
 
 def workers() -> int:
