@@ -1,13 +1,26 @@
+import dataclasses
+import os
+import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from thstudy.lef import LefError, main, pin_directions, write_lef
+from thstudy import template
+from thstudy.cdl import read as read_cdl
+from thstudy.layout import build as cells
+from thstudy.lef import (LefError, antenna_areas, format_area, labels, main, pin_directions, template_layers,
+                         write_lef)
 
+ROOT = Path(__file__).resolve().parent.parent
 CELL = "th_demo"
 PINS = {"A": "INPUT", "X": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 GOLDEN = Path(__file__).parent / "cases" / "lef" / "th_demo.lef"
+LAYERS = template.load().layers
+
+SOURCE_CONTACT = db.Box(400, 700, 560, 860)
+DRAIN_CONTACT = db.Box(900, 700, 1060, 860)
+GATE_CONTACT = db.Box(400, 1620, 560, 1780)
 
 CDL = """\
 .SUBCKT th_other Y A VDD VSS
@@ -15,12 +28,16 @@ CDL = """\
 .ENDS
 .SUBCKT th_demo X A VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
-MN0 X A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
+MN0 X A VSS VSS sg13_lv_nmos w=540.00n l=130.00n ng=1
 .ENDS
 """
 
 
 # SYNTHETIC CELL
+
+def layer(layout, name):
+    return layout.layer(*LAYERS[name])
+
 
 def build(tmp_path, edit=None):
     layout = db.Layout()
@@ -40,11 +57,49 @@ def build(tmp_path, edit=None):
     for name, x, y in (("VSS", 720, 0), ("VDD", 720, 3780), ("A", 450, 1700), ("X", 980, 1900)):
         top.shapes(label).insert(db.Text(name, db.Trans(x, y)))
 
+    # one NMOS, gate A (W 0.54, L 0.13), source on the VSS strap, drain under X
+    top.shapes(layer(layout, "Activ")).insert(db.Box(100, 500, 1160, 1040))
+    top.shapes(layer(layout, "GatPoly")).insert(db.Box(650, 380, 780, 1800))
+    top.shapes(layer(layout, "GatPoly")).insert(db.Box(380, 1600, 780, 1800))
+    for contact in (SOURCE_CONTACT, DRAIN_CONTACT, GATE_CONTACT):
+        top.shapes(layer(layout, "Cont")).insert(contact)
+
     if edit:
         edit(layout, top)
     path = tmp_path / f"{CELL}.gds"
     layout.write(str(path))
     return path
+
+
+def erase(name, box):
+    def edit(layout, top):
+        shapes = top.shapes(layer(layout, name))
+        for shape in list(shapes.each()):
+            if shape.box == box:
+                shapes.erase(shape)
+    return edit
+
+
+def insert(*items):
+    def edit(layout, top):
+        for name, box in items:
+            top.shapes(layer(layout, name)).insert(box)
+    return edit
+
+
+def both(*edits):
+    def edit(layout, top):
+        for step in edits:
+            step(layout, top)
+    return edit
+
+
+def port_block(text, name):
+    return text.split(f"  PIN {name}\n")[1].split(f"  END {name}\n")[0]
+
+
+def antenna_statements(text, name):
+    return [line for line in port_block(text, name).splitlines() if "ANTENNA" in line]
 
 
 def port_rects(text, name):
@@ -73,7 +128,7 @@ def test_abstract(tmp_path):
     assert vdd.startswith("    DIRECTION INOUT ;\n    USE POWER ;\n    SHAPE ABUTMENT ;\n")
     vss = text.split("  PIN VSS\n")[1]
     assert vss.startswith("    DIRECTION INOUT ;\n    USE GROUND ;\n    SHAPE ABUTMENT ;\n")
-    assert "    DIRECTION INPUT ;\n    USE SIGNAL ;\n" in text
+    assert "    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNAMODEL" in text
 
     obstructions = text.split("  OBS\n")[1].split("  END\n")[0]
     assert obstructions == "    LAYER Metal1 ;\n      RECT 1.18 0.7 1.34 2.9 ;\n"
@@ -91,12 +146,7 @@ def test_golden_and_rebuild(tmp_path):
 
 
 def test_no_obs_without_spare_metal(tmp_path):
-    def drop_wire(layout, top):
-        shapes = top.shapes(layout.layer(8, 0))
-        for shape in list(shapes.each()):
-            if shape.box == db.Box(1180, 700, 1340, 2900):
-                shapes.erase(shape)
-
+    drop_wire = erase("Metal1", db.Box(1180, 700, 1340, 2900))
     text = write_lef(build(tmp_path, drop_wire), CELL, PINS, tmp_path / "a.lef", "test")
     assert "OBS" not in text
 
@@ -153,9 +203,11 @@ def test_unreadable_gds(tmp_path):
 
 # PININFO
 
-def test_pin_directions(tmp_path):
+@pytest.mark.parametrize("deck", [CDL, CDL.replace("A:I X:O VDD:B VSS:B", "A:I X:O\n*+ VDD:B VSS:B")],
+                         ids=["one_line", "continued"])
+def test_pin_directions(tmp_path, deck):
     cdl = tmp_path / "demo.cdl"
-    cdl.write_text(CDL)
+    cdl.write_text(deck)
     pins = pin_directions(cdl, CELL)
     assert list(pins.items()) == list(PINS.items())
 
@@ -163,7 +215,8 @@ def test_pin_directions(tmp_path):
 @pytest.mark.parametrize("deck, message", [
     (".SUBCKT th_demo X A VDD VSS\n.ENDS\n", "no \\*.PININFO"),
     (".SUBCKT th_demo X A VDD VSS\n*.PININFO A:Q X:O VDD:B VSS:B\n.ENDS\n", "A:Q"),
-], ids=["missing", "bad_letter"])
+    (".SUBCKT th_demo X A VDD VSS\n*.PININFO A:I X:O VDD:B\n.ENDS\n", "missing VSS"),
+], ids=["missing", "bad_letter", "short"])
 def test_pininfo_errors(tmp_path, deck, message):
     cdl = tmp_path / "demo.cdl"
     cdl.write_text(deck)
@@ -188,3 +241,169 @@ def test_metal2_jumper_is_an_obstruction(tmp_path):
     assert "LAYER Metal2 ;" in obstruction
     assert "RECT 1.16 0.6 1.36 3 ;" in obstruction.split("LAYER Metal2 ;")[1]
     assert all("Metal2" not in block for block in text.split("  OBS\n")[0].split("  PIN ")[1:])
+
+
+# ANTENNA AREAS
+
+def test_antenna_areas(tmp_path):
+    text = write_lef(build(tmp_path), CELL, PINS, tmp_path / "a.lef", "test")
+
+    # gate 0.13 x 0.54 um, drain diffusion from the gate edge at 0.78 um to the Activ edge at 1.16 um
+    assert antenna_statements(text, "A") == ["    ANTENNAMODEL OXIDE1 ;",
+                                             "      ANTENNAGATEAREA 0.0702 LAYER Metal1 ;"]
+    assert antenna_statements(text, "X") == ["    ANTENNADIFFAREA 0.2052 LAYER Metal1 ;"]
+    assert antenna_statements(text, "VDD") == antenna_statements(text, "VSS") == []
+    assert port_block(text, "A").index("ANTENNAGATEAREA") < port_block(text, "A").index("PORT")
+
+
+def test_input_without_gate_fails(tmp_path):
+    gds = build(tmp_path, erase("Cont", GATE_CONTACT))
+    with pytest.raises(LefError, match="input A of cell th_demo reaches no transistor gate"):
+        write_lef(gds, CELL, PINS, tmp_path / "a.lef", "test")
+
+
+def test_output_without_diffusion_fails(tmp_path):
+    gds = build(tmp_path, erase("Cont", DRAIN_CONTACT))
+    with pytest.raises(LefError, match="output X of cell th_demo reaches no source or drain diffusion"):
+        write_lef(gds, CELL, PINS, tmp_path / "a.lef", "test")
+
+
+@pytest.mark.parametrize("overlap, area", [(0, "0.0702"), (5, "0.0716")], ids=["abutting", "overlapping"])
+def test_poly_on_the_edge_of_diffusion(tmp_path, overlap, area):
+    # A floating Activ island meets the top edge of the A poly (y = 1.8 um, x = 0.5 to 0.78 um).
+    # One grid step of overlap adds 0.28 x 0.005 = 0.0014 um2 of gate.
+    island = insert(("Activ", db.Box(500, 1800 - overlap, 900, 2300)))
+    text = write_lef(build(tmp_path, island), CELL, PINS, tmp_path / "a.lef", "test")
+    assert antenna_statements(text, "A")[1] == f"      ANTENNAGATEAREA {area} LAYER Metal1 ;"
+
+
+def test_output_with_a_feedback_gate_carries_both(tmp_path):
+    # second NMOS, gate 0.55 x 0.13 um, its poly taken to a contact under X
+    feedback = insert(("Activ", db.Box(150, 2300, 700, 3000)),
+                      ("GatPoly", db.Box(50, 2600, 1050, 2730)),
+                      ("GatPoly", db.Box(860, 2560, 1060, 2780)),
+                      ("Cont", db.Box(880, 2590, 1040, 2750)))
+    text = write_lef(build(tmp_path, feedback), CELL, PINS, tmp_path / "a.lef", "test")
+    assert antenna_statements(text, "X") == ["    ANTENNADIFFAREA 0.2052 LAYER Metal1 ;",
+                                             "    ANTENNAMODEL OXIDE1 ;",
+                                             "      ANTENNAGATEAREA 0.0715 LAYER Metal1 ;"]
+
+
+def test_gate_reached_through_metal2(tmp_path):
+    # The gate contact moves under the spare wire, which a Metal2 jumper joins to A.
+    jumper = both(erase("Cont", GATE_CONTACT),
+                  insert(("GatPoly", db.Box(780, 1800, 1340, 2100)),
+                         ("Cont", db.Box(1180, 1900, 1340, 2060)),
+                         ("Via1", db.Box(1180, 2600, 1340, 2760)),
+                         ("Via1", db.Box(360, 1600, 550, 1790)),
+                         ("Metal2", db.Box(340, 1580, 570, 2780)),
+                         ("Metal2", db.Box(340, 2580, 1360, 2780))))
+    text = write_lef(build(tmp_path, jumper), CELL, PINS, tmp_path / "a.lef", "test")
+    assert antenna_statements(text, "A")[1] == "      ANTENNAGATEAREA 0.0702 LAYER Metal1 ;"
+
+    without = build(tmp_path, both(jumper, erase("Via1", db.Box(360, 1600, 550, 1790))))
+    with pytest.raises(LefError, match="input A .* reaches no transistor gate"):
+        write_lef(without, CELL, PINS, tmp_path / "a.lef", "test")
+
+
+def test_short_through_metal2_fails(tmp_path):
+    short = insert(("Via1", db.Box(360, 1600, 550, 1790)),
+                   ("Via1", db.Box(885, 1600, 1075, 1790)),
+                   ("Metal2", db.Box(340, 1580, 1095, 1810)))
+    with pytest.raises(LefError, match="pins A and X of cell th_demo are one net"):
+        write_lef(build(tmp_path, short), CELL, PINS, tmp_path / "a.lef", "test")
+
+
+@pytest.mark.parametrize("area, text", [
+    (70200, "0.0702"), (200000, "0.2"), (1000000, "1"), (49, "0"), (50, "0.0001"), (149, "0.0001"), (150, "0.0002"),
+])
+def test_format_area(area, text):
+    assert format_area(area) == text
+
+
+def test_template_without_a_layer_fails(tmp_path):
+    row = template.load()
+    broken = dataclasses.replace(row, layers={name: pair for name, pair in row.layers.items() if name != "Via1"})
+    with pytest.raises(LefError, match="has no Via1"):
+        template_layers(broken)
+
+
+# BUILT CELLS
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cells")
+    texts = {}
+
+    def lef_text(cell):
+        if cell not in texts:
+            gds = folder / f"{cell}.gds"
+            cells.build(ROOT / "cells" / cell / f"{cell}.plan.toml", gds)
+            pins = pin_directions(ROOT / "cells" / cell / f"{cell}.cdl", cell)
+            texts[cell] = write_lef(gds, cell, pins, folder / f"{cell}.lef", "test")
+        return texts[cell]
+    return lef_text
+
+
+def gate_area(text, pin):
+    found = re.findall(r"ANTENNAGATEAREA ([0-9.]+) LAYER Metal1", port_block(text, pin))
+    return float(found[0]) if found else None
+
+
+def test_hand_check_th23_1_input_a(built):
+    """ANTENNAGATEAREA of A in th23_1 against the schematic.
+
+    A gates MP0 and MP4 (W 0.80 um) and MN0 and MN4 (W 0.54 um), every one with L 0.13 um:
+    2 x 0.80 x 0.13 + 2 x 0.54 x 0.13 = 0.2080 + 0.1404 = 0.3484 um2.
+    """
+    subckt = read_cdl(ROOT / "cells" / "th23_1" / "th23_1.cdl", "th23_1")
+    devices = [device for device in subckt.devices if device.gate == "A"]
+    assert sorted(device.name for device in devices) == ["MN0", "MN4", "MP0", "MP4"]
+    schematic = sum(device.w_um * device.l_um for device in devices)
+    assert schematic == pytest.approx(0.3484)
+    assert gate_area(built("th23_1"), "A") == 0.3484
+
+
+@pytest.mark.parametrize("cell", ["th22_1", "th23_1", "th22m_1", "th23m_1"])
+def test_drawn_gates_match_the_schematic(built, cell):
+    text = built(cell)
+    subckt = read_cdl(ROOT / "cells" / cell / f"{cell}.cdl", cell)
+    for pin, direction in subckt.directions.items():
+        if pin in ("VDD", "VSS"):
+            assert antenna_statements(text, pin) == []
+            continue
+        schematic = sum(device.w_um * device.l_um for device in subckt.devices if device.gate == pin)
+        assert gate_area(text, pin) == (round(schematic, 4) if schematic else None), pin
+        diffusion = re.findall(r"ANTENNADIFFAREA ([0-9.]+)", port_block(text, pin))
+        assert bool(diffusion) == (direction == "OUTPUT"), pin
+
+
+# THE KIT'S OWN CELLS
+
+def test_measurement_agrees_with_the_kit_lef():
+    kit = Path(os.environ.get("PDK_ROOT", "/PDK_ROOT is not set")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    gds, lef = kit / "gds" / "sg13g2_stdcell.gds", kit / "lef" / "sg13g2_stdcell.lef"
+    assert gds.is_file() and lef.is_file(), f"the kit's standard cells are needed under {kit}"
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    layers = template_layers()
+    compared, metal2_pins = 0, []
+    for cell_name, body in re.findall(r"\nMACRO (\S+)\n(.*?)\nEND \1\n", lef.read_text(), re.S):
+        cell = layout.cell(cell_name)
+        found = labels(layout, cell, layers)
+        areas = antenna_areas(layout, cell, layers, found)
+        for pin, block in re.findall(r"\n  PIN (\S+)\n(.*?)\n  END \1", body, re.S):
+            statements = re.findall(r"(ANTENNAGATEAREA|ANTENNADIFFAREA) ([0-9.]+) LAYER Metal1 ;", block)
+            if not statements:
+                continue
+            if pin not in areas:
+                metal2_pins.append(f"{cell_name} {pin}")
+                continue
+            gate, diffusion = areas[pin]
+            measured = {"ANTENNAGATEAREA": format_area(gate), "ANTENNADIFFAREA": format_area(diffusion)}
+            for keyword, value in statements:
+                assert measured[keyword] == value, f"{cell_name} {pin} {keyword}"
+                compared += 1
+    assert compared == 283
+    assert metal2_pins == ["sg13g2_sdfbbp_1 D"]  # its label is on Metal2 text, 10/25

@@ -52,24 +52,56 @@ def value_um(text: str, where: str) -> float:
 
 
 def joined_lines(text: str) -> list[tuple[int, str]]:
-    """Lines with their '+' continuations joined, each with the number of its first line."""
+    """Lines with their continuations joined, each with the number of its first line.
+
+    A '+' line continues the line before it. A '*+' line continues a '*.' statement such as *.PININFO,
+    and is an ordinary comment after any other line.
+    """
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
         if raw.startswith("+") and lines:
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
+        elif raw.startswith("*+") and lines and lines[-1][1].lstrip().startswith("*."):
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[2:])
         else:
             lines.append((number, raw))
     return lines
+
+
+def pin_info(entries: list[tuple[str, str]], ports: tuple[str, ...], cell: str, path: Path) -> dict[str, str]:
+    """Direction of every port, in the order of the *.PININFO entries (each with the place it was read)."""
+    if not entries:
+        raise CdlError(f"{path}: subcircuit {cell} has no *.PININFO line")
+
+    directions = {}
+    for where, entry in entries:
+        name, _, letter = entry.rpartition(":")
+        if not name or letter not in DIRECTIONS:
+            raise CdlError(f"{where}: *.PININFO entry {entry} of {cell} must end in :I, :O or :B")
+        if name in directions:
+            raise CdlError(f"{where}: *.PININFO of {cell} lists pin {name} twice")
+        directions[name] = DIRECTIONS[letter]
+
+    missing = [port for port in ports if port not in directions]
+    extra = [name for name in directions if name not in ports]
+    if missing or extra:
+        raise CdlError(f"{path}: *.PININFO of {cell} does not list exactly its ports "
+                       f"(missing {', '.join(missing) or 'none'}, extra {', '.join(extra) or 'none'})")
+    return directions
 
 
 def read(path: str | Path, cell: str) -> Subckt:
     path = Path(path)
     if not path.is_file():
         raise CdlError(f"{path}: no such CDL file")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CdlError(f"{path}: cannot read the CDL file ({error.strerror})") from None
 
     inside = False
-    ports, directions, devices = (), {}, []
-    for number, line in joined_lines(path.read_text()):
+    ports, entries, devices = (), [], []
+    for number, line in joined_lines(text):
         words = line.split()
         if not words:
             continue
@@ -81,11 +113,7 @@ def read(path: str | Path, cell: str) -> Subckt:
         elif head == ".ENDS":
             break
         elif head == "*.PININFO":
-            for item in words[1:]:
-                name, _, letter = item.partition(":")
-                if letter not in DIRECTIONS:
-                    raise CdlError(f"{path}:{number}: direction '{letter}' of {name} is not I, O or B")
-                directions[name] = DIRECTIONS[letter]
+            entries += [(f"{path}:{number}", entry) for entry in words[1:]]
         elif head.startswith("*"):
             continue
         elif head.startswith("M"):
@@ -102,9 +130,7 @@ def read(path: str | Path, cell: str) -> Subckt:
 
     if not inside:
         raise CdlError(f"{path}: no subcircuit {cell}")
-    if set(directions) != set(ports):
-        raise CdlError(f"{path}: PININFO of {cell} does not list exactly its ports")
-    return Subckt(cell, ports, directions, tuple(devices))
+    return Subckt(cell, ports, pin_info(entries, ports, cell, path), tuple(devices))
 
 
 def spice(path: str | Path, cell: str) -> str:

@@ -1,20 +1,25 @@
 import argparse
-import re
 import sys
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 import klayout.db as db
 
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL1_LABEL = (8, 25)
-BOUNDARY = (189, 4)  # prBoundary
+from thstudy import cdl, template
+
 DBU_UM = 0.001
+AREA_STEP_UM2 = Decimal("0.0001")  # the kit's LEF gives antenna areas to four decimals
 
 LAYER_NAME = "Metal1"
 SITE_NAME = "CoreSite"
-DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 RAIL_USES = {"VDD": "POWER", "VSS": "GROUND"}
+ANTENNA_MODEL = "OXIDE1"
+
+# template layers, by their names in [layers]
+LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Metal1_text", "Via1", "Metal2", "prBoundary")
+CONDUCTORS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2")
+CONNECTIONS = (("gate", "GatPoly"), ("GatPoly", "Cont"), ("diffusion", "Cont"),
+               ("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2"))
 
 
 class LefError(Exception):
@@ -30,6 +35,24 @@ def format_um(value_dbu, dbu=DBU_UM):
 
 def format_point(point, dbu=DBU_UM):
     return f"({format_um(point.x, dbu)}, {format_um(point.y, dbu)})"
+
+
+def format_area(area_dbu2, dbu=DBU_UM):
+    value = (Decimal(area_dbu2) * Decimal(str(dbu)) ** 2).quantize(AREA_STEP_UM2, ROUND_HALF_UP)
+    return format(value, "f").rstrip("0").rstrip(".")
+
+
+# TEMPLATE LAYERS
+
+def template_layers(row=None):
+    try:
+        row = row or template.load()
+    except template.TemplateError as error:
+        raise LefError(str(error)) from None
+    missing = [name for name in LAYERS if name not in row.layers]
+    if missing:
+        raise LefError(f"{row.path}: [layers] has no {', '.join(missing)}")
+    return {name: row.layers[name] for name in LAYERS}
 
 
 # GDS READING
@@ -66,10 +89,11 @@ def layer_shapes(layout, cell, layer):
     return list(cell.shapes(index).each())
 
 
-def boundary_box(layout, cell):
-    shapes = layer_shapes(layout, cell, BOUNDARY)
+def boundary_box(layout, cell, layers):
+    boundary = layers["prBoundary"]
+    shapes = layer_shapes(layout, cell, boundary)
     if not shapes:
-        raise LefError(f"cell {cell.name} has no prBoundary box on {BOUNDARY[0]}/{BOUNDARY[1]}")
+        raise LefError(f"cell {cell.name} has no prBoundary box on {boundary[0]}/{boundary[1]}")
     if len(shapes) > 1:
         raise LefError(f"cell {cell.name} has {len(shapes)} prBoundary shapes, expected one")
 
@@ -88,8 +112,8 @@ def boundary_box(layout, cell):
     return box
 
 
-def metal_polygons(layout, cell):
-    index = layout.find_layer(*METAL1)
+def metal_polygons(layout, cell, layers):
+    index = layout.find_layer(*layers["Metal1"])
     if index is None:
         return []
     region = db.Region(cell.shapes(index))
@@ -102,9 +126,9 @@ def metal_polygons(layout, cell):
     return polygons
 
 
-def labels(layout, cell):
+def labels(layout, cell, layers):
     found = []
-    for shape in layer_shapes(layout, cell, METAL1_LABEL):
+    for shape in layer_shapes(layout, cell, layers["Metal1_text"]):
         if shape.is_text():
             text = shape.text
             found.append((text.string, text.trans.disp.to_p()))
@@ -156,6 +180,81 @@ def rectangles(polygons):
     return sorted((box.left, box.bottom, box.right, box.top) for box in boxes)
 
 
+# ANTENNA AREAS
+
+def extract_nets(layout, cell, layers):
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    regions = {name: extractor.make_polygon_layer(layout.layer(*layers[name]), name)
+               for name in ("Activ", *CONDUCTORS)}
+
+    # Gates and source/drain diffusion are separate layers, so that a channel never joins its two sides.
+    regions["gate"] = regions["Activ"] & regions["GatPoly"]
+    regions["diffusion"] = regions["Activ"] - regions["GatPoly"]
+    extractor.register(regions["gate"], "gate")
+    extractor.register(regions["diffusion"], "diffusion")
+
+    for name in (*CONDUCTORS, "gate", "diffusion"):
+        extractor.connect(regions[name])
+    for first, second in CONNECTIONS:
+        extractor.connect(regions[first], regions[second])
+    extractor.extract_netlist()
+    return extractor, regions
+
+
+def antenna_areas(layout, cell, layers, found_labels):
+    """Gate and diffusion area in dbu^2 reached by each labelled pin, through the drawn conductors."""
+    extractor, regions = extract_nets(layout, cell, layers)
+
+    nets = {}
+    for name, point in found_labels:
+        net = extractor.probe_net(regions["Metal1"], point)
+        if net is None:
+            raise LefError(f"label {name} at {format_point(point)} um in cell {cell.name} "
+                           f"is on no extracted net")
+        nets.setdefault(name, {})[net.cluster_id] = net
+
+    owners = {}
+    for name, found in nets.items():
+        for cluster in found:
+            if owners.setdefault(cluster, name) != name:
+                raise LefError(f"pins {owners[cluster]} and {name} of cell {cell.name} are one net "
+                               f"in the layout, a short")
+
+    areas = {}
+    for name, found in nets.items():
+        gates, diffusions = db.Region(), db.Region()
+        for net in found.values():
+            gates += extractor.shapes_of_net(net, regions["gate"], True)
+            diffusions += extractor.shapes_of_net(net, regions["diffusion"], True)
+        areas[name] = (gates.area(), diffusions.area())
+    return areas
+
+
+def antenna_lines(cell_name, pins, areas):
+    """Antenna statements of each signal pin, in the kit's order and indentation."""
+    lines = {}
+    for name, direction in pins.items():
+        if name in RAIL_USES:
+            continue
+        gate, diffusion = areas[name]
+        if direction == "INPUT" and not gate:
+            raise LefError(f"input {name} of cell {cell_name} reaches no transistor gate")
+        if direction == "OUTPUT" and not diffusion:
+            raise LefError(f"output {name} of cell {cell_name} reaches no source or drain diffusion")
+        if not gate and not diffusion:
+            raise LefError(f"pin {name} of cell {cell_name} reaches neither a gate nor a diffusion")
+
+        # As in the kit, a pin carries what its net reaches, so an output with feedback gates has both.
+        block = []
+        if diffusion:
+            block.append(f"    ANTENNADIFFAREA {format_area(diffusion)} LAYER {LAYER_NAME} ;")
+        if gate:
+            block.append(f"    ANTENNAMODEL {ANTENNA_MODEL} ;")
+            block.append(f"      ANTENNAGATEAREA {format_area(gate)} LAYER {LAYER_NAME} ;")
+        lines[name] = block
+    return lines
+
+
 # LEF TEXT
 
 def rect_lines(polygons, indent):
@@ -163,7 +262,7 @@ def rect_lines(polygons, indent):
             for rect in rectangles(polygons)]
 
 
-def macro_lines(cell_name, box, pins, port_polygons, obstructions, jumpers=()):
+def macro_lines(cell_name, box, pins, port_polygons, obstructions, jumpers=(), antennas=None):
     lines = [
         f"MACRO {cell_name}",
         "  CLASS CORE ;",
@@ -182,6 +281,7 @@ def macro_lines(cell_name, box, pins, port_polygons, obstructions, jumpers=()):
             lines.append("    SHAPE ABUTMENT ;")
         else:
             lines.append("    USE SIGNAL ;")
+            lines.extend((antennas or {}).get(name, []))
         lines.append("    PORT")
         lines.append(f"      LAYER {LAYER_NAME} ;")
         lines.extend(rect_lines(port_polygons[name], "        "))
@@ -202,18 +302,21 @@ def macro_lines(cell_name, box, pins, port_polygons, obstructions, jumpers=()):
     return lines
 
 
-def write_lef(gds_path, cell, pins, out_path, made_by):
+def write_lef(gds_path, cell, pins, out_path, made_by, row=None):
     for name, direction in pins.items():
-        if direction not in DIRECTIONS.values():
+        if direction not in cdl.DIRECTIONS.values():
             raise LefError(f"port {name} has direction {direction}, expected "
-                           f"{', '.join(DIRECTIONS.values())}")
+                           f"{', '.join(cdl.DIRECTIONS.values())}")
 
+    layers = template_layers(row)
     layout, top = load_cell(gds_path, cell)
-    box = boundary_box(layout, top)
-    polygons = metal_polygons(layout, top)
-    port_polygons, obstructions = assign_ports(cell, polygons, labels(layout, top), pins)
-    index = layout.find_layer(*METAL2)
+    box = boundary_box(layout, top, layers)
+    polygons = metal_polygons(layout, top, layers)
+    found_labels = labels(layout, top, layers)
+    port_polygons, obstructions = assign_ports(cell, polygons, found_labels, pins)
+    index = layout.find_layer(*layers["Metal2"])
     jumpers = list(db.Region(top.shapes(index)).merged().each()) if index is not None else []
+    antennas = antenna_lines(cell, pins, antenna_areas(layout, top, layers, found_labels))
 
     lines = [
         f"# Generated by {made_by}; do not edit.",
@@ -221,7 +324,7 @@ def write_lef(gds_path, cell, pins, out_path, made_by):
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
         "",
-        *macro_lines(cell, box, pins, port_polygons, obstructions, jumpers),
+        *macro_lines(cell, box, pins, port_polygons, obstructions, jumpers, antennas),
         "",
         "END LIBRARY",
     ]
@@ -235,43 +338,10 @@ def write_lef(gds_path, cell, pins, out_path, made_by):
 # CDL PIN INFORMATION
 
 def pin_directions(cdl_path, cell):
-    path = Path(cdl_path)
     try:
-        deck = path.read_text()
-    except OSError as error:
-        raise LefError(f"cannot read CDL file {path}: {error.strerror}") from None
-
-    inside = False
-    seen = False
-    tokens = []
-    for line in deck.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].upper()
-        if keyword == ".SUBCKT":
-            inside = len(words) > 1 and words[1] == cell
-            seen = seen or inside
-        elif keyword == ".ENDS":
-            inside = False
-        elif inside and keyword == "*.PININFO":
-            tokens.extend(words[1:])
-
-    if not seen:
-        raise LefError(f"subcircuit {cell} is not in {path}")
-    if not tokens:
-        raise LefError(f"subcircuit {cell} in {path} has no *.PININFO line")
-
-    pins = {}
-    for token in tokens:
-        match = re.fullmatch(r"(.+):([^:]*)", token)
-        if match is None or match.group(2) not in DIRECTIONS:
-            raise LefError(f"*.PININFO entry {token} of {cell} must end in :I, :O or :B")
-        name, letter = match.groups()
-        if name in pins:
-            raise LefError(f"*.PININFO of {cell} lists pin {name} twice")
-        pins[name] = DIRECTIONS[letter]
-    return pins
+        return cdl.read(cdl_path, cell).directions
+    except cdl.CdlError as error:
+        raise LefError(str(error)) from None
 
 
 # COMMAND LINE
