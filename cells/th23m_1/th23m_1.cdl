@@ -30,7 +30,7 @@ MN5 xb SLEEP VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 * for SG13G2: architecture", section "Sleep-gated (MTNCL) topology") gave 0.58 to 0.80 VDD
 * with 1.12 um, 0.22 to 0.37 VDD with 0.5 um and 0.11 to 0.20 VDD with 0.3 um, with 1 fF
 * on X. 0.32 um is the narrowest PMOS whose diffusion takes a contact on the row grid.
-* The wake bench measures the extracted cells.
+* The bench wake_th23m_1 of signoff/central.toml holds the extracted cell below 0.3 VDD.
 MP7 nv xb VDD VDD sg13_lv_pmos w=0.32u l=0.13u
 MP8 X SLEEP nv VDD sg13_lv_pmos w=0.32u l=0.13u
 MN6 X xb VSS VSS sg13_lv_nmos w=0.74u l=0.13u
