@@ -1,5 +1,6 @@
 import shutil
 import tempfile
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -413,6 +414,19 @@ def test_max_capacitance_of_th23m_1_against_a_linear_read_of_the_slow_grid():
         assert float(lib.get_group("cell", cell).get_group("pin", "X").get("max_capacitance")) == 0.3
 
 
+@pytest.mark.parametrize("corner", sorted(corners.CORNERS))
+def test_each_configuration_reads_a_liberty_of_its_own_cells(corner):
+    """signoff fails a configuration whose Liberty holds a cell that its cells list does not."""
+    config = tomllib.loads((ROOT / "signoff" / "central.toml").read_text())
+    central = config["library"]["cells"]
+    libs = [entry["lib"] for entry in config["corner"] if entry["name"] == corner]
+    assert libs == [[f"views/lib/central_{corner}.lib"]]
+    lib = liberty.read(ROOT / libs[0][0])
+    assert sorted(group.args[0] for group in lib.get_groups("cell")) == sorted(central)
+    every = liberty.read(ROOT / "views" / "lib" / f"thstudy_{corner}.lib")
+    assert set(central) <= {group.args[0] for group in every.get_groups("cell")}
+
+
 def test_missing_and_garbled_liberty_inputs_fail(tmp_path):
     with pytest.raises(liberty.LibertyError, match="no such Liberty"):
         liberty.read(tmp_path / "nokit.lib")
@@ -507,3 +521,28 @@ def test_switching_energy_leaves_the_load_to_the_rising_edge(runs):
             figures[arc.output_edge] = characterise.measure_arc(job, arc, arc.sides[0], [point], "energy")[0]
     assert 0 < figures["rise"]["energy_j"] < 0.1 * load_energy
     assert 0 < figures["fall"]["energy_j"] < 0.1 * load_energy
+
+
+def test_sleep_energy_is_taken_on_the_wake_edge(runs):
+    """Asleep, MN2 of th22m_1 holds xb low, so the supply pays for xb on the fall of SLEEP and next to
+    nothing on its rise. A swapped edge or sense shows as a rise above the fall."""
+    job = schematic_job(runs, "th22m_1")
+    null = {"A": 0, "B": 0}
+    rise = characterise.measure_sleep(job, null, "rise")
+    fall = characterise.measure_sleep(job, null, "fall")
+    assert [point["slew_ns"] for point in fall] == list(corners.SLEWS_NS)
+    assert all(point["energy_j"] > 1e-15 for point in fall)
+    assert all(abs(up["energy_j"]) < 0.5 * down["energy_j"] for up, down in zip(rise, fall))
+    assert all(point["peak_v"] < 0.5 * TYPICAL.vdd for point in fall)
+
+
+def test_sleep_energy_refuses_a_state_in_which_x_moves(runs):
+    job = schematic_job(runs, "th22m_1")
+    with pytest.raises(measure.MeasureError, match="X reaches"):
+        characterise.measure_sleep(job, {"A": 1, "B": 1}, "fall")
+
+
+def test_quiet_states_are_those_whose_set_function_is_false():
+    function = logic.load(ROOT / "cells" / "th23m_1")
+    states = characterise.quiet_states(function)
+    assert [characterise.level_label(state) for state in states] == ["!A&!B&!C", "!A&!B&C", "!A&B&!C", "A&!B&!C"]
