@@ -3,7 +3,7 @@ Design review table
 
 This table has one row for each finding of the design review of the plan and one for each case found since. Every row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or states plainly that its part is not built yet. The findings are those of *Design review of the architecture*, and the parts are named as in *Threshold-gate study for SG13G2: architecture*.
 
-A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F7 are cases found while the central cells were drawn, F8 to F11 cases found while they were characterised, F12 to F14 cases found with the central block and the sequence bench, and F15 onwards cases found with the leakage, energy and wake benches.
+A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F7 are cases found while the central cells were drawn, F8 to F11 cases found while they were characterised, F12 to F14 cases found with the central block and the sequence bench, F15 to F17 cases found with the leakage, energy and wake benches, and F18 onwards cases found while the views were repaired. T1 to T5 are the findings of the third review.
 
 Findings
 --------
@@ -142,6 +142,31 @@ Findings
      - high
      - The generator meets the rule table as drawn. Metal2 jumpers on Via1 are allowed where Metal1 and poly cannot close a cell, declared as OBS and counted in each datasheet.
      - ``drc`` and ``lvs`` of ``signoff run signoff/central.toml`` on the four central cells; datasheets with Metal2 area are not built yet
+   * - T1
+     - ``signoff/central.toml`` read ``views/lib/thstudy_CORNER.lib``, and ``signoff`` fails a configuration whose Liberty holds a cell that its ``cells`` list does not, so the central run would fail as soon as a fifth cell was characterised.
+     - high
+     - The characteriser writes one Liberty file a configuration from the same runs. ``central_CORNER.lib`` holds the four central cells and is the one that ``central.toml`` reads, and ``thstudy_CORNER.lib`` holds every cell. Both are committed and compared by ``[[rebuilt]]`` (``views/lib/*.lib``).
+     - unit test ``tests/test_characterise.py::test_each_configuration_reads_a_liberty_of_its_own_cells``; ``rebuilt`` of ``signoff run signoff/central.toml``; a run in a scratch copy of the project, with a copy of the ``th22_1`` group renamed ``th33_1`` added to both ``thstudy_CORNER.lib`` files, where ``signoff run signoff/central.toml --only liberty,arcs,logic`` passed all three checks
+   * - T2
+     - The Python packages were installed only by ``.ci/run``, so ``make all`` stopped at once on a fresh machine (``No module named 'liberty'``), and the fault builds and benches that ``signoff`` starts would have run a Python without them. The run folders of every checkout on the machine shared one folder, which only grew.
+     - high
+     - The Makefile's first rule makes ``.venv/`` from ``pyproject.toml``, which lists every package and subpackage, and puts ``.venv/bin`` first on ``PATH`` for every rule, ``signoff run`` included. The install is editable and writes nothing under ``build/``. ``.ci/run`` installs only Debian packages. Run folders are one folder per checkout in the system's temporary directory, named from the checkout's path, and each is removed once its figures are read.
+     - ``.ci/run`` on a clean clone with an empty HOME, where ``make test`` made the environment and ran to the end with both central faults caught; unit tests ``tests/test_characterise.py::test_each_checkout_has_its_own_runs``, ``test_a_run_removes_only_its_own_folder`` and ``test_a_kept_run_stays``
+   * - T3
+     - The integral of v times i of an ideal SLEEP source over a rise and a fall is near zero (1.0 fJ on ``th23m_1``), because the source gets back on the fall what it gave on the rise, and an ``internal_power`` written from it failed ``arcs``.
+     - medium
+     - The SLEEP pin carries one ``internal_power`` group for each input state whose set function is false, with the supply energy of a SLEEP rise and of a SLEEP fall at the five input slews, less leakage, while X stays low. The energy bench charges each input its rise charge times VDD.
+     - the ``energy/SLEEP`` items of ``arcs`` in ``signoff run signoff/central.toml``, at both corners for ``th22m_1`` and ``th23m_1`` (``th23m_1`` typical: 10.41 fJ in the Liberty, 10.42 fJ in ngspice); ``tests/test_energy.py::test_sleep_internal_power_against_the_charge_of_xb`` (7.95 fJ against 5.71 fJ for C x VDD^2 of ``xb``); ``tests/test_characterise.py::test_sleep_energy_is_taken_on_the_wake_edge``; ``tests/test_energy.py::test_sleep_charge_against_its_capacitance``
+   * - T4
+     - With a late-woken output stage, X is the NOR of ``xb``, SLEEP and a delayed SLEEP, so two nets other than ports gate devices on X and the storage-node search of the sequence bench exits non-zero.
+     - high
+     - The storage node must also be the drain or source of a device gated by a data input.
+     - not built yet; its row stands in signoff/pending (header and output pull-up width sweep)
+   * - T5
+     - The energy-delay product is continuous, so the leakage tie-break of the sweep's choosing rule never fires, and a longer or stacked header always costs delay.
+     - medium
+     - The study gives the sleep-gated topology at the least-product point and at the least-standby point that meets the wake limit, each with its delay, energy and leakage.
+     - not built yet; its row stands in signoff/pending (header and output pull-up width sweep)
    * - F1
      - With the PMOS diffusion grown down from 3.16 um, the 1.12 um output PMOS lay 0.29 um inside NWell and its gate 0.28 um inside pSD. Found by ``drc`` (NW.c, pSD.i).
      - medium
@@ -227,6 +252,16 @@ Findings
      - medium
      - None to the benches. The study says what the gap shows, and the hand check of ``tests/test_leakage.py`` ties the device route to the off current of a lone device.
      - ``tests/test_leakage.py::test_inverter_leakage_by_hand``; the leakage section of ``docs/study.md``
+   * - F18
+     - Every X of the Liberty claimed the grid's last load, 0.3 pF, as ``max_capacitance``, while a sleep-gated X rises in about 8 ns at 0.3 pF at the slow corner against a ``max_transition`` of 2.5074 ns.
+     - medium
+     - Each output's ``max_capacitance`` is the load at which its slowest transition over every arc and input slew reaches 2.5074 ns at the slow corner, read linearly between grid loads: 0.05305 pF for ``th22m_1`` and 0.05296 pF for ``th23m_1``. The static cells stay under the limit across the grid and keep 0.3 pF.
+     - ``tests/test_characterise.py::test_max_capacitance_of_th23m_1_against_a_linear_read_of_the_slow_grid`` and the tests just under and just over a grid point, and with unequal corners and arcs in both orders
+   * - F19
+     - A fault drawn at random (seed 20261225) removed ``MP2`` of ``th22m_1``, the PMOS that holds the header's source at VDD in sleep, from its CDL and plan, and every check of ``signoff/central.toml`` still passed.
+     - medium
+     - None yet. The header sweep is to measure what the device does, and the miss is listed.
+     - the row ``thstudy:faults:header_keeper_removed`` of signoff/pending
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -8,14 +8,14 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make all` | builds every cell layout (`build/gds`) and LEF abstract (`build/lef`) from source |
+| `make all` | makes the project's Python environment in `.venv/` from `pyproject.toml`, then builds every cell layout (`build/gds`) and LEF abstract (`build/lef`) from source |
 | `make test` | runs the unit tests, rebuilds every cell and view, characterises the cells, places and routes the central block, runs `signoff run signoff/central.toml` and prints the pending list |
 
-`.ci/run` installs what it uses and runs `make test`. It prints the minutes of each step.
+The Makefile puts `.venv/bin` first on `PATH` for every rule, so the `python3` that the benches and fault builds of `signoff run` call is the environment's, in fault copies too. Outside make, activate it first (`. .venv/bin/activate`). The environment lives outside `build/`, because `signoff` copies `build/` into every fault's copy. `.ci/run` installs the Debian packages that are missing and runs `make test`, which prints the seconds of each step.
 
 ## Tools
 
-The project needs the machine's `signoff` command, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, KLayout's Python module, NumPy, liberty-parser, Magic, Netgen, ngspice and Icarus Verilog. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows of `signoff/pending`, which lists every figure not met and every part of the plan not built yet.
+The project needs the machine's `signoff` command, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, Magic, Netgen, ngspice, Icarus Verilog and a Python 3.11 with `venv`. `pyproject.toml` lists the Python packages (KLayout's module, NumPy, liberty-parser, Matplotlib and pytest). `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows of `signoff/pending`, which lists every figure not met and every part of the plan not built yet.
 
 ## Cells
 
@@ -32,13 +32,15 @@ Each cell folder `cells/CELL/` holds the CDL, written apart from the layout, and
 
 ## Working on a cell
 
+The commands below run in the project's environment, after `make all` has made it and `. .venv/bin/activate` has put it on `PATH`.
+
 | Command | What it does |
 |---|---|
 | `python3 -m thstudy.cli search CELL --seed 1` | searches device orders and writes the first that routes into the cell plan |
 | `python3 -m thstudy.cli gds CELL` | draws one cell into `build/gds` |
 | `signoff run signoff/central.toml --only drc,lvs` | checks the drawn cells with the kit's decks |
 | `make characterise-CELL` | characterises one cell at both corners into `build/characterise` |
-| `make characterise models` | characterises every cell and writes the Liberty and Verilog into `build/lib` and `build/verilog` |
+| `make characterise models` | characterises every cell and writes both Liberty files of each corner and the Verilog into `build/lib` and `build/verilog` |
 | `make views` | copies the built LEF, Liberty and Verilog into `views/`, which is committed |
 
 ## Layout
@@ -67,7 +69,7 @@ The characteriser simulates the netlists that `signoff extract signoff/central.t
 | `typ_1p20V_25C` | `mos_tt` | 1.20 V | 25 C |
 | `slow_1p08V_125C` | `mos_ss` | 1.08 V | 125 C |
 
-Delays are taken at 50% and slews from 20% to 80%, with a straight input ramp whose 20% to 80% time is the table's slew. The grid is 5 by 5: input slews of 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns by loads of 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF, all points of the kit's own tables. One ngspice process measures one arc at one corner and sweeps the whole grid with `alterparam` and `reset`. Each run has its own folder under `$THSTUDY_RUNS` (default `/tmp/thstudy-runs`) and one thread, and the runs share a pool of `nproc` workers.
+Delays are taken at 50% and slews from 20% to 80%, with a straight input ramp whose 20% to 80% time is the table's slew. The grid is 5 by 5: input slews of 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns by loads of 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF, all points of the kit's own tables. One ngspice process measures one arc at one corner and sweeps the whole grid with `alterparam` and `reset`. Each run has its own folder and one thread, and the runs share a pool with one worker for each core that the process may use (its CPU affinity). The run folders of a checkout live in the system's temporary directory, in a folder named from the checkout's path (`thstudy-runs-...`), so two checkouts never share or delete each other's runs. `$THSTUDY_RUNS` names another folder. A run's folder is removed once its figures are read, unless `THSTUDY_KEEP_RUNS=1` is set, and a failed run keeps its folder and log.
 
 Each arc is timed in the slowest side state that the cell allows:
 - a static gate's input rise where it completes the threshold with X stored low, and its input fall where it clears the last high input with X stored high;
@@ -75,7 +77,20 @@ Each arc is timed in the slowest side state that the cell allows:
 
 Where several side states qualify, each is run at the four corners of the grid and the slowest is swept in full. The same runs give the pin capacitance (charge over swing at 0.0966 ns and 0.001 pF, rise and fall averaged) and the switching energy (supply energy less the final state's leakage and, for a rising X, the load's CV2). Leakage is the power of every source in three states, from an operating point with `gmin` and `abstol` at 1e-18, because the defaults (1e-12) are of the order of a cell's leakage at 25 C. Gate leakage through inputs held high is a large share at 25 C, so it is counted, and `build/characterise` keeps the supply and input parts apart.
 
-Static cells carry a `statetable` with the stored output `IX` as internal node, and a state-holding UDP. Sleep-gated cells carry a plain function (`!SLEEP & (...)`) and a combinational UDP. Each Verilog `specify` delay is the typical Liberty's entry at 0.0966 ns and 0.0234 pF.
+The SLEEP pin of a sleep-gated cell carries its own `internal_power`, one group for each input state whose set function is false, in which X stays low while SLEEP moves. Each group holds the supply energy of a SLEEP rise and of a SLEEP fall at the five input slews, less leakage, so a power tool counts the cost of sleeping against the cell. It is mostly the charge of `xb`, which sleep discharges and the supply recharges on wake: 7.95 fJ for a rise and a fall of `th23m_1` in NULL at the typical corner, against 5.71 fJ for C x VDD^2 of `xb` alone (`tests/test_energy.py::test_sleep_internal_power_against_the_charge_of_xb`). The integral of the SLEEP source itself is near zero over a rise and a fall, because an ideal source gets back on the fall what it gave on the rise.
+
+Each output's `max_capacitance` is the load at which its slowest transition, over every arc and input slew, reaches the library's `max_transition` (2.5074 ns) at the slow corner, read linearly between the grid's loads. Both corners' files carry that value. A transition that stays under the limit across the grid leaves the grid's last load.
+
+| Cell | `max_capacitance` (pF) | Slowest transition |
+|---|---|---|
+| `th22_1` | 0.3 | 1.896 ns at 0.3 pF |
+| `th23_1` | 0.3 | 1.919 ns at 0.3 pF |
+| `th22m_1` | 0.05305 | SLEEP fall to X rise |
+| `th23m_1` | 0.05296 | SLEEP fall to X rise |
+
+Static cells carry a `statetable` with the stored output `IX` as internal node, and a state-holding UDP. Sleep-gated cells carry a plain function (`!SLEEP & (...)`) and a combinational UDP. Each cell carries a `cell_footprint`, its name without the drive (`th23m`). Each Verilog `specify` delay is the typical Liberty's entry at 0.0966 ns and 0.0234 pF.
+
+The characteriser writes one Liberty file a configuration from the same runs, because `signoff` fails a configuration whose Liberty holds a cell that its `cells` list does not: `central_CORNER.lib` holds the four central cells for `signoff/central.toml`, and `thstudy_CORNER.lib` every cell of the library. Both are committed under `views/lib` and compared with fresh builds by `[[rebuilt]]`.
 
 Figures of the committed Liberty (`views/lib`), written by `make characterise models` from the extracted netlists. The delay is A to X at 0.0966 ns input slew and 0.0234 pF; leakage is in NULL.
 
