@@ -42,6 +42,23 @@ def side_label(side: tuple) -> str:
     return "_".join(f"{name}{level}" for name, level in side) or "none"
 
 
+def read_point(folder: Path, index: int, columns: list[str], plan: run.Schedule) -> dict:
+    where = f"{folder}/point{index}.txt"
+    data = measure.read_wrdata(where, columns)
+    if abs(data["time"][-1] - plan.stop) > 1e-3 * plan.stop:
+        raise measure.MeasureError(f"{where}: ends at {data['time'][-1]:.4g} s, not at {plan.stop:.4g} s")
+    return data
+
+
+def supply_energy(time, current, plan: run.Schedule, vdd: float) -> float:
+    """Energy from the supply from the edge to the end of the run, less the final state's leakage."""
+    window = plan.stop - plan.edge
+    supply = -measure.integral(time, current, plan.edge, plan.stop) * vdd
+    tail_start = plan.stop - LEAKAGE_TAIL * window
+    leakage = -measure.integral(time, current, tail_start, plan.stop) / (LEAKAGE_TAIL * window)
+    return supply - leakage * vdd * window
+
+
 def measure_arc(job: Job, arc: arc_list.Arc, side: tuple, points: list[run.Point], label: str) -> list[dict]:
     function, corner = job.function, job.corner
     arc_list.check(function, arc, side)
@@ -58,29 +75,21 @@ def measure_arc(job: Job, arc: arc_list.Arc, side: tuple, points: list[run.Point
     rising_in, rising_out = arc.edge == "rise", arc.output_edge == "rise"
     results = []
     for index, point in enumerate(points):
-        where = f"{folder}/point{index}.txt"
-        data = measure.read_wrdata(where, columns)
         plan = run.schedule(point, len(steps))
-        time = data["time"]
-        if abs(time[-1] - plan.stop) > 1e-3 * plan.stop:
-            raise measure.MeasureError(f"{where}: ends at {time[-1]:.4g} s, not at {plan.stop:.4g} s")
-        volts_in, volts_out = data[columns[0]], data[columns[1]]
+        data = read_point(folder, index, columns, plan)
+        time, volts_in, volts_out = data["time"], data[columns[0]], data[columns[1]]
         start_level = 0.0 if rising_out else vdd
         if abs(np.interp(plan.edge, time, volts_out) - start_level) > 0.02 * vdd:
-            raise measure.MeasureError(f"{where}: X is not at its starting rail when {pin} moves")
+            raise measure.MeasureError(f"{folder}/point{index}.txt: X is not at its starting rail when {pin} moves")
         if not measure.settled(volts_out, vdd - start_level, vdd, SETTLED):
-            raise measure.MeasureError(f"{where}: X has not settled by the end of the run")
+            raise measure.MeasureError(f"{folder}/point{index}.txt: X has not settled by the end of the run")
 
         delay = measure.delay(time, volts_in, volts_out, vdd, rising_in, rising_out, plan.edge, grid.DELAY_THRESHOLD)
         slew = measure.slew(time, volts_out, vdd, rising_out, plan.edge, grid.SLEW_LOWER, grid.SLEW_UPPER)
 
-        # energy from the supply, less the final state's leakage and the load's CV2 where the supply charges it
-        window = plan.stop - plan.edge
-        supply = -measure.integral(time, data["i(vvdd)"], plan.edge, plan.stop) * vdd
-        tail_start = plan.stop - LEAKAGE_TAIL * window
-        leakage = -measure.integral(time, data["i(vvdd)"], tail_start, plan.stop) / (LEAKAGE_TAIL * window)
+        # the load's CV2 is taken off where the supply charges it
         load_energy = point.load_pf * 1e-12 * vdd ** 2 if rising_out else 0.0
-        energy = supply - leakage * vdd * window - load_energy
+        energy = supply_energy(time, data["i(vvdd)"], plan, vdd) - load_energy
 
         charge = -measure.integral(time, data[columns[3]], plan.edge, plan.stop)
         results.append({"slew_ns": point.slew_ns, "load_pf": point.load_pf, "delay_s": delay,
@@ -125,12 +134,10 @@ def measure_sleep(job: Job, levels: dict, edge: str) -> list[dict]:
     columns = [f"v({sleep})", f"v({output})", "i(vvdd)", f"i(v{sleep})"]
     results = []
     for index, point in enumerate(points):
-        where = f"{folder}/point{index}.txt"
-        data = measure.read_wrdata(where, columns)
         plan = run.schedule(point, len(steps))
+        data = read_point(folder, index, columns, plan)
+        where = f"{folder}/point{index}.txt"
         time, volts_out = data["time"], data[columns[1]]
-        if abs(time[-1] - plan.stop) > 1e-3 * plan.stop:
-            raise measure.MeasureError(f"{where}: ends at {time[-1]:.4g} s, not at {plan.stop:.4g} s")
         window = time >= plan.edge
         peak = float(volts_out[window].max())
         if peak >= grid.DELAY_THRESHOLD * vdd:
@@ -138,12 +145,8 @@ def measure_sleep(job: Job, levels: dict, edge: str) -> list[dict]:
         if not measure.settled(volts_out, 0.0, vdd, SETTLED):
             raise measure.MeasureError(f"{where}: X has not settled low by the end of the run")
 
-        length = plan.stop - plan.edge
-        supply = -measure.integral(time, data["i(vvdd)"], plan.edge, plan.stop) * vdd
-        tail_start = plan.stop - LEAKAGE_TAIL * length
-        leakage = -measure.integral(time, data["i(vvdd)"], tail_start, plan.stop) / (LEAKAGE_TAIL * length)
         charge = -measure.integral(time, data[columns[3]], plan.edge, plan.stop)
-        results.append({"slew_ns": point.slew_ns, "energy_j": supply - leakage * vdd * length,
+        results.append({"slew_ns": point.slew_ns, "energy_j": supply_energy(time, data["i(vvdd)"], plan, vdd),
                         "charge_c": charge, "peak_v": peak})
     run.done(folder)
     return results
