@@ -25,7 +25,7 @@ ENVIRONMENT := $(VENV)/installed
 
 .DEFAULT_GOAL := all
 
-$(ENVIRONMENT): pyproject.toml
+$(ENVIRONMENT): pyproject.toml setup.cfg
 	@test -n "$(HOST_PYTHON)" || { echo "python3 is not on PATH"; exit 1; }
 	$(HOST_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
