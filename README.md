@@ -28,6 +28,17 @@ The project needs the machine's `signoff` command, the IHP SG13G2 PDK under `$PD
 
 The widths and areas are those that `make all` draws from the committed plans, and `signoff run signoff/central.toml` reports the same areas. Each Metal2 jumper is declared as OBS in the cell's LEF.
 
+Each signal pin of the LEF carries the antenna areas that its net reaches in the drawn layout, in the kit's form: `ANTENNAGATEAREA` for the transistor gates (poly over Activ) and `ANTENNADIFFAREA` for the source and drain diffusion, both on Metal1. X carries a gate area too, because it drives gates inside the cell: the hysteresis devices of a static cell, and the PMOS that holds the header's source in sleep in a sleep-gated cell. The areas in um2 of `make all`:
+
+| Cell | X diffusion | X gate | A | B | C | SLEEP |
+|---|---|---|---|---|---|---|
+| `th22_1` | 0.6417 | 0.1742 | 0.3484 | 0.3484 | | |
+| `th23_1` | 0.6417 | 0.3484 | 0.3484 | 0.3484 | 0.3484 | |
+| `th22m_1` | 0.621 | 0.052 | 0.1742 | 0.1742 | | 0.2808 |
+| `th23m_1` | 0.621 | 0.052 | 0.3484 | 0.3484 | 0.1742 | 0.2808 |
+
+Every gate area equals the sum of W times L of the CDL devices on that pin (`tests/test_lef.py::test_drawn_gates_match_the_schematic`).
+
 Each cell folder `cells/CELL/` holds the CDL, written apart from the layout, and the cell plan: the device order in the PMOS and NMOS rows, found by `thstudy search CELL` with the seed recorded in the plan. `make all` routes each plan again on Metal1 and poly (and on Metal2 jumpers where the plan allows them) and writes a flat GDS with one top cell.
 
 ## Working on a cell
@@ -79,7 +90,7 @@ Where several side states qualify, each is run at the four corners of the grid a
 
 The SLEEP pin of a sleep-gated cell carries its own `internal_power`, one group for each input state whose set function is false, in which X stays low while SLEEP moves. Each group holds the supply energy of a SLEEP rise and of a SLEEP fall at the five input slews, less leakage, so a power tool counts the cost of sleeping against the cell. It is mostly the charge of `xb`, which sleep discharges and the supply recharges on wake: 7.95 fJ for a rise and a fall of `th23m_1` in NULL at the typical corner, against 5.71 fJ for C x VDD^2 of `xb` alone (`tests/test_energy.py::test_sleep_internal_power_against_the_charge_of_xb`). The integral of the SLEEP source itself is near zero over a rise and a fall, because an ideal source gets back on the fall what it gave on the rise.
 
-Each output's `max_capacitance` is the load at which its slowest transition, over every arc and input slew, reaches the library's `max_transition` (2.5074 ns) at the slow corner, read linearly between the grid's loads. Both corners' files carry that value. A transition that stays under the limit across the grid leaves the grid's last load.
+Each output's `max_capacitance` is the load at which its slowest transition, over every arc and input slew, reaches the library's `max_transition` (2.5074 ns) at the slow corner, read linearly between the grid's loads. Both corners' files in `views/lib`, written by `make characterise models`, carry that value. A transition that stays under the limit across the grid leaves the grid's last load.
 
 | Cell | `max_capacitance` (pF) | Slowest transition |
 |---|---|---|
