@@ -85,3 +85,36 @@ The chain bench (`wake_chain`) wakes two chains of three sleep-gated gates, each
 The chain meets the 0.3 VDD limit, and no receiver's X rises past 0.002 VDD after the first SLEEP edge. The glitch does not grow along the chain. Each gate's peak is lower than the one before it, because the later gates see a glitch of 0.2 VDD at most on their chained input, and the third gate drives two receivers.
 
 The first gate of the chain peaks higher than the same gate alone on a capacitor. With 0.3294 ns edges the chain gives 0.194 VDD (typ) and 0.182 VDD (slow) against 0.144 and 0.131 VDD on 2.29 fF, and with 0.0966 ns edges 0.1765 VDD against 0.1217 VDD at the typical corner. The first gate's load is the input of the second, which wakes at nearly the same time, and its peak moves with the skew between them. The wake bench's lightest load is therefore not the worst load, and the chain bench, which sweeps the slew and the skew, is the bench that bounds the glitch. The chain is three gates deep and the skew reaches one buffer delay until the demonstrator gives its longest sleep-gated path and its SLEEP skew, and both stand in `signoff/pending`.
+
+## Header sweep
+
+The first stage of each sleep-gated cell is cut from VDD in sleep by one `sg13_lv_pmos` header (`MP6` of `th23m_1`, `MP3` of `th22m_1`, 0.80 um by 0.13 um). We sweep that device alone, one knob at a time from the committed cell, to give the sleep-gated topology its best header in this kit before more sleep-gated functions copy it. Every point is drawn on `th23m_1`, the larger cell, and `th22m_1` is drawn at the chosen and the least-standby points.
+
+| Point | Header |
+|---|---|
+| `th23m_1` | committed, 0.80 by 0.13 um |
+| `th23m_1_w0p50`, `_w1p20`, `_w1p60` | width 0.50, 1.20 and 1.60 um; above 1.12 um, the deepest PMOS diffusion of the row, as two fingers in parallel |
+| `th23m_1_l0p25`, `_l0p50` | length 0.25 and 0.50 um at 0.80 um |
+| `th23m_1_st2` | two 0.80 by 0.13 um headers in series |
+| `th23m_1_hv` | `sg13_hv_pmos`, 0.80 by 0.40 um (the kit's least hv length) |
+
+`python3 -m thstudy.sweep` writes each point's CDL from the committed one, changing the header's lines and the subcircuit's name and nothing else, and never reads a layout. The cell generator draws the point from the committed plan with the header's columns changed, and `signoff run build/sweep/sweep.toml --only drc,lvs` checks it. `signoff extract build/sweep/sweep.toml --to build/sweep/extracted` then writes its netlist, which leaves the signed-off netlists in `build/extracted/` alone. A point that fails `drc` or `lvs` is listed with its failure and takes no part in the choice.
+
+Each point is measured at both corners on its extracted netlist with the central benches and the characteriser:
+
+- area, from the drawn cell's boundary;
+- A to X rise and fall, and SLEEP to X (SLEEP falling with the set function true, and rising), at 0.0966 ns input slew and 23.4 fF, from the characteriser's grid;
+- energy of one DATA-NULL cycle at 5 fF from the energy bench, with the SLEEP part;
+- VDD current in NULL asleep and awake, from the characteriser's leakage states;
+- the wake peak from the wake bench at the lightest load, over every state whose set function is false and every slew of the grid.
+
+### How a point is chosen
+
+The rule was written before any figure of the sweep was read:
+
+1. A point takes part if it passed `drc` and `lvs` and its wake peak is at most 0.3 VDD at both corners.
+2. Of those, the chosen point has the least energy-delay product at the typical corner: the total energy of one DATA-NULL cycle (supply, data inputs and SLEEP) times the sum of the A to X rise and fall delays.
+3. Products within 1% of the least count as equal, and among equal products the point with the least VDD current asleep in NULL at the slow corner is chosen.
+4. The least-standby point is the point that takes part with the least VDD current asleep in NULL at the slow corner.
+
+An energy-delay product never pays delay for leakage, and a longer or stacked header always costs delay, so rule 2 alone could never pick a leakage knob. The study therefore gives the sleep-gated topology at both points, each with its delay, energy and leakage. A point with a figure missing or unreadable stops the choice, rather than dropping out of it.
