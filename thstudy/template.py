@@ -72,6 +72,15 @@ class Devices:
 
 
 @dataclass(frozen=True)
+class ThickOxide:
+    pmos_bottom_um: float
+    pmos_top_um: float
+    box_bottom_um: float
+    box_top_um: float
+    box_margin_um: float
+
+
+@dataclass(frozen=True)
 class Grid:
     column_pitch_um: float
     first_column_um: float
@@ -91,6 +100,7 @@ class Row:
     psd: PSD
     devices: Devices
     grid: Grid
+    thick_oxide: ThickOxide
     layers: dict[str, tuple[int, int]] = field(hash=False)
     path: Path = field(default=DEFAULT_PATH, compare=False)
 
@@ -118,6 +128,7 @@ SECTIONS = {
     "psd": PSD,
     "devices": Devices,
     "grid": Grid,
+    "thick_oxide": ThickOxide,
 }
 TOP_KEYS = {"kit": str, "dbu_um": float}
 

@@ -49,6 +49,9 @@ class Geometry:
     width: int = 0
     columns: int = 0
     anchors: dict = field(default_factory=dict)
+    thick: plans.ThickOxide | None = None              # band and box of thick-oxide PMOS, where the plan has any
+    thick_slots: set = field(default_factory=set)      # slot indices of the PMOS row in thick diffusion
+    thick_gates: set = field(default_factory=set)      # and gate indices
     activ: dict = field(default_factory=dict)          # (kind, slot) -> boxes; ("gate", kind, index) -> box
     narrow: dict = field(default_factory=dict)         # (kind, slot) -> (low, high) of the contactable box
     gate_poly: list = field(default_factory=list)      # (net, box) drawn with the stacks and stubs
@@ -63,8 +66,11 @@ class Geometry:
     def y(self, j: int) -> int:
         return self.first_row + j * self.step_y
 
-    def span(self, kind: str, extent: int):
-        anchor = self.anchors[kind]
+    def anchor(self, kind: str, thick: bool = False) -> int:
+        return self.thick.top if thick else self.anchors[kind]
+
+    def span(self, kind: str, extent: int, thick: bool = False):
+        anchor = self.anchor(kind, thick)
         return (anchor, anchor + extent) if kind == "n" else (anchor - extent, anchor)
 
     def all_activ(self):
@@ -82,6 +88,9 @@ def measure(plan: plans.Plan, row: template.Row, rules: dict) -> Geometry:
     geometry.first_row = row.dbu(row.grid.first_row_um)
     geometry.anchors = {"n": row.dbu(row.devices.nmos_bottom_um), "p": row.dbu(row.devices.pmos_top_um)}
     limits = {"n": row.dbu(row.devices.nmos_top_max_um), "p": row.dbu(row.devices.pmos_bottom_min_um)}
+    geometry.thick_slots, geometry.thick_gates = plan.thick_columns("p")
+    if geometry.thick_gates:
+        geometry.thick = plans.thick_oxide(row)
 
     contact_half = rules["Cnt_a"] // 2 + rules["Cnt_c"]              # a contact and its diffusion
     gate_half = geometry.pitch - contact_half                         # gate diffusion meets the slot box
@@ -89,7 +98,16 @@ def measure(plan: plans.Plan, row: template.Row, rules: dict) -> Geometry:
 
     for kind, (slots, gates) in plan.rows.items():
         widths = [row.dbu(plan.width_um(kind, index)) for index in range(len(gates))]
+        thick_slots, thick_gates = plan.thick_columns(kind)
         for index, slot in enumerate(slots):
+            thick = index in thick_slots
+            if slot.under_gate:
+                # a long device's diffusion under its gate, as wide as the device, with no contact
+                x = geometry.x_slot(index)
+                low, high = geometry.span(kind, widths[index], thick)
+                geometry.activ[(kind, index)] = [db.Box(x - contact_half, low, x + contact_half, high)]
+                geometry.narrow[(kind, index)] = (low, high)
+                continue
             if slot.net is None:
                 continue
             sides = [widths[i] for i in (index - 1, index) if 0 <= i < len(gates) and widths[i]]
@@ -97,28 +115,26 @@ def measure(plan: plans.Plan, row: template.Row, rules: dict) -> Geometry:
                 raise LayoutError(f"{plan.cell}: {kind}mos slot {index} ({slot.net}) touches no device")
             narrow, wide = min(sides), max(sides)
             x = geometry.x_slot(index)
-            low, high = geometry.span(kind, narrow)
+            low, high = geometry.span(kind, narrow, thick)
             boxes = [db.Box(x - contact_half, low, x + contact_half, high)]
             if wide > narrow:
                 left = x - step if index > 0 and 0 < widths[index - 1] < wide else x - contact_half
                 right = x + step if index < len(gates) and 0 < widths[index] < wide else x + contact_half
-                low_w, high_w = geometry.span(kind, wide)
+                low_w, high_w = geometry.span(kind, wide, thick)
                 boxes.append(db.Box(left, low_w, right, high_w))
             geometry.activ[(kind, index)] = boxes
             geometry.narrow[(kind, index)] = (low, high)
-            far = geometry.span(kind, wide)[1 if kind == "n" else 0]
-            if (kind == "n" and far > limits["n"]) or (kind == "p" and far < limits["p"]):
-                raise LayoutError(f"{plan.cell}: {kind}mos diffusion reaches {far} nm, past {limits[kind]}")
+            far = geometry.span(kind, wide, thick)[1 if kind == "n" else 0]
+            limit = geometry.thick.bottom if thick else limits[kind]
+            if (kind == "n" and far > limit) or (kind == "p" and far < limit):
+                raise LayoutError(f"{plan.cell}: {kind}mos diffusion reaches {far} nm, past {limit}")
         for index, width in enumerate(widths):
             if width:
                 x = geometry.x_gate(index)
-                low, high = geometry.span(kind, width)
+                low, high = geometry.span(kind, width, index in thick_gates)
                 geometry.activ[("gate", kind, index)] = db.Box(x - gate_half, low, x + gate_half, high)
 
-    columns = 2 * len(plan.rows["n"][0]) - 1
-    site = row.dbu(row.site.width_um)
-    need = geometry.x_slot(0) + (columns - 1 + plan.right) * geometry.pitch + geometry.x_slot(0) - plan.left * geometry.pitch
-    geometry.width = -(-need // site) * site
+    geometry.width = plans.cell_width(plan, row)
     geometry.columns = geometry.width // geometry.step_x + 1
     return geometry
 
@@ -212,25 +228,28 @@ def gate_terminals(geometry: Geometry, legal):
     endcap = rules["Gat_c"]
     geometry.gate_terminals.clear()
     geometry.gate_poly.clear()
-    for kind, (slots, gates) in plan.rows.items():
-        for index, name in enumerate(gates):
-            if name is None:
-                continue
-            x = geometry.x_gate(index)
+    node = rules["Gat_a"] // 2                  # half side of the poly node the gate ends on
+    for kind in plan.rows:
+        for name, index, columns in plan.placements(kind):
+            # a long device's gate is centred on the '~' slot between its two gate columns
+            if columns == 1:
+                x, half = geometry.x_gate(index), length // 2
+            else:
+                x, half = geometry.x_slot(index + 1), row.dbu(plan.subckt.device(name).l_um) // 2
             i = x // geometry.step_x
-            low, high = geometry.span(kind, row.dbu(plan.width_um(kind, index)))
+            thick = kind == "p" and index in geometry.thick_gates
+            low, high = geometry.span(kind, row.dbu(plan.width_um(kind, index)), thick)
             rows = [j for j in range(row.grid.rows) if legal[(POLY, WIRE)][i, j]]
             rows = [j for j in rows if geometry.y(j) > high] if kind == "n" else [j for j in rows if geometry.y(j) < low]
             if not rows:
                 raise LayoutError(f"{plan.cell}: gate {name} has no poly node in the channel")
             j = min(rows) if kind == "n" else max(rows)
             geometry.gate_terminals[(kind, index)] = (i, j)
-            half = length // 2
             y_end = geometry.y(j)
             if kind == "n":
-                box = db.Box(x - half, low - endcap, x + half, y_end + half)
+                box = db.Box(x - half, low - endcap, x + half, y_end + node)
             else:
-                box = db.Box(x - half, y_end - half, x + half, high + endcap)
+                box = db.Box(x - half, y_end - node, x + half, high + endcap)
             geometry.gate_poly.append((plan.subckt.device(name).gate, box))
 
 
@@ -407,19 +426,34 @@ def draw(geometry: Geometry, shapes: Shapes, nets, trees) -> db.Layout:
             contacts.setdefault((kind, slot), []).append(geometry.y(node[2]))
 
     # stacks: slot and gate diffusion, gate poly across it, contacts
+    # Thick-oxide devices are a second stack, anchored at the top of their band.
     for kind, (slots, gates) in plan.rows.items():
-        anchor = geometry.anchors[kind]
-        spec = {"slots": [], "gates": []}
-        for index, slot in enumerate(slots):
-            low, high = geometry.narrow.get((kind, index), (anchor, anchor))
-            offsets = [abs(y - anchor) for y in sorted(contacts.get((kind, index), []))]
-            spec["slots"].append([slot.net is not None, high - low, offsets])
-        spec["gates"] = [row.dbu(plan.width_um(kind, index)) for index in range(len(gates))]
-        place("stack", {"kind": kind, "spec": json.dumps(spec), "pitch": geometry.pitch},
-              geometry.x_slot(0), anchor)
+        thick_slots, thick_gates = plan.thick_columns(kind)
+        for thick in (False, True) if thick_gates else (False,):
+            anchor = geometry.anchor(kind, thick)
+            spec = {"slots": [], "gates": []}
+            for index, slot in enumerate(slots):
+                present = (slot.net is not None or slot.under_gate) and (index in thick_slots) == thick
+                low, high = geometry.narrow.get((kind, index), (anchor, anchor)) if present else (anchor, anchor)
+                offsets = [abs(y - anchor) for y in sorted(contacts.get((kind, index), []))] if present else []
+                spec["slots"].append([present, high - low, offsets])
+            spec["gates"] = [row.dbu(plan.width_um(kind, index)) if (index in thick_gates) == thick else 0
+                             for index in range(len(gates))]
+            long = [[index + 1, row.dbu(plan.subckt.device(name).l_um)]
+                    for name, index, columns in plan.placements(kind) if columns == 2 and plan.thick(name) == thick]
+            if long:
+                spec["long"] = long
+            place("stack", {"kind": kind, "spec": json.dumps(spec), "pitch": geometry.pitch},
+                  geometry.x_slot(0), anchor)
         for index in range(len(slots)):
             for box in geometry.activ.get((kind, index), [])[1:]:
                 top.shapes(layer("Activ")).insert(box)
+
+    # thick-oxide boxes
+    if geometry.thick:
+        half = rules["Cnt_a"] // 2 + rules["Cnt_c"]
+        for left, bottom, right, top_edge, _ in plans.thick_boxes(plan, row, geometry.thick, half):
+            top.shapes(layer("ThickGateOx")).insert(db.Box(left, bottom, right, top_edge))
 
     # routed metal and poly, net by net
     regions = {M1: {}, POLY: {}, M2: {}}

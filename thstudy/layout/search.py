@@ -9,12 +9,26 @@ from thstudy import cdl, template
 from thstudy.layout import build, plan as plans
 
 MATCH, SPLIT, GAP = 4, 0, -2      # alignment scores: a shared gate, two gates of different nets, an empty gate
+LONG = plans.LONG                 # a long device is two row items that meet at this slot: (name, near, LONG, gate)
+                                  # and (name, LONG, far, gate), which nothing may part
+
+
+def long_devices(subckt, row=None) -> frozenset:
+    """Names of the devices whose length is not the row's gate length: each takes two gate columns."""
+    row = row or template.load()
+    length = row.dbu(row.devices.gate_length_um)
+    return frozenset(device.name for device in subckt.devices if row.dbu(device.l_um) != length)
+
+
+def opens(item) -> bool:
+    """True for the first of a long device's two items, which its second must follow."""
+    return item is not None and item[2] == LONG
 
 
 # ROWS
 
-def chains(devices, rng):
-    """Devices of one kind in a random order that shares diffusion where it can."""
+def chains(devices, rng, long=frozenset()):
+    """Devices of one kind in a random order that shares diffusion where it can; a long device is two items."""
     left = list(devices)
     rng.shuffle(left)
     row = []                      # (name, left net, right net) or None for a break
@@ -32,14 +46,20 @@ def chains(devices, rng):
         far = device.source if near == device.drain else device.drain
         if device.drain == device.source:
             far = near
-        row.append((device.name, near, far, device.gate))
+        if device.name in long:
+            row += [(device.name, near, LONG, device.gate), (device.name, LONG, far, device.gate)]
+        else:
+            row.append((device.name, near, far, device.gate))
         left.remove(device)
         end = far
     return row
 
 
 def align(p_row, n_row):
-    """Needleman-Wunsch over two rows, so that equal gate nets share a column."""
+    """Needleman-Wunsch over two rows, so that equal gate nets share a column.
+
+    No gap opens in a row between the two items of a long device.
+    """
     rows, cols = len(p_row), len(n_row)
     score = [[0] * (cols + 1) for _ in range(rows + 1)]
     move = [[None] * (cols + 1) for _ in range(rows + 1)]
@@ -54,7 +74,11 @@ def align(p_row, n_row):
                 pair = 0 if p is None and n is None else GAP
             else:
                 pair = MATCH if p[3] == n[3] else SPLIT
-            options = [(score[a - 1][b - 1] + pair, "d"), (score[a - 1][b] + GAP, "p"), (score[a][b - 1] + GAP, "n")]
+            options = [(score[a - 1][b - 1] + pair, "d")]
+            if not opens(n):
+                options.append((score[a - 1][b] + GAP, "p"))
+            if not opens(p):
+                options.append((score[a][b - 1] + GAP, "n"))
             score[a][b], move[a][b] = max(options)
     columns, a, b = [], rows, cols
     while a or b:
@@ -82,6 +106,8 @@ def row_text(items):
             if slots[slot] not in (None, net):
                 return None
             slots[slot] = net
+        if far == LONG and (index + 1 >= len(items) or not items[index + 1] or items[index + 1][0] != name):
+            return None
     tokens = []
     for index, slot in enumerate(slots):
         tokens.append(slot or "-")
@@ -90,22 +116,27 @@ def row_text(items):
     return " ".join(tokens)
 
 
-def candidate(subckt, rng, method="align"):
+def candidate(subckt, rng, method="align", long=None):
+    if long is None:
+        long = long_devices(subckt)
     if method == "columns":
-        columns = columns_greedy(subckt, rng)
+        columns = columns_greedy(subckt, rng, long)
         if columns is None:
             return None
     else:
-        p_row = chains([d for d in subckt.devices if d.kind == "p"], rng)
-        n_row = chains([d for d in subckt.devices if d.kind == "n"], rng)
+        p_row = chains([d for d in subckt.devices if d.kind == "p"], rng, long)
+        n_row = chains([d for d in subckt.devices if d.kind == "n"], rng, long)
         if rng.random() < 0.5:
             n_row.reverse()
             n_row = [None if item is None else (item[0], item[2], item[1], item[3]) for item in n_row]
         columns = align(p_row, n_row)
 
-    # a few empty columns, as room for wiring
+    # a few empty columns, as room for wiring, never between the two columns of a long device
     for _ in range(rng.choice((0, 0, 1, 1, 2))):
-        columns.insert(rng.randrange(len(columns) + 1), (None, None))
+        at = rng.randrange(len(columns) + 1)
+        if at and any(opens(item) for item in columns[at - 1]):
+            at += 1
+        columns.insert(at, (None, None))
     pmos = row_text([column[0] for column in columns])
     nmos = row_text([column[1] for column in columns])
     if pmos is None or nmos is None:
@@ -122,7 +153,7 @@ def score(columns):
                 continue
             name, near, far, gate = item
             for net, place in ((near, 2 * index), (far, 2 * index + 2), (gate, 2 * index + 1)):
-                if net not in ("VDD", "VSS"):
+                if net not in ("VDD", "VSS", LONG):
                     places.setdefault(net, []).append(place)
     spans = [(min(value), max(value)) for value in places.values() if len(value) > 1]
     density = max((sum(1 for low, high in spans if low <= place <= high) for place in range(2 * len(columns) + 1)),
@@ -130,14 +161,21 @@ def score(columns):
     return 2 * len(columns) + 4 * density + 0.5 * sum(high - low for low, high in spans)
 
 
-def columns_greedy(subckt, rng):
-    """Columns built left to right, each taking a PMOS and an NMOS gate of one net where it can."""
+def columns_greedy(subckt, rng, long=frozenset()):
+    """Columns built left to right, each taking a PMOS and an NMOS gate of one net where it can.
+
+    A long device takes two columns: its second is the only choice of its row in the next column.
+    """
     left = {"p": [d for d in subckt.devices if d.kind == "p"], "n": [d for d in subckt.devices if d.kind == "n"]}
     ends = {"p": None, "n": None}
+    second = {"p": None, "n": None}     # (device, far net) of a long device whose first column was taken
     columns = []
-    while left["p"] or left["n"]:
+    while left["p"] or left["n"] or second["p"] or second["n"]:
         options = {}
         for kind in ("p", "n"):
+            if second[kind]:
+                options[kind] = [(second[kind][0], LONG)]
+                continue
             options[kind] = [None]
             for device in left[kind]:
                 if ends[kind] is None:
@@ -163,7 +201,18 @@ def columns_greedy(subckt, rng):
                 ends[kind] = None
                 continue
             device, near = choice
+            if near == LONG:
+                far = second[kind][1]
+                column.append((device.name, LONG, far, device.gate))
+                second[kind] = None
+                ends[kind] = far
+                continue
             far = device.source if near == device.drain else device.drain
+            if device.name in long:
+                column.append((device.name, near, LONG, device.gate))
+                second[kind] = (device, far)
+                left[kind].remove(device)
+                continue
             column.append((device.name, near, far, device.gate))
             left[kind].remove(device)
             ends[kind] = far
@@ -187,8 +236,9 @@ def plan_text(cell, pmos, nmos, left, right, metal2, search, retries=0):
 def orders(subckt, rng, tries, method="align"):
     """Distinct candidates ranked by score, and the number of tries that had no column assignment."""
     seen, ranked, failed = set(), [], 0
+    long = long_devices(subckt)
     for _ in range(tries):
-        found = candidate(subckt, rng, method)
+        found = candidate(subckt, rng, method, long)
         if found is None:
             failed += 1
             continue

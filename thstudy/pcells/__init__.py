@@ -101,6 +101,10 @@ class Stack(db.PCellDeclarationHelper):
     Columns alternate slot, gate, slot at the template's column pitch. Each slot is
     a source or drain box (or absent), each gate a device of its own width (or a gap).
     Contacts stand in slots at the given distances from the stack's anchored edge.
+    A long device takes the two gate columns beside one slot: spec["long"] lists
+    [slot, length in nm], and its one gate of that length is centred on the slot.
+    Thick-oxide PMOS are placed as a stack of their own, anchored at their band, and
+    the ThickGateOx box over them is drawn by the cell builder.
     """
 
     def __init__(self, sizes: Sizes):
@@ -130,6 +134,7 @@ class Stack(db.PCellDeclarationHelper):
         sign = -1 if self.kind == "p" else 1
         span = lambda a, b: (min(sign * a, sign * b), max(sign * a, sign * b))
         slots, gates = spec["slots"], spec["gates"]
+        long = {slot: gate_length for slot, gate_length in spec.get("long", [])}
         for index, (present, extent, offsets) in enumerate(slots):
             if not present:
                 continue
@@ -144,8 +149,15 @@ class Stack(db.PCellDeclarationHelper):
             if width:
                 low, high = span(0, width)
                 activ.insert(db.Box(x - gate_half, low, x + gate_half, high))
+                if index in long or index + 1 in long:
+                    continue                              # a column of a long gate, drawn over its slot below
                 low, high = span(-sizes.poly_endcap, width + sizes.poly_endcap)
                 poly.insert(db.Box(x - length // 2, low, x + length // 2, high))
+
+        for slot, gate_length in long.items():
+            x = 2 * slot * pitch
+            low, high = span(-sizes.poly_endcap, gates[slot] + sizes.poly_endcap)
+            poly.insert(db.Box(x - gate_length // 2, low, x + gate_length // 2, high))
 
 
 # POLY CONTACT
