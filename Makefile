@@ -33,7 +33,7 @@ $(ENVIRONMENT): pyproject.toml setup.cfg
 
 environment: $(ENVIRONMENT)
 
-.PHONY: all environment gds lef extracted characterise models views unit signoff central-block test pending clean
+.PHONY: all environment gds lef extracted characterise models views unit signoff central-block sweep test pending clean
 
 all: gds lef
 
@@ -104,6 +104,12 @@ central-block: $(GDS) $(LEF) $(LIB)
 	  || { tail -n 30 $(CENTRAL)/flow.log; echo "central block: the flow failed"; exit 1; }
 	cp $(CENTRAL_RESULTS)/6_final.odb $(CENTRAL_RESULTS)/6_final.gds $(CENTRAL_RESULTS)/6_final.spef \
 	  $(CENTRAL_RESULTS)/6_final.v $(CENTRAL)/
+
+# HEADER SWEEP
+# not part of CI, which runs its unit tests; the signed-off netlists in build/extracted are only read
+
+sweep: $(EXTRACTED) | $(ENVIRONMENT)
+	$(PYTHON) -m thstudy.sweep
 
 unit: | $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q

@@ -59,7 +59,7 @@ def kit_minimums(pdk_root: Path | None = None) -> dict:
         params = json.loads(path.read_text())["techParams"]
         found = {}
         for model, prefix in ((THIN, "pmos"), (THICK, "pmosHV")):
-            found[model] = tuple(cdl.value_um(params[f"{prefix}_min{side}"], str(path)) for side in ("W", "L"))
+            found[model] = tuple(round(cdl.value_um(params[f"{prefix}_min{side}"], str(path)), 6) for side in ("W", "L"))
     except (KeyError, ValueError, json.JSONDecodeError, cdl.CdlError) as error:
         raise PointError(f"{path}: cannot read the least PMOS sizes ({error})") from None
     return found
@@ -68,6 +68,11 @@ def kit_minimums(pdk_root: Path | None = None) -> dict:
 def widest_pmos_um(row: template.Row | None = None) -> float:
     row = row or template.load()
     return round(row.devices.pmos_top_um - row.devices.pmos_bottom_min_um, 6)
+
+
+def thick_band_um(row: template.Row | None = None) -> float:
+    row = row or template.load()
+    return round(row.thick_oxide.pmos_top_um - row.thick_oxide.pmos_bottom_um, 6)
 
 
 # THE HEADER
@@ -119,7 +124,11 @@ def replacement(point: Point, device: cdl.Device, widest: float) -> list[cdl.Dev
     if point.knob == "length":
         return [cdl.Device(device.name, **dict(same, l_um=point.value))]
     if point.knob == "oxide":
-        return [cdl.Device(device.name, **dict(same, model=THICK, l_um=point.value))]
+        count = fingers(device.w_um, thick_band_um())
+        thick = dict(same, model=THICK, l_um=point.value, w_um=device.w_um / count)
+        if count == 1:
+            return [cdl.Device(device.name, **thick)]
+        return [cdl.Device(f"{device.name}{chr(ord('A') + k)}", **thick) for k in range(count)]
     if point.knob == "stack":
         middle = f"{device.source}h"
         return [cdl.Device(f"{device.name}A", **dict(same, source=middle)),
@@ -145,6 +154,9 @@ def reason(point: Point, widest: float) -> str:
         return f"* header of {point.value:.2f} um as fingers in parallel: a PMOS diffusion of the row holds {widest} um"
     if point.knob == "stack":
         return "* two headers in series, each at the committed width"
+    if point.knob == "oxide":
+        return (f"* {THICK} header as fingers in parallel: the row's thick-oxide band holds "
+                f"{thick_band_um()} um of diffusion")
     return f"* {point.label}"
 
 
@@ -213,6 +225,13 @@ def segment(point: Point, old: cdl.Device, new: list[cdl.Device], left: str, rig
         return [new[0].name], [], right
     if point.knob == "length":
         return [old.name, old.name], [LONG], right
+    if point.knob == "oxide":
+        # thin diffusion and gates keep TGO.b and TGO.d from the ThickGateOx box: two empty columns a side
+        gates, slots = [".", "."], ["-", left]
+        for index, device in enumerate(new):
+            gates += [device.name, device.name]
+            slots += [LONG, right if index % 2 == 0 else left]
+        return gates + [".", "."], slots + ["-"], "-"
     if point.knob == "stack":
         first, second = (new[0], new[1]) if left == old.drain else (new[1], new[0])
         return [first.name, second.name], [first.source if left == old.drain else first.drain], right

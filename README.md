@@ -39,6 +39,8 @@ Each signal pin of the LEF carries the antenna areas that its net reaches in the
 
 Every gate area equals the sum of W times L of the CDL devices on that pin (`tests/test_lef.py::test_drawn_gates_match_the_schematic`).
 
+A plan places a device longer than the row's 0.13 um gate over two gate columns, with `~` for its diffusion between them (`ns MP6 ~ MP6 xb`), up to 0.65 um. An `sg13_hv_pmos` is drawn in the thick-oxide band of the row template (`[thick_oxide]`, diffusion from y 2.37 to 2.77 um) under its own ThickGateOx box, and the plan check refuses a plan whose thin diffusion or gates come closer to that box than TGO.b and TGO.d allow. No committed cell has either yet; the header sweep draws both.
+
 Each cell folder `cells/CELL/` holds the CDL, written apart from the layout, and the cell plan: the device order in the PMOS and NMOS rows, found by `thstudy search CELL` with the seed recorded in the plan. `make all` routes each plan again on Metal1 and poly (and on Metal2 jumpers where the plan allows them) and writes a flat GDS with one top cell.
 
 ## Working on a cell
@@ -53,6 +55,7 @@ The commands below run in the project's environment, after `make all` has made i
 | `make characterise-CELL` | characterises one cell at both corners into `build/characterise` |
 | `make characterise models` | characterises every cell and writes both Liberty files of each corner and the Verilog into `build/lib` and `build/verilog` |
 | `make views` | copies the built LEF, Liberty and Verilog into `views/`, which is committed |
+| `make sweep` | runs the header sweep of the sleep-gated cells and writes its table and plots into `docs/sweep/` (not part of CI) |
 
 ## Layout
 
@@ -68,7 +71,8 @@ The commands below run in the project's environment, after `make all` has made i
 | `views/lef/`, `views/lib/`, `views/verilog/` | generated LEF, Liberty and Verilog, committed |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | the project's review table |
-| `docs/` | the study, with the figures of the pair benches |
+| `docs/` | the study, with the figures of the pair benches, and the header sweep's table and plots in `docs/sweep/` |
+| `thstudy/sweep/` | the header sweep: point schematics and plans, measurement, choice and report |
 | `tests/` | unit tests, and planted faults under `tests/faults/` |
 
 ## Characterisation
@@ -150,6 +154,10 @@ Three more benches measure what the study compares, on the extracted netlists at
 - An input's energy is its charge from the start of its rise to the start of its fall, times VDD, because an ideal source gets back on the fall what it gave on the rise. A sleep-gated cell takes its NULL asleep.
 - The wake bench loads X with the smallest input capacitance of the committed Liberty at the same corner and no wire. It also records the peak with one `th22_1` input and the median routed wire of the central block, read from `build/blocks/central/6_final.spef`, which `make central-block` copies there with the block's netlist.
 - In the chain each gate is one input short of firing, each chain ends in a `th22_1` register gate with its request held high, and a third `th22_1` is the completion gate on both chains. The skew between neighbouring SLEEP edges is swept over eleven points from minus to plus one `sg13g2_buf_1` delay at the same corner, and the SLEEP slew over 0.0966, 0.3294 and 1.263 ns.
+
+## Header sweep
+
+`make sweep` (`python3 -m thstudy.sweep`) writes one CDL for each header of the sweep in `docs/study.md` from the committed CDL of `th23m_1` and `th22m_1`, draws it from the committed plan with the header's columns changed (or from a searched plan when that does not close), checks every drawn point with `signoff run build/sweep/sweep.toml --only drc,lvs`, and extracts it with `signoff extract build/sweep/sweep.toml --to build/sweep/extracted`. It then measures every point at both corners with the characteriser, the wake bench and the energy bench, applies the study's choosing rule, measures the keeper of the chosen and the committed cells, and writes `docs/sweep/header.csv`, `header.md`, `keeper.csv` and two SVG plots. Everything else stays in `build/sweep/`. The run reads `build/extracted/` and fails if any file there changes. It takes about 5 minutes on 8 cores.
 
 ## Central block
 
