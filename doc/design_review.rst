@@ -3,7 +3,7 @@ Design review table
 
 This table has one row for each finding of the design review of the plan and one for each case found since. Every row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or states plainly that its part is not built yet. The findings are those of *Design review of the architecture*, and the parts are named as in *Threshold-gate study for SG13G2: architecture*.
 
-A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F7 are cases found while the central cells were drawn, F8 to F11 cases found while they were characterised, F12 to F14 cases found with the central block and the sequence bench, F15 to F17 cases found with the leakage, energy and wake benches, and F18 onwards cases found while the views were repaired. T1 to T5 are the findings of the third review.
+A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F7 are cases found while the central cells were drawn, F8 to F11 cases found while they were characterised, F12 to F14 cases found with the central block and the sequence bench, F15 to F17 cases found with the leakage, energy and wake benches, F18 and F19 cases found while the views were repaired, and F20 onwards cases found with the header sweep. T1 to T5 are the findings of the third review.
 
 Findings
 --------
@@ -35,8 +35,8 @@ Findings
    * - R4
      - ``signoff extract`` matches sizes within 1% of the schematic, so a header drawn at a swept width is refused, and reusing the cell name would delete the signed-off netlist.
      - medium
-     - One schematic per width is written from the CDL under its own cell name, without reading the layout, and a sweep configuration extracts it into ``build/sweep/extracted``.
-     - not built yet; its row stands in signoff/pending (header-width sweep)
+     - One schematic per point is written from the committed CDL under its own cell name (``th23m_1_w0p50`` and so on), changing only the header's lines, without reading the layout. ``build/sweep/sweep.toml`` checks the drawn points with ``drc`` and ``lvs``, and ``signoff extract build/sweep/sweep.toml --to build/sweep/extracted`` writes their netlists.
+     - ``make sweep``, which extracted eight drawn points (four header widths of ``th23m_1`` with the committed one in ``build/extracted``, two lengths, two headers in series, the thick-oxide header and ``th22m_1_w0p50``) into ``build/sweep/extracted`` and checks that every file of ``build/extracted`` has the same SHA-256 after the run; unit tests ``tests/test_sweep.py::test_only_the_header_changes`` and ``test_points_the_script_cannot_write_are_refused``
    * - R5
      - In ``th23m_1`` SLEEP switches two headers and two pull-down devices once a cycle and draws a few fJ from its own source. The static twin has no such pin, so leaving it out favours MTNCL.
      - medium
@@ -166,7 +166,7 @@ Findings
      - The energy-delay product is continuous, so the leakage tie-break of the sweep's choosing rule never fires, and a longer or stacked header always costs delay.
      - medium
      - The study gives the sleep-gated topology at the least-product point and at the least-standby point that meets the wake limit, each with its delay, energy and leakage.
-     - not built yet; its row stands in signoff/pending (header and output pull-up width sweep)
+     - the header sweep's choice in ``docs/study.md``, where both points are ``th23m_1_w0p50``, because the two points that sleep lower (two headers in series and a 0.50 um length) fail the wake limit; unit tests ``tests/test_sweep.py::test_least_product_is_chosen_in_either_order``, ``test_products_within_one_percent_go_to_the_least_leakage`` and ``test_wake_peak_at_the_limit``. The output-stage half of the sweep is not built yet and its row stands in signoff/pending
    * - F1
      - With the PMOS diffusion grown down from 3.16 um, the 1.12 um output PMOS lay 0.29 um inside NWell and its gate 0.28 um inside pSD. Found by ``drc`` (NW.c, pSD.i).
      - medium
@@ -260,8 +260,43 @@ Findings
    * - F19
      - A fault drawn at random (seed 20261225) removed ``MP2`` of ``th22m_1``, the PMOS that holds the header's source at VDD in sleep, from its CDL and plan, and every check of ``signoff/central.toml`` still passed.
      - medium
-     - None yet. The header sweep is to measure what the device does, and the miss is listed.
-     - the row ``thstudy:faults:header_keeper_removed`` of signoff/pending
+     - None. The header sweep measured the device on the extracted cells with and without it. Without it the worst wake peak of ``th22m_1`` rises from 0.104 to 0.123 VDD (``th23m_1``: 0.144 to 0.219 VDD), ``ns`` sits 27 to 47 mV below VDD in a DATA sleep, and that sleep draws 28 to 55% less. No limit is crossed, so no spec row can fail without it. The device stays for its margin on the wake limit, and the miss stays listed.
+     - ``docs/sweep/keeper.csv`` of ``make sweep``; the row ``thstudy:faults:header_keeper_removed`` of signoff/pending; unit tests ``tests/test_keeper.py``
+   * - F20
+     - The CDLs of ``th22m_1`` and ``th23m_1`` said the keeper never fights the first stage when awake. When a cell wakes in DATA, X is still low, so the keeper feeds ``xb`` through the header against the pull-down, and that wake is 14 to 39 ps slower with it.
+     - medium
+     - The comment in both CDLs now names the exception. The circuit is unchanged.
+     - ``data_wake_x_rise_ps`` in ``docs/sweep/keeper.csv`` of ``make sweep``
+   * - F21
+     - On a schematic with no wiring, the output NMOS on SLEEP pulls X through half VDD before a slow SLEEP ramp reaches half VDD, and the characteriser refuses the negative delay, so the full grid cannot be run on a schematic point.
+     - medium
+     - The sweep runs each arc at the one grid point of the table (0.0966 ns, 23.4 fF) on every side state and keeps the slowest, on drawn and schematic points alike. The Liberty of the committed cells is not affected, because their extracted wiring keeps every SLEEP delay positive.
+     - ``make sweep``; unit tests ``tests/test_sweep.py::test_the_slowest_side_is_kept`` in both orders and ``test_a_side_without_a_delay_fails``
+   * - F22
+     - The row's gate columns hold only 0.13 um gates, so a 0.25 or 0.50 um header could not be drawn.
+     - medium
+     - A plan places a long device over two gate columns with ``~`` between them, up to 0.65 um (Gat.d to a wider neighbour's diffusion binds), and the search keeps it whole.
+     - ``drc`` and ``lvs`` of ``th23m_1_l0p25`` and ``th23m_1_l0p50`` in ``make sweep``; ``tests/test_long_gate.py``
+   * - F23
+     - A single 0.80 um ``sg13_hv_pmos`` header does not fit the row: NW.c1 (0.62 um), TGO.b (0.27 um to the VDD tie) and TGO.a (0.27 um) leave 0.72 um of diffusion at most. The kit's main deck checks none of the thick-oxide rules, which only its maximal deck holds.
+     - medium
+     - The thick header is two 0.40 um fingers in a band of the row template (``[thick_oxide]``, y 2.37 to 2.77 um) under a ThickGateOx box, and the plan check refuses thin diffusion or gates nearer the box than TGO.b and TGO.d. ``signoff``'s ``drc`` runs the maximal deck as well (its ``extra`` pass), and a run of the kit's maximal deck alone on ``th23m_1_hv`` was clean too.
+     - ``drc`` and ``lvs`` of ``th23m_1_hv`` in ``make sweep`` (21 sites); ``tests/test_thick_gate.py``
+   * - F24
+     - The committed order of ``th22m_1`` does not close with a 0.50 um header.
+     - medium
+     - A point whose derived plan does not close is drawn from a searched order, with the committed plan's search settings. ``th22m_1_w0p50`` came out at 9 sites, one fewer than the committed cell.
+     - ``drc`` and ``lvs`` of ``th22m_1_w0p50`` in ``make sweep``
+   * - F25
+     - The energy bench stops when X moves on wake, so the points that fail the wake limit badly (``th23m_1_l0p50`` at the typical corner, ``th23m_1_hv`` at both) have no energy figure.
+     - medium
+     - None needed for the choice: those points fail the wake limit and take no part. The table shows the figure as missing with the reason, and a point within the limit with a figure missing stops the choice.
+     - ``tests/test_sweep.py::test_a_missing_or_garbled_figure_stops_the_choice``
+   * - F26
+     - The LEF writer gives every gate area ``ANTENNAMODEL OXIDE1``, so the LEF of ``th23m_1_hv`` counts the thick fingers' gate area on SLEEP as thin oxide.
+     - medium
+     - None yet. The sweep's LEFs are read only by its ``drc`` and ``lvs`` run, and no cell of the library has a thick device.
+     - not built yet; to be fixed before a library cell carries a thick device
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -1,10 +1,12 @@
 * TH22 sleep-gated (MTNCL) gate: X = A & B while SLEEP is low, X low while SLEEP is high
 *
 * MP2 parallels the pull-up network and holds ns at VDD in sleep. Its gate is X: X is low
-* in sleep and whenever the set function is false, which is exactly when the pull-up should
-* conduct, so the device never fights the network when awake. A gate on SLEEP would short
-* the pull-up network when awake, and a gate on xb would fight the pull-down whenever the
-* set function is true.
+* in sleep and whenever the set function is false, which is when the pull-up should conduct.
+* The one exception is a wake in DATA: X is still low, so the device feeds xb through the
+* header against the pull-down until X rises. The header sweep measured what it costs and
+* buys (study "Static NCL against sleep-gated MTNCL on SG13G2", section "The header's keeper").
+* A gate on SLEEP would short the pull-up network when awake, and a gate on xb would fight
+* the pull-down whenever the set function is true.
 
 .SUBCKT th22m_1 X A B SLEEP VDD VSS
 *.PININFO X:O A:I B:I SLEEP:I VDD:B VSS:B

@@ -118,3 +118,75 @@ The rule was written before any figure of the sweep was read:
 4. The least-standby point is the point that takes part with the least VDD current asleep in NULL at the slow corner.
 
 An energy-delay product never pays delay for leakage, and a longer or stacked header always costs delay, so rule 2 alone could never pick a leakage knob. The study therefore gives the sleep-gated topology at both points, each with its delay, energy and leakage. A point with a figure missing or unreadable stops the choice, rather than dropping out of it.
+
+### Sweep figures
+
+Every figure below comes from one run of `make sweep`, whose table is `docs/sweep/header.csv` (4.3 minutes on 8 cores, on the tree of the commit that adds this section). Every drawn point passed `drc` and `lvs`. The committed rows are read from `build/extracted/`, and they agree with the central benches: 108.66 pA asleep, 57.72 fJ and 0.144 VDD for `th23m_1` at the typical corner.
+
+| Point | Area (um2) | Corner | Rise (ps) | Fall (ps) | SLEEP to X fall, rise (ps) | Energy (fJ) | SLEEP part (fJ) | Asleep (pA) | Awake (pA) | Wake peak (VDD) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `th23m_1` | 29.03 | typ | 725 | 289 | 105, 630 | 57.72 | 6.07 | 108.66 | 110.93 | 0.144 |
+| | | slow | 1177 | 450 | 148, 1020 | 46.52 | 4.79 | 438.71 | 257.05 | 0.131 |
+| `th23m_1_w0p50` | 29.03 | typ | 708 | 312 | 105, 619 | 55.86 | 5.58 | 97.45 | 106.42 | 0.214 |
+| | | slow | 1146 | 487 | 147, 999 | 44.80 | 4.40 | 315.84 | 255.61 | 0.205 |
+| `th23m_1_w1p20` | 29.03 | typ | 747 | 290 | 104, 626 | 59.61 | 5.66 | 128.67 | 115.37 | 0.137 |
+| | | slow | 1218 | 451 | 146, 1015 | 48.23 | 4.46 | 588.76 | 258.48 | 0.135 |
+| `th23m_1_w1p60` | 29.03 | typ | 762 | 285 | 105, 641 | 63.58 | 6.52 | 143.10 | 121.38 | 0.103 |
+| | | slow | 1248 | 444 | 148, 1043 | 51.65 | 5.15 | 750.34 | 260.40 | 0.098 |
+| `th23m_1_l0p25` | 29.03 | typ | 713 | 350 | 105, 619 | 57.63 | 6.17 | 81.06 | 117.80 | 0.245 |
+| | | slow | 1158 | 541 | 148, 1001 | 46.48 | 4.88 | 362.08 | 259.05 | 0.211 |
+| `th23m_1_l0p50` | 29.03 | typ | 698 | 443 | 105, 608 | (X flips) | | 77.35 | 132.41 | 0.442 |
+| | | slow | 1127 | 685 | 148, 979 | 47.25 | 5.44 | 303.72 | 263.57 | 0.404 |
+| `th23m_1_st2` | 29.03 | typ | 703 | 353 | 105, 611 | 56.26 | 6.05 | 83.25 | 121.38 | 0.304 |
+| | | slow | 1136 | 551 | 147, 983 | 45.16 | 4.80 | 286.15 | 260.40 | 0.293 |
+| `th23m_1_hv` | 38.10 | typ | 647 | 727 | 104, 576 | (X flips) | | 74.32 | 100.48 | 0.993 |
+| | | slow | 1036 | 1216 | 145, 920 | (X flips) | | 142.22 | 253.71 | 0.983 |
+| `th22m_1` | 18.14 | typ | 701 | 166 | 105, 626 | 43.09 | 5.67 | 77.31 | 75.53 | 0.104 |
+| | | slow | 1129 | 252 | 148, 1012 | 34.68 | 4.47 | 428.67 | 216.06 | 0.098 |
+| `th22m_1_w0p50` | 16.33 | typ | 695 | 187 | 105, 613 | 41.63 | 4.83 | 66.10 | 71.02 | 0.176 |
+| | | slow | 1115 | 287 | 146, 985 | 33.32 | 3.79 | 305.80 | 214.62 | 0.169 |
+
+Rise and fall are A to X at 0.0966 ns and 23.4 fF, the slowest over the side states. The asleep and awake currents are from VDD in NULL. Where the energy reads "X flips", the energy bench stopped because X moved by 0.26 to 0.63 V when SLEEP fell, as the wake peak shows. `docs/sweep/header_leakage_delay.svg` plots the sleeping current at the slow corner against the rise, and `docs/sweep/header_wake.svg` the wake peaks.
+
+We read the sweep as follows:
+
+- Only the first stage's header changed, and among the thin-oxide points the A to X rise moves by 5% at most. The rise is set by the 0.32 um output pull-up, and the A to X fall, which recovers `xb` through the header, carries the cost of a weaker header: 289 ps committed, 312 ps at 0.50 um, 350 ps at 0.25 um long, 353 ps stacked and 443 ps at 0.50 um long (typical).
+- The wake peak rises as the header weakens, because `xb` recovers more slowly while the output stage pulls X up. A 0.50 um header gives 0.214 VDD. Two in series (0.304 VDD) and a 0.50 um length (0.442 VDD) fail the limit.
+- A wider header buys wake margin (0.103 VDD at 1.60 um) at the price of sleeping current. At the slow corner the cell draws 316, 439, 589 and 750 pA asleep at 0.50, 0.80, 1.20 and 1.60 um, about 390 pA more for each um of header, which is the off current of a lone 1 um PMOS at that corner (below).
+- The points all keep the committed 16 sites except the thick-oxide header, which needs 21 sites (38.10 um2) for its ThickGateOx box and the space that thin diffusion must keep from it.
+
+### The choice
+
+| | Point | Energy-delay product, typ (fJ ns) | Rise, fall typ (ps) | Energy typ (fJ) | Asleep slow (pA) | Awake slow (pA) |
+|---|---|---|---|---|---|---|
+| Committed | `th23m_1` | 58.50 | 725, 289 | 57.72 | 438.71 | 257.05 |
+| Least product | `th23m_1_w0p50` | 57.02 | 708, 312 | 55.86 | 315.84 | 255.61 |
+| Least standby | `th23m_1_w0p50` | 57.02 | 708, 312 | 55.86 | 315.84 | 255.61 |
+
+Five drawn points take part: the committed cell and the 0.50, 1.20 and 1.60 um widths and the 0.25 um length. The other three fail the wake limit. The 0.50 um header has the least product, 2.5% under the committed cell's, and it also sleeps with the least current at the slow corner of the points that take part, so both points of the rule are the same cell. The points that sleep lower still, two headers in series (286 pA) and a 0.50 um length (304 pA), fail the wake limit with today's output stage, which the output-stage sweep takes up next.
+
+`th22m_1` drawn at the same header confirms the choice: its product falls from 37.38 to 36.71 fJ ns, its sleeping current at the slow corner from 428.67 to 305.80 pA, and its wake peak rises to 0.176 VDD. The committed order does not close with the narrower header, so the cell was drawn from a searched order, which came out one site narrower (9 sites, 16.33 um2).
+
+At the chosen header the static cell leaks 1.60 (TH23) and 1.88 (TH22) times the sleeping twin at the typical corner, and 1.63 and 1.66 times at the slow corner, against 1.43, 1.61, 1.17 and 1.18 with the committed header.
+
+No thin-oxide point makes sleep lower the VDD current below the awake figure at 125 C. The best is two headers in series, which sleeps at 1.10 times its awake current (286.15 against 260.40 pA), and the chosen header sleeps at 1.24 times (315.84 against 255.61 pA). With one thin-oxide threshold, sleep remains no standby mode at 125 C.
+
+The thick-oxide header is the exception. Drawn as two 0.40 by 0.40 um `sg13_hv_pmos` fingers, it sleeps at 142 pA at the slow corner, 3.1 times below the committed cell, 3.6 times below the static `th23_1` and below its own awake figure. It cannot be used with today's output stage, because X rises to 0.99 VDD on wake: the thick header recovers `xb` so slowly (A to X fall 727 ps typ) that the output stage flips. A single 0.80 um finger does not fit the row, because NW.c1 (0.62 um of NWell around thick P+ diffusion), TGO.b (0.27 um from the ThickGateOx box to the VDD tie) and TGO.a (0.27 um of box past the diffusion) leave a band of 0.72 um at most between the NWell's lower edge and the tie.
+
+The hand check of the length knob: a lone `sg13_lv_pmos`, W 1 um, off with the full supply across it, carries 42.04 pA at L 0.13 um and 4.67 pA at L 0.5 um at the typical corner, and 390.19 and 221.07 pA at the slow corner (`docs/sweep/keeper.csv`). In NULL asleep the header alone holds the supply, so lengthening the 0.80 um header should lower the cell's current by 0.8 x (42.04 - 4.67) = 29.9 pA (typ) and 0.8 x (390.19 - 221.07) = 135.3 pA (slow). The sweep gives 108.66 - 77.35 = 31.3 pA and 438.71 - 303.72 = 135.0 pA (`tests/test_sweep.py::test_sleeping_leakage_drop_of_a_longer_header_against_a_lone_pmos`). A 0.5 um length cuts the header's own current ninefold at 25 C but by only 1.8 times at 125 C.
+
+### The header's keeper
+
+A PMOS gated by X (`MP2` of `th22m_1`, `MP5` of `th23m_1`, 0.40 um) parallels the pull-up network and holds the header's source `ns` at VDD whenever X is low. A fault drawn at random removed it from `th22m_1`, and every check still passed. The sweep measures both cells with and without it, the device's line dropped from the extracted netlist, at both corners (`docs/sweep/keeper.csv`):
+
+| Figure | `th22m_1` typ | `th22m_1` slow | `th23m_1` typ | `th23m_1` slow |
+|---|---|---|---|---|
+| `ns` asleep in DATA, with and without (V) | 1.200, 1.172 | 1.080, 1.053 | 1.200, 1.153 | 1.080, 1.039 |
+| VDD current asleep in DATA (pA) | 56.42, 31.86 | 421.97, 304.97 | 56.42, 25.64 | 421.97, 268.15 |
+| VDD current asleep in NULL (pA) | 77.31, 72.89 | 428.67, 427.25 | 108.66, 104.24 | 438.71, 437.28 |
+| X rise on waking in DATA (ps) | 122.3, 100.6 | 204.5, 165.7 | 115.1, 100.9 | 189.6, 166.2 |
+| Worst wake peak, set function false (VDD) | 0.104, 0.123 | 0.098, 0.116 | 0.144, 0.219 | 0.131, 0.202 |
+
+Asleep in DATA the pull-up network is off. Without the keeper `ns` settles 27 to 47 mV below VDD, where the off pull-up and the off header leak equally, and the header then leaks less. With the keeper the full supply stands across the header, and the cell draws 1.4 to 2.2 times more. When the cell wakes in DATA, X is still low, so the keeper feeds VDD through the header into `xb` against the pull-down until X rises, which slows that wake by 14 to 39 ps. In NULL the pull-up network holds `ns` at VDD anyway, and the keeper changes the current by 6% at most.
+
+What the keeper buys is margin on the wake glitch. When a cell wakes with its set function false, `xb` must recover through the header, and the keeper adds its drive to the pull-up's at `ns`: the worst peak of `th23m_1` is 0.144 VDD with it and 0.219 VDD without, and that of the chosen `th23m_1_w0p50` 0.214 and 0.287 VDD. No limit is crossed by its removal, so no spec row can fail without it, and the fault stays a listed miss in `signoff/pending`. The device stays because the wake peak is the figure that limits the header, and without it the chosen header would be 0.013 VDD from the limit.
