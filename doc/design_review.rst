@@ -36,7 +36,7 @@ Findings
      - ``signoff extract`` matches sizes within 1% of the schematic, so a header drawn at a swept width is refused, and reusing the cell name would delete the signed-off netlist.
      - medium
      - One schematic per point is written from the committed CDL under its own cell name (``th23m_1_w0p50`` and so on), changing only the header's lines, without reading the layout. ``build/sweep/sweep.toml`` checks the drawn points with ``drc`` and ``lvs``, and ``signoff extract build/sweep/sweep.toml --to build/sweep/extracted`` writes their netlists.
-     - ``make sweep``, which extracted eight drawn points (four header widths of ``th23m_1`` with the committed one in ``build/extracted``, two lengths, two headers in series, the thick-oxide header and ``th22m_1_w0p50``) into ``build/sweep/extracted`` and checks that every file of ``build/extracted`` has the same SHA-256 after the run; unit tests ``tests/test_sweep.py::test_only_the_header_changes`` and ``test_points_the_script_cannot_write_are_refused``
+     - ``make sweep``, which extracted nine drawn points (four header widths of ``th23m_1``, 0.50, 0.80, 1.20 and 1.60 um, two lengths, two headers in series, the thick-oxide header and ``th22m_1_w0p50``) into ``build/sweep/extracted`` and checks that every file of ``build/extracted`` has the same SHA-256 after the run; unit tests ``tests/test_sweep.py::test_only_the_header_changes`` and ``test_points_the_script_cannot_write_are_refused``
    * - R5
      - In ``th23m_1`` SLEEP switches two headers and two pull-down devices once a cycle and draws a few fJ from its own source. The static twin has no such pin, so leaving it out favours MTNCL.
      - medium

@@ -22,7 +22,7 @@ CONFIG = SWEEP / "sweep.toml"
 DOCS = ROOT / "docs" / "sweep"
 
 HEADER_POINTS = [Point("th23m_1", None)] + \
-    [Point("th23m_1", "width", value) for value in (0.5, 1.2, 1.6)] + \
+    [Point("th23m_1", "width", value) for value in (0.5, 0.8, 1.2, 1.6)] + \
     [Point("th23m_1", "length", value) for value in (0.25, 0.5)] + \
     [Point("th23m_1", "stack", 2), Point("th23m_1", "oxide", 0.4)]
 

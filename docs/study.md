@@ -121,7 +121,7 @@ An energy-delay product never pays delay for leakage, and a longer or stacked he
 
 ### Sweep figures
 
-Every figure below comes from one run of `make sweep`, whose table is `docs/sweep/header.csv` (4.3 minutes on 8 cores, on the tree of the commit that adds this section). Every drawn point passed `drc` and `lvs`. The committed rows are read from `build/extracted/`, and they agree with the central benches: 108.66 pA asleep, 57.72 fJ and 0.144 VDD for `th23m_1` at the typical corner.
+Every figure below comes from one run of `make sweep`, whose table is `docs/sweep/header.csv` (5.6 minutes on 8 cores that a CI run shared, on the tree of the commit that adds this section). Every drawn point passed `drc` and `lvs`. The committed rows are read from `build/extracted/`, and they agree with the central benches: 108.66 pA asleep, 57.72 fJ and 0.144 VDD for `th23m_1` at the typical corner. `th23m_1_w0p80` is the committed header written, drawn and extracted again by the sweep under its own name, and it gives every figure of `th23m_1` to the printed digit, so it is left out of the table below.
 
 | Point | Area (um2) | Corner | Rise (ps) | Fall (ps) | SLEEP to X fall, rise (ps) | Energy (fJ) | SLEEP part (fJ) | Asleep (pA) | Awake (pA) | Wake peak (VDD) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -163,7 +163,7 @@ We read the sweep as follows:
 | Least product | `th23m_1_w0p50` | 57.02 | 708, 312 | 55.86 | 315.84 | 255.61 |
 | Least standby | `th23m_1_w0p50` | 57.02 | 708, 312 | 55.86 | 315.84 | 255.61 |
 
-Five drawn points take part: the committed cell and the 0.50, 1.20 and 1.60 um widths and the 0.25 um length. The other three fail the wake limit. The 0.50 um header has the least product, 2.5% under the committed cell's, and it also sleeps with the least current at the slow corner of the points that take part, so both points of the rule are the same cell. The points that sleep lower still, two headers in series (286 pA) and a 0.50 um length (304 pA), fail the wake limit with today's output stage, which the output-stage sweep takes up next.
+Six drawn points take part: the committed cell, its copy `th23m_1_w0p80`, the 0.50, 1.20 and 1.60 um widths and the 0.25 um length. The other three fail the wake limit. The 0.50 um header has the least product, 2.5% under the committed cell's, and it also sleeps with the least current at the slow corner of the points that take part, so both points of the rule are the same cell. The points that sleep lower still, two headers in series (286 pA) and a 0.50 um length (304 pA), fail the wake limit with today's output stage, which the output-stage sweep takes up next.
 
 `th22m_1` drawn at the same header confirms the choice: its product falls from 37.38 to 36.71 fJ ns, its sleeping current at the slow corner from 428.67 to 305.80 pA, and its wake peak rises to 0.176 VDD. The committed order does not close with the narrower header, so the cell was drawn from a searched order, which came out one site narrower (9 sites, 16.33 um2).
 
