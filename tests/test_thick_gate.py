@@ -116,7 +116,7 @@ def test_header_draws_in_the_band_with_its_box(tmp_path):
     assert (thin & box_layer).is_empty()
     assert (poly & thin).separation_check(box_layer, 340).is_empty()
     width = plans.cell_width(plans.load(tmp_path / "hdr.plan.toml"), template.load())
-    half = plans.kit_values(["TGO_e"])["TGO_e"] // 2
+    half = rules.load(names=("TGO_e",))["TGO_e"] // 2
     assert box.left >= half and box.right <= width - half
 
 

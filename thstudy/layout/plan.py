@@ -1,7 +1,5 @@
 import dataclasses
-import json
 import math
-import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -143,31 +141,10 @@ class ThickOxide:
     rules: dict
 
 
-def kit_values(names, pdk_root=None) -> dict:
-    """Rule values in nm, read from the same kit file as the generator's own rules."""
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise kit_rules.RulesError("PDK_ROOT is not set, so the kit's rule values cannot be read")
-    path = Path(root) / kit_rules.TECH_JSON
-    try:
-        params = json.loads(path.read_text())["techParams"]
-    except FileNotFoundError:
-        raise kit_rules.RulesError(f"{path}: no such file; is PDK_ROOT the kit's root?") from None
-    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
-        raise kit_rules.RulesError(f"{path}: cannot read techParams ({error})") from None
-    values = {}
-    for name in names:
-        value = params.get(name) if isinstance(params, dict) else None
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise kit_rules.RulesError(f"{path}: rule {name} is {value!r}, not a positive number")
-        values[name] = round(value * 1000)
-    return values
-
-
 def thick_oxide(row: template.Row, numbers: dict | None = None, values: dict | None = None) -> ThickOxide:
     """The band and box, checked against the row and the kit's rules."""
     numbers = dataclasses.asdict(row.thick_oxide) if numbers is None else numbers
-    values = values or kit_values(THICK_RULES)
+    values = values or kit_rules.load(names=THICK_RULES)
     thick = ThickOxide(row.dbu(numbers["pmos_bottom_um"]), row.dbu(numbers["pmos_top_um"]),
                        row.dbu(numbers["box_bottom_um"]), row.dbu(numbers["box_top_um"]),
                        row.dbu(numbers["box_margin_um"]), values)

@@ -17,7 +17,7 @@ class RulesError(Exception):
     pass
 
 
-def load(pdk_root=None) -> dict:
+def load(pdk_root=None, names=NAMES) -> dict:
     """Rule values of the kit in nm (areas in nm2), read by rule name."""
     root = pdk_root or os.environ.get("PDK_ROOT")
     if not root:
@@ -33,7 +33,7 @@ def load(pdk_root=None) -> dict:
         raise RulesError(f"{path}: techParams is not a table")
 
     values = {}
-    for name in NAMES:
+    for name in names:
         if name not in params:
             raise RulesError(f"{path}: rule {name} is missing")
         value = params[name]
