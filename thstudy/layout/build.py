@@ -58,7 +58,7 @@ class Geometry:
     gate_terminals: dict = field(default_factory=dict) # (kind, gate index) -> (i, j)
 
     def x_slot(self, index: int) -> int:
-        return self.row.dbu(self.row.grid.first_column_um) + (self.plan.left + 2 * index) * self.pitch
+        return plans.slot_x(self.plan, self.row, index)
 
     def x_gate(self, index: int) -> int:
         return self.x_slot(index) + self.pitch

@@ -94,19 +94,21 @@ def write_config(names: list[str]) -> None:
     CONFIG.write_text("\n".join(lines))
 
 
-def signoff(*arguments: str) -> None:
+def signoff(*arguments: str, allowed=(0,)) -> None:
     result = subprocess.run(["signoff", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode not in (0,) and "--only" not in arguments:
-        raise points.PointError(f"signoff {' '.join(arguments)} exited with {result.returncode}:\n{result.stdout[-2000:]}")
     (SWEEP / "logs").mkdir(parents=True, exist_ok=True)
     (SWEEP / "logs" / f"signoff_{arguments[0]}.txt").write_text(result.stdout + result.stderr)
+    if result.returncode not in allowed:
+        raise points.PointError(f"signoff {' '.join(arguments)} exited with {result.returncode}:\n{result.stdout[-2000:]}")
 
 
 def check_points(names: list[str]) -> dict:
     """Verdict of drc and lvs for every drawn point, from signoff's report."""
     write_config(names)
     out = SWEEP / "signoff"
-    signoff("run", str(CONFIG.relative_to(ROOT)), "--only", "drc,lvs", "--out", str(out.relative_to(ROOT)))
+    # a point that fails drc or lvs makes the run exit 1, and the report names it
+    signoff("run", str(CONFIG.relative_to(ROOT)), "--only", "drc,lvs", "--out", str(out.relative_to(ROOT)),
+            allowed=(0, 1))
     return report.verdicts(out / "report.json", names)
 
 
