@@ -296,7 +296,7 @@ Findings
      - The LEF writer gives every gate area ``ANTENNAMODEL OXIDE1``, so the LEF of ``th23m_1_hv`` counts the thick fingers' gate area on SLEEP as thin oxide.
      - medium
      - None yet. The sweep's LEFs are read only by its ``drc`` and ``lvs`` run, and no cell of the library has a thick device.
-     - not built yet; to be fixed before a library cell carries a thick device
+     - not built yet; its row ``thstudy:views:thick_antenna`` stands in signoff/pending
 
 Cases from the second review of the plan
 ----------------------------------------
