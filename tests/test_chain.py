@@ -6,7 +6,7 @@ import pytest
 from thstudy import cdl
 from thstudy.benches import chain, setting
 from thstudy.benches.setting import BenchError
-from thstudy.characterise import corners, measure
+from thstudy.characterise import corners, logic, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "chain"
@@ -236,6 +236,123 @@ def test_ports_are_connected_by_name():
     assert chain.instance(gate, ("VSS", "VDD", "SLEEP", "B", "A", "X")) == "XA2 VSS VDD sa2 high xa1 xa2 th22m_1"
     with pytest.raises(BenchError):
         chain.instance(gate, ("X", "A", "B", "VDD", "VSS"))
+
+
+# FIRST GATES
+
+def typical_bench():
+    return setting.Setting(corners.CORNERS["typ_1p20V_25C"], Path("header.spice"), Path("cells.spice"), Path("."))
+
+
+def instances(deck):
+    return [line for line in deck.splitlines() if line.startswith("X")]
+
+
+def test_default_chain_is_the_committed_one():
+    committed = []
+    for name in "ab":
+        committed += [
+            chain.Gate(f"{name.upper()}1", "th23m_1", {"X": f"x{name}1", "A": "low", "B": "low", "C": "high",
+                                                       "SLEEP": f"s{name}1"}),
+            chain.Gate(f"{name.upper()}2", "th22m_1", {"X": f"x{name}2", "A": f"x{name}1", "B": "high",
+                                                       "SLEEP": f"s{name}2"}),
+            chain.Gate(f"{name.upper()}3", "th23m_1", {"X": f"x{name}3", "A": f"x{name}2", "B": "low", "C": "high",
+                                                       "SLEEP": f"s{name}3"}),
+        ]
+    assert chain.chain_gates() == committed
+    assert chain.chain_gates(chain.from_arguments([])) == committed
+    deck = chain.spice_deck(typical_bench(), PORTS, chain.timing(0.15))
+    assert instances(deck)[:6] == [
+        "XA1 xa1 low low high sa1 VDD VSS th23m_1", "XA2 xa2 xa1 high sa2 VDD VSS th22m_1",
+        "XA3 xa3 xa2 low high sa3 VDD VSS th23m_1", "XB1 xb1 low low high sb1 VDD VSS th23m_1",
+        "XB2 xb2 xb1 high sb2 VDD VSS th22m_1", "XB3 xb3 xb2 low high sb3 VDD VSS th23m_1"]
+
+
+@pytest.mark.parametrize("cell, state", [("th23m_1", (0, 0, 1)), ("th22m_1", (0, 1))])
+def test_worst_false_state_of_a_first_gate(cell, state):
+    function = logic.load(ROOT / "cells" / cell)
+    assert chain.worst_false_state(function) == state
+    assert chain.from_argument(cell).state == state
+
+
+def test_a_given_first_gate_and_state_are_in_the_deck():
+    firsts = chain.from_arguments(["th22m_1:A=1"])
+    deck = chain.spice_deck(typical_bench(), PORTS, chain.timing(0.15), chain.chain_gates(firsts))
+    assert "XA1 xa1 high low sa1 VDD VSS th22m_1" in deck
+    assert "XB1 xb1 high low sb1 VDD VSS th22m_1" in deck
+    assert "XA2 xa2 xa1 high sa2 VDD VSS th22m_1" in deck
+    assert "Vsa1 sa1 0 PWL(0 {vdd}" in deck
+
+
+def test_a_full_state_leaves_no_input_low_by_default():
+    assert chain.from_argument("th23m_1:A=0,B=0,C=1").state == (0, 0, 1)
+    assert chain.from_argument("th23m_1:B=1").state == (0, 1, 0)
+    assert chain.from_argument("th23m_1:A=0").state == (0, 0, 0)
+
+
+@pytest.mark.parametrize("argument", [
+    "th23m_1:A=1,C=1",       # set function true
+    "th22m_1:A=1,B=1",
+    "th23m_1:D=1",           # no such input
+    "th23m_1:SLEEP=1",
+    "th23m_1:C=1,C=0",       # named twice
+    "th23m_1:C=2",
+    "th23m_1:",
+    "th99m_1",               # no such cell
+    "th22_1",                # static, no sleep pin
+])
+def test_unusable_first_gate_is_refused(argument):
+    with pytest.raises(BenchError):
+        chain.from_argument(argument)
+
+
+def test_more_than_two_first_gates_are_refused():
+    with pytest.raises(BenchError):
+        chain.from_arguments(["th23m_1", "th22m_1", "th23m_1"])
+
+
+def test_a_true_state_is_refused_from_python():
+    function = logic.load(ROOT / "cells" / "th23m_1")
+    with pytest.raises(BenchError):
+        chain.first_gate("th23m_1", function, (1, 1, 0))
+    with pytest.raises(BenchError):
+        chain.first_gate("th23m_1", function, (0, 1))
+    with pytest.raises(BenchError):
+        chain.pair(("th23m_1",))
+
+
+def test_the_two_chains_can_start_with_different_functions():
+    a, b = chain.from_arguments(["th23m_1:B=1", "th22m_1"])
+    gates = chain.chain_gates((a, b))
+    assert (gates[0].cell, gates[3].cell) == ("th23m_1", "th22m_1")
+    deck = chain.spice_deck(typical_bench(), PORTS, chain.timing(0.15), gates)
+    assert "XA1 xa1 low high low sa1 VDD VSS th23m_1" in deck
+    assert "XB1 xb1 low high sb1 VDD VSS th22m_1" in deck
+    assert [gate.cell for gate in gates[1:3] + gates[4:]] == ["th22m_1", "th23m_1"] * 2
+
+
+def test_one_first_gate_serves_both_chains():
+    a, b = chain.from_arguments(["th22m_1"])
+    assert a == b and a.cell == "th22m_1"
+
+
+def test_a_sweep_point_takes_the_function_of_its_base_cell():
+    # a point of the header sweep is no folder of cells/, so its name comes with the base cell's function
+    point = "th23m_1_w0p50_o0p80_late"
+    function = logic.load(ROOT / "cells" / "th23m_1")
+    gates = chain.chain_gates(chain.pair((point, function), ("th22m_1", logic.load(ROOT / "cells" / "th22m_1"))))
+    ports = dict(PORTS, **{point: PORTS["th23m_1"]})
+    deck = chain.spice_deck(typical_bench(), ports, chain.timing(0.15), gates)
+    assert f"XA1 xa1 low low high sa1 VDD VSS {point}" in deck
+    assert "XB1 xb1 low high sb1 VDD VSS th22m_1" in deck
+    assert "XA3 xa3 xa2 low high sa3 VDD VSS th23m_1" in deck
+
+
+def test_figures_are_the_worst_peak_and_the_flip_count():
+    peaks = {(0.3294, -0.03): {"A1": 0.194, "B2": 0.1}, (0.0966, 0.0): {"A1": 0.18}}
+    highs = {(0.3294, -0.03): {"register_a": 0.6, "completion": 0.0}, (0.0966, 0.0): {"register_b": 0.51}}
+    result = chain.Result(chain.Delay(0.149, 0.142), {}, peaks, highs, highs, tuple(chain.chain_gates()))
+    assert chain.figures(result) == {"peak_fraction": 0.194, "receiver_flips": 2}
 
 
 # HAND CHECK

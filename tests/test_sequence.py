@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from thstudy import cdl
 from thstudy.benches import netlist, sequence
 from thstudy.characterise import logic
 
@@ -76,7 +77,7 @@ def test_sleep_gated_storage_is_low_asleep():
 
 def test_storage_net_is_found_by_structure():
     _, cell = netlist.read_file(CASES / "inverter_pair.spice", "hold_1")
-    assert netlist.storage_net(cell, "X") == "xb"
+    assert netlist.storage_net(cell, "X", ("A",)) == "xb"
     assert cell.capacitors[0] == ("xb", "VSS", pytest.approx(1.5e-15, rel=1e-9, abs=0))
     assert cell.capacitors[1][2] == pytest.approx(0.4e-15, rel=1e-9, abs=0)
 
@@ -84,13 +85,70 @@ def test_storage_net_is_found_by_structure():
 def test_missing_storage_net_fails():
     _, cell = netlist.read_file(CASES / "no_storage.spice", "buffer_1")
     with pytest.raises(netlist.NetlistError, match="found none"):
-        netlist.storage_net(cell, "X")
+        netlist.storage_net(cell, "X", ("A",))
 
 
 def test_ambiguous_storage_net_fails():
     _, cell = netlist.read_file(CASES / "two_storage.spice", "nand_1")
     with pytest.raises(netlist.NetlistError, match="found p, q"):
-        netlist.storage_net(cell, "X")
+        netlist.storage_net(cell, "X", ("A", "B"))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_committed_cells_store_on_xb(name):
+    subckt = cdl.read(ROOT / "cells" / name / f"{name}.cdl", name)
+    cell = netlist.Cell(name, subckt.ports, subckt.devices, (), {})
+    assert netlist.storage_net(cell, "X", function(name).inputs) == "xb"
+
+
+def late_woken(text=None):
+    text = text or (CASES / "th23m_late.spice").read_text()
+    return netlist.read(text, "th23m_1")
+
+
+def test_late_woken_stage_stores_on_xb():
+    cell = late_woken()
+    stage = {t.gate for t in cell.transistors if "X" in (t.drain, t.source)} - set(cell.ports)
+    assert stage == {"xb", "sd"}
+    assert netlist.storage_net(cell, "X", function("th23m_1").inputs) == "xb"
+
+
+@pytest.mark.parametrize("gate", ["s1", "nb", "sdn"])
+def test_stage_gate_reached_only_through_sleep_is_not_taken(gate):
+    """s1 is reached by SLEEP-gated devices, nb by SLEEP and sd, sdn by s1 alone."""
+    text = (CASES / "th23m_late.spice").read_text().replace("XMN8 X sd VSS", f"XMN8 X {gate} VSS")
+    cell = late_woken(text)
+    assert gate in {t.gate for t in cell.transistors if "X" in (t.drain, t.source)}
+    assert netlist.storage_net(cell, "X", function("th23m_1").inputs) == "xb"
+
+
+def test_sleep_is_no_data_input():
+    text = (CASES / "th23m_late.spice").read_text().replace("XMN8 X sd VSS", "XMN8 X s1 VSS")
+    with pytest.raises(netlist.NetlistError, match="found s1, xb"):
+        netlist.storage_net(late_woken(text), "X", function("th23m_1").pins)
+
+
+def test_late_woken_delay_on_a_data_input_is_ambiguous():
+    text = (CASES / "th23m_late.spice").read_text().replace(
+        "XMN11 sdn s1 VSS", "XMN12 sd A VSS VSS sg13_lv_nmos w=0.30u l=0.13u\nXMN11 sdn s1 VSS")
+    with pytest.raises(netlist.NetlistError, match="found sd, xb"):
+        netlist.storage_net(late_woken(text), "X", function("th23m_1").inputs)
+
+
+def test_late_woken_stage_without_storage_fails():
+    text = (CASES / "th23m_late.spice").read_text()
+    for name in ("XMN0", "XMN2"):
+        text = "\n".join(line for line in text.splitlines() if not line.startswith(f"{name} "))
+    with pytest.raises(netlist.NetlistError, match="found none"):
+        netlist.storage_net(late_woken(text), "X", ("A", "B", "C"))
+
+
+def test_data_input_that_is_no_port_fails():
+    cell = late_woken()
+    with pytest.raises(netlist.NetlistError, match="data input D is no port"):
+        netlist.storage_net(cell, "X", ("A", "D"))
+    with pytest.raises(netlist.NetlistError, match="no data input"):
+        netlist.storage_net(cell, "X", ())
 
 
 def test_unread_netlist_line_fails():

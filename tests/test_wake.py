@@ -18,13 +18,13 @@ def function(cell):
     return logic.load(ROOT / "cells" / cell)
 
 
-def waveform(bump_at_ns, bump_volts, point=POINT):
+def waveform(bump_at_ns, bump_volts, point=POINT, edge=wake.WAKE):
     """X low all through a run, with one triangular bump of 0.2 ns at the given time."""
     bump = np.array([bump_at_ns - 0.1, bump_at_ns, bump_at_ns + 0.1]) * 1e-9
-    edge = np.array([wake.HOLD_NS, wake.HOLD_NS + point.ramp_ns]) * 1e-9
-    time = np.union1d(np.linspace(0.0, point.stop_ns, 2001) * 1e-9, np.concatenate([bump, edge]))
+    ramp = np.array([wake.HOLD_NS, wake.HOLD_NS + point.ramp_ns]) * 1e-9
+    time = np.union1d(np.linspace(0.0, point.stop_ns, 2001) * 1e-9, np.concatenate([bump, ramp]))
     volts = np.interp(time, bump, [0, bump_volts, 0])
-    sleep = np.interp(time, edge, [VDD, 0.0])
+    sleep = np.interp(time, ramp, [VDD, 0.0] if edge == wake.WAKE else [0.0, VDD])
     return time, volts, sleep
 
 
@@ -78,13 +78,13 @@ def test_bump_just_either_side_of_the_limit(fraction, within):
     value = wake.reading(time, volts, sleep, VDD, POINT)
     assert value.peak == pytest.approx(fraction, abs=1e-9)
     assert (value.peak <= LIMIT) == within
-    assert value.asleep == pytest.approx(0.0, abs=1e-9)
+    assert value.before == pytest.approx(0.0, abs=1e-9)
 
 
 def test_bump_asleep_counts_apart_from_the_peak():
     time, volts, sleep = waveform(1.0, 0.5 * VDD)
     value = wake.reading(time, volts, sleep, VDD, POINT)
-    assert value.asleep == pytest.approx(0.5, abs=1e-9)
+    assert value.before == pytest.approx(0.5, abs=1e-9)
     assert value.peak == pytest.approx(0.0, abs=1e-9)
 
 
@@ -143,6 +143,96 @@ def test_state_whose_set_function_is_true_fails():
     table = readings([((state, 0.0966), 0.1) for state in wake.false_states(th22m) + [(1, 1)]])
     with pytest.raises(setting.BenchError, match="not due A=1 B=1"):
         wake.worst(th22m, table)
+
+
+# SLEEP ENTRY
+
+def test_entry_states_are_those_with_x_low_awake():
+    for cell in ("th22m_1", "th23m_1"):
+        th = function(cell)
+        assert wake.entry_states(th) == wake.false_states(th)
+        for state in wake.entry_states(th):
+            assert not th.set_true(dict(zip(th.inputs, state)))
+    assert len(wake.entry_points(function("th23m_1"))) == 4 * len(corners.SLEWS_NS)
+
+
+def test_entry_deck_raises_sleep():
+    th23m = function("th23m_1")
+    runs = [wake.Point((0, 0, 1), 0.0186), wake.Point((0, 1, 0), 1.263)]
+    text = wake.deck(th23m, th23m.ports, Path("/h.spice"), Path("/n.spice"), 0.0022, runs, wake.ENTRY)
+    assert text.startswith("* sleep-entry bench of th23m_1")
+    assert "VSLEEP SLEEP 0 PWL(0 0 {hold} 0 {hold+ramp} {vdd})" in text
+    assert "PWL(0 {vdd}" not in text
+    assert text.count("reset") == 2 and "wrdata point1.txt v(X) v(SLEEP)" in text
+    second = text[text.index("wrdata point0.txt"):]
+    assert "alterparam level_B=1" in second and "alterparam level_C=0" in second
+    assert f"alterparam ramp={1.263 / 0.6:.6g}n" in second
+
+
+def test_unknown_sleep_edge_fails():
+    th22m = function("th22m_1")
+    with pytest.raises(setting.BenchError, match="no SLEEP edge 'both'"):
+        wake.deck(th22m, th22m.ports, Path("/h.spice"), Path("/n.spice"), 0.0022, [POINT], "both")
+    time, volts, sleep = waveform(3.0, 0.1)
+    with pytest.raises(setting.BenchError, match="no SLEEP edge 'both'"):
+        wake.reading(time, volts, sleep, VDD, POINT, "both")
+
+
+@pytest.mark.parametrize("fraction, within", [(0.299, True), (0.301, False)])
+def test_entry_bump_just_either_side_of_the_limit(fraction, within):
+    time, volts, sleep = waveform(wake.HOLD_NS + 0.2, fraction * VDD, edge=wake.ENTRY)
+    value = wake.reading(time, volts, sleep, VDD, POINT, wake.ENTRY)
+    assert value.peak == pytest.approx(fraction, abs=1e-9)
+    assert (value.peak <= LIMIT) == within
+    assert value.before == pytest.approx(0.0, abs=1e-9)
+
+
+def test_entry_bump_before_the_edge_is_not_the_peak():
+    time, volts, sleep = waveform(wake.HOLD_NS - 0.5, 0.5 * VDD, edge=wake.ENTRY)
+    value = wake.reading(time, volts, sleep, VDD, POINT, wake.ENTRY)
+    assert value.before == pytest.approx(0.5, abs=1e-9)
+    assert value.peak == pytest.approx(0.0, abs=1e-9)
+
+
+def test_entry_with_x_high_at_the_start_fails():
+    time, volts, sleep = waveform(3.0, 0.0, edge=wake.ENTRY)
+    volts = np.where(time < 1e-9, VDD, volts)
+    with pytest.raises(setting.BenchError, match="X starts at 1.2 V, not low"):
+        wake.reading(time, volts, sleep, VDD, POINT, wake.ENTRY)
+
+
+def test_entry_with_x_that_never_settles_fails():
+    time, _, sleep = waveform(3.0, 0.0, edge=wake.ENTRY)
+    volts = np.interp(time, [0.0, time[-1]], [0.0, 0.15 * VDD])
+    with pytest.raises(setting.BenchError, match="not settled low"):
+        wake.reading(time, volts, sleep, VDD, POINT, wake.ENTRY)
+
+
+def test_entry_read_from_a_falling_sleep_fails():
+    time, volts, sleep = waveform(3.0, 0.1)
+    with pytest.raises(setting.BenchError, match="not from 0 to VDD"):
+        wake.reading(time, volts, sleep, VDD, POINT, wake.ENTRY)
+    time, volts, sleep = waveform(3.0, 0.1, edge=wake.ENTRY)
+    with pytest.raises(setting.BenchError, match="not from VDD to 0"):
+        wake.reading(time, volts, sleep, VDD, POINT)
+
+
+@pytest.mark.parametrize("low, high", [(0.04, 0.12), (0.12, 0.04)])
+def test_worst_entry_takes_the_larger_in_either_order(low, high):
+    th23m = function("th23m_1")
+    states = wake.entry_states(th23m)
+    table = readings([((states[0], 0.3294), low), ((states[1], 0.0186), 0.01), ((states[2], 0.0186), 0.02),
+                      ((states[3], 2.5074), high)])
+    value, point = wake.worst_entry(th23m, table)
+    assert value == pytest.approx(max(low, high), abs=0)
+    assert point == (wake.Point(states[0], 0.3294) if low > high else wake.Point(states[3], 2.5074))
+
+
+def test_entry_state_list_one_short_fails():
+    th22m = function("th22m_1")
+    table = readings([((state, 0.0966), 0.1) for state in wake.entry_states(th22m) if state != (0, 1)])
+    with pytest.raises(setting.BenchError, match="th22m_1 sleep entry: states missing A=0 B=1"):
+        wake.worst_entry(th22m, table)
 
 
 # LIGHTEST LOAD
@@ -241,7 +331,25 @@ def test_hand_check_th22m_1_slow(tmp_path):
     assert table[runs[0]].peak == pytest.approx(0.1153, abs=0.015)
     assert table[runs[1]].peak == pytest.approx(0.0889, abs=0.015)
     assert table[runs[0]].peak > table[runs[1]].peak
-    assert table[runs[0]].asleep < 0.01
+    assert table[runs[0]].before < 0.01
+
+
+def test_hand_check_th22m_1_slow_entry(tmp_path):
+    """th22m_1 from its CDL, slow corner, A high, 2.197 fF on X, SLEEP rising.
+
+    The schematic gave 0.0230 VDD at 0.0186 ns slew and 0.0005 VDD at 2.5074 ns, against 0.0400 VDD
+    at the fastest slew for the extracted cell in the bench. The bump is SLEEP coupling onto X through
+    the gates of the output stage, so it shrinks as the edge slows.
+    """
+    th22m = function("th22m_1")
+    cells = tmp_path / "th22m_1.spice"
+    cells.write_text(cdl.spice(ROOT / "cells" / "th22m_1" / "th22m_1.cdl", "th22m_1"))
+    bench = setting.standalone(corners.CORNERS["slow_1p08V_125C"], cells, tmp_path)
+    runs = [wake.Point((1, 0), 0.0186), wake.Point((1, 0), 2.5074)]
+    table = wake.run_entry(tmp_path / "run", th22m, bench, 0.00219672, runs)
+    assert table[runs[0]].peak == pytest.approx(0.0230, abs=0.005)
+    assert table[runs[1]].peak < 0.005
+    assert table[runs[0]].before < 0.01
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):

@@ -1,5 +1,7 @@
 import argparse
+import functools
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,11 +9,13 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
-from thstudy.benches import netlist, setting
+from thstudy.benches import netlist, setting, wake
 from thstudy.benches.setting import BenchError
 from thstudy.characterise import corners as grid
-from thstudy.characterise import measure, run, verilog
+from thstudy.characterise import logic, measure, run, verilog
 
+CELLS = Path(__file__).resolve().parents[2] / "cells"
+DEFAULT_FIRST = "th23m_1"
 DEPTH = 3
 STEPS_EACH_WAY = 5       # steps from zero to the buffer delay, on each side
 
@@ -44,10 +48,19 @@ class Gate:
     name: str
     cell: str
     pins: dict           # port -> net, supplies left out
+    output_port: str = "X"
+    sleep_port: str = "SLEEP"
 
     @property
     def output(self) -> str:
-        return self.pins["X"]
+        return self.pins[self.output_port]
+
+
+@dataclass(frozen=True)
+class First:
+    cell: str                    # subcircuit in the bench's netlist
+    function: logic.Function
+    state: tuple[int, ...]       # input levels in the order of function.inputs
 
 
 @dataclass(frozen=True)
@@ -71,15 +84,103 @@ class Plan:
         return self.edge_ns + min(0.0, (DEPTH - 1) * skew_ns)
 
 
+# FIRST GATES
+
+def state_label(function: logic.Function, state: tuple[int, ...]) -> str:
+    return ",".join(f"{pin}={level}" for pin, level in zip(function.inputs, state))
+
+
+def worst_false_state(function: logic.Function) -> tuple[int, ...]:
+    # A first gate is taken to wake worst in the false state with the most inputs high, and among
+    # those in the one whose high inputs come last in port order. This gives C high for th23m_1 and
+    # B high for th22m_1, the states the chain was first built with.
+    return max(wake.false_states(function), key=lambda state: (sum(state), state[::-1]))
+
+
+def first_gate(cell: str, function: logic.Function, state=None) -> First:
+    """A first gate, in its worst false state unless one is given (levels in input order)."""
+    if not function.sleep:
+        raise BenchError(f"{cell} has no sleep pin")
+    state = worst_false_state(function) if state is None else tuple(state)
+    if len(state) != len(function.inputs) or any(level not in (0, 1) for level in state):
+        raise BenchError(f"{cell}: state {state} does not give 0 or 1 to each of {', '.join(function.inputs)}")
+    state = tuple(int(level) for level in state)
+    if function.set_true(dict(zip(function.inputs, state))):
+        raise BenchError(f"{cell} fires with {state_label(function, state)}, a first gate must wake with its "
+                         f"set function false")
+    return First(cell, function, state)
+
+
+def parse_state(function: logic.Function, text: str) -> tuple[int, ...]:
+    """Levels in input order from 'C=1' or 'A=0,B=0,C=1'; inputs not named are low."""
+    levels = {}
+    for item in text.split(","):
+        pin, equals, level = (part.strip() for part in item.partition("="))
+        if not equals or level not in ("0", "1"):
+            raise BenchError(f"cannot read '{item.strip()}' in '{text}', write PIN=0 or PIN=1")
+        if pin not in function.inputs:
+            raise BenchError(f"{function.cell} has no input {pin}, its inputs are {', '.join(function.inputs)}")
+        if pin in levels:
+            raise BenchError(f"'{text}' gives {pin} twice")
+        levels[pin] = int(level)
+    return tuple(levels.get(pin, 0) for pin in function.inputs)
+
+
+def from_argument(text: str, cells: Path = CELLS) -> First:
+    """A first gate from CELL or CELL:STATE, with the function of cells/CELL."""
+    cell, colon, state = text.partition(":")
+    if not re.fullmatch(r"[A-Za-z0-9_]+", cell) or not (Path(cells) / cell).is_dir():
+        raise BenchError(f"no cell '{cell}' in {cells}")
+    try:
+        function = logic.load(Path(cells) / cell)
+    except logic.LogicError as error:
+        raise BenchError(str(error)) from None
+    return first_gate(cell, function, parse_state(function, state) if colon else None)
+
+
+def as_first(given) -> First:
+    if isinstance(given, First):
+        return given
+    if not isinstance(given, (tuple, list)) or len(given) not in (2, 3):
+        raise BenchError(f"a first gate is (cell, function) or (cell, function, state), not {given!r}")
+    return first_gate(*given)
+
+
+@functools.cache
+def default_first() -> First:
+    return from_argument(DEFAULT_FIRST)
+
+
+def pair(first_a=None, first_b=None) -> tuple[First, First]:
+    """The first gates of chains A and B; B takes A's when it is not given."""
+    a = default_first() if first_a is None else as_first(first_a)
+    b = a if first_b is None else as_first(first_b)
+    return a, b
+
+
+def from_arguments(given: list[str] | None) -> tuple[First, First]:
+    given = given or []
+    if len(given) > 2:
+        raise BenchError(f"{len(given)} first gates given, one for both chains or one for each")
+    return pair(*(from_argument(text) for text in given))
+
+
 # CIRCUIT
 
-def chain_gates() -> list[Gate]:
-    """Two identical chains, each gate woken one input away from firing."""
+def first_stage(chain: str, first: First) -> Gate:
+    function = first.function
+    pins = {function.output: f"x{chain}1"}
+    pins.update({pin: "high" if level else "low" for pin, level in zip(function.inputs, first.state)})
+    pins[function.sleep] = f"s{chain}1"
+    return Gate(f"{chain.upper()}1", first.cell, pins, function.output, function.sleep)
+
+
+def chain_gates(firsts: tuple[First, First] | None = None) -> list[Gate]:
+    """Two chains, each gate after the first woken one input away from firing."""
     gates = []
-    for chain in "ab":
+    for chain, first in zip("ab", firsts or pair()):
         gates += [
-            Gate(f"{chain.upper()}1", "th23m_1", {"X": f"x{chain}1", "A": "low", "B": "low", "C": "high",
-                                                  "SLEEP": f"s{chain}1"}),
+            first_stage(chain, first),
             Gate(f"{chain.upper()}2", "th22m_1", {"X": f"x{chain}2", "A": f"x{chain}1", "B": "high",
                                                   "SLEEP": f"s{chain}2"}),
             Gate(f"{chain.upper()}3", "th23m_1", {"X": f"x{chain}3", "A": f"x{chain}2", "B": "low", "C": "high",
@@ -109,15 +210,16 @@ def instance(gate: Gate, ports: tuple) -> str:
 
 def sleep_source(gate: Gate, plan: Plan) -> str:
     start = f"{plan.edge_ns * 1e-9:.9g}+{stage(gate) - 1}*skew"
-    return (f"V{gate.pins['SLEEP']} {gate.pins['SLEEP']} 0 "
-            f"PWL(0 {{vdd}} {{{start}}} {{vdd}} {{{start}+{plan.ramp_ns * 1e-9:.6g}}} 0)")
+    net = gate.pins[gate.sleep_port]
+    return f"V{net} {net} 0 PWL(0 {{vdd}} {{{start}}} {{vdd}} {{{start}+{plan.ramp_ns * 1e-9:.6g}}} 0)"
 
 
-def vectors() -> list[str]:
-    return [f"v({gate.output})" for gate in chain_gates() + receivers()]
+def vectors(gates: list[Gate] | None = None) -> list[str]:
+    return [f"v({gate.output})" for gate in (gates or chain_gates()) + receivers()]
 
 
-def spice_deck(bench: setting.Setting, ports: dict, plan: Plan) -> str:
+def spice_deck(bench: setting.Setting, ports: dict, plan: Plan, gates: list[Gate] | None = None) -> str:
+    gates = gates or chain_gates()
     fast = run.FAST_RAMP_S
     lines = [
         "* wake chain bench",
@@ -133,9 +235,9 @@ def spice_deck(bench: setting.Setting, ports: dict, plan: Plan) -> str:
         # rises while everything sleeps, which leaves every receiver low at the operating point.
         f"Vrequest request 0 PWL(0 0 {REQUEST_NS * 1e-9:.6g} 0 {REQUEST_NS * 1e-9 + fast:.6g} {{vdd}})",
     ]
-    lines += [sleep_source(gate, plan) for gate in chain_gates()]
-    lines += [instance(gate, ports[gate.cell]) for gate in chain_gates() + receivers()]
-    saved = " ".join(vectors())
+    lines += [sleep_source(gate, plan) for gate in gates]
+    lines += [instance(gate, ports[gate.cell]) for gate in gates + receivers()]
+    saved = " ".join(vectors(gates))
     lines += [f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for index, skew in enumerate(plan.skews_ns):
         lines += [
@@ -255,9 +357,11 @@ def flips(highs: dict) -> list[tuple]:
             if value >= FLIP]
 
 
-def read_skew(path: Path, vdd: float, plan: Plan, skew_ns: float) -> tuple[dict, dict, dict]:
+def read_skew(path: Path, vdd: float, plan: Plan, skew_ns: float,
+              gates: list[Gate] | None = None) -> tuple[dict, dict, dict]:
     """Chain peaks, receiver highs over the run and receiver highs after the first SLEEP edge."""
-    names = vectors()
+    gates = gates or chain_gates()
+    names = vectors(gates)
     wave = measure.read_wrdata(path, names)
     time = wave["time"]
     check_length(time, plan.stop_ns * 1e-9)
@@ -267,7 +371,7 @@ def read_skew(path: Path, vdd: float, plan: Plan, skew_ns: float) -> tuple[dict,
     quiet = (REQUEST_NS + run.FAST_RAMP_S * 1e9 + 0.5 * QUIET_NS) * 1e-9
     check_start_low(time, wave, names, vdd, quiet, first)
     check_settled(time, wave, names, vdd)
-    return (chain_peaks(time, wave, chain_gates(), vdd, first), receiver_highs(time, wave, receivers(), vdd),
+    return (chain_peaks(time, wave, gates, vdd, first), receiver_highs(time, wave, receivers(), vdd),
             receiver_highs(time, wave, receivers(), vdd, first))
 
 
@@ -280,32 +384,42 @@ class Result:
     peaks: dict          # (slew, skew) -> {gate: fraction}
     highs: dict          # (slew, skew) -> {receiver: fraction}
     woken: dict          # the same from the first SLEEP edge
+    gates: tuple = ()    # chain gates of the deck
 
 
-def cell_ports(path: Path) -> dict:
+def cell_ports(path: Path, gates: list[Gate] | None = None) -> dict:
     ports = {}
-    for gate in chain_gates() + receivers():
+    for gate in (gates or chain_gates()) + receivers():
         if gate.cell not in ports:
             _, cell = netlist.read_file(path, gate.cell)
             ports[gate.cell] = cell.ports
     return ports
 
 
-def simulate(bench: setting.Setting, plan: Plan, folder: Path | None = None) -> tuple[dict, dict, dict]:
+def simulate(bench: setting.Setting, plan: Plan, folder: Path | None = None,
+             gates: list[Gate] | None = None) -> tuple[dict, dict, dict]:
+    gates = gates or chain_gates()
     folder = folder or bench.folder
     folder.mkdir(parents=True, exist_ok=True)
-    run.ngspice(folder, spice_deck(bench, cell_ports(bench.netlist), plan), "chain")
+    run.ngspice(folder, spice_deck(bench, cell_ports(bench.netlist, gates), plan, gates), "chain")
     peaks, highs, woken = {}, {}, {}
     for index, skew in enumerate(plan.skews_ns):
-        peaks[skew], highs[skew], woken[skew] = read_skew(folder / f"skew{index}.txt", bench.vdd, plan, skew)
+        peaks[skew], highs[skew], woken[skew] = read_skew(folder / f"skew{index}.txt", bench.vdd, plan, skew, gates)
     return peaks, highs, woken
 
 
-def run_bench(bench: setting.Setting, slews_ns=SLEEP_SLEWS_NS) -> Result:
+def run_bench(bench: setting.Setting, slews_ns=SLEEP_SLEWS_NS, first_a=None, first_b=None) -> Result:
+    """The chain at every SLEEP slew and skew.
+
+    first_a and first_b are the first gates of chains A and B, each a First or a tuple
+    (cell, logic.Function[, state]) with the state in input order, worst false state if left out.
+    The cell names the subcircuit in bench.netlist, and B takes A's gate when it is not given.
+    """
+    gates = chain_gates(pair(first_a, first_b))
     buffer = buffer_delay(grid.kit_liberty(bench.corner.name))
     plans = {slew: timing(buffer.largest_ns, slew) for slew in slews_ns}
     with run.pool(min(len(plans), run.workers())) as workers:
-        futures = {slew: workers.submit(simulate, bench, plan, bench.folder / f"slew{index}")
+        futures = {slew: workers.submit(simulate, bench, plan, bench.folder / f"slew{index}", gates)
                    for index, (slew, plan) in enumerate(plans.items())}
         runs = {slew: future.result() for slew, future in futures.items()}
     peaks, highs, woken = {}, {}, {}
@@ -313,11 +427,16 @@ def run_bench(bench: setting.Setting, slews_ns=SLEEP_SLEWS_NS) -> Result:
         for skew in plans[slew].skews_ns:
             peaks[slew, skew], highs[slew, skew], woken[slew, skew] = \
                 slew_peaks[skew], slew_highs[skew], slew_woken[skew]
-    return Result(buffer, plans, peaks, highs, woken)
+    return Result(buffer, plans, peaks, highs, woken, tuple(gates))
+
+
+def figures(result: Result) -> dict:
+    """The two figures that the spec rows hold: the worst chain peak over VDD and the receiver flips."""
+    return {"peak_fraction": worst(result.peaks)[2], "receiver_flips": len(flips(result.highs))}
 
 
 def report(result: Result) -> None:
-    cells = {gate.name: gate.cell for gate in chain_gates()}
+    cells = {gate.name: gate.cell for gate in result.gates or chain_gates()}
     print(f"kit buffer {BUFFER}, {BUFFER_INPUT} to {BUFFER_OUTPUT} at {SLEW_NS} ns and {LOAD_PF} pF: "
           f"rise {result.buffer.rise_ns * 1e3:.1f} ps, fall {result.buffer.fall_ns * 1e3:.1f} ps")
     for (slew, skew), gates in result.peaks.items():
@@ -330,9 +449,10 @@ def report(result: Result) -> None:
         highest = max(value for gates in result.peaks.values() for name, value in gates.items()
                       if name.endswith(str(number)))
         print(f"stage {number}: highest peak {highest:.4f} VDD over both chains, every slew and every skew")
-    (slew, skew), gate, peak = worst(result.peaks)
+    (slew, skew), gate, _ = worst(result.peaks)
+    found = figures(result)
     print(f"worst chain gate: {gate} ({cells[gate]}) at SLEEP slew {slew} ns and skew {skew * 1e3:+.1f} ps, "
-          f"{peak:.4f} VDD")
+          f"{found['peak_fraction']:.4f} VDD")
     flipped = flips(result.highs)
     for (slew, skew), receiver, high in flipped:
         print(f"receiver flip: {receiver} at SLEEP slew {slew} ns and skew {skew * 1e3:+.1f} ps reaches {high:.4f} VDD")
@@ -343,16 +463,23 @@ def report(result: Result) -> None:
     print(f"skews_tried = {counts.pop()}")
     print(f"slews_tried = {len(result.plans)}")
     print(f"depth = {DEPTH}")
-    print(f"peak_fraction = {peak:.4f}")
-    print(f"receiver_flips = {len(flipped)}")
+    print(f"peak_fraction = {found['peak_fraction']:.4f}")
+    print(f"receiver_flips = {found['receiver_flips']}")
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         prog="chain", description="wake glitch along chains of sleep-gated gates, with skewed SLEEP edges")
-    parser.parse_args(argv)
+    parser.add_argument("--first", action="append", metavar="CELL[:STATE]",
+                        help="first gate of chain A, then of chain B (one given for both), in the state "
+                             "given as PIN=LEVEL,... with the inputs not named low, or in its worst false state")
+    arguments = parser.parse_args(argv)
     try:
-        result = run_bench(setting.from_signoff())
+        first_a, first_b = from_arguments(arguments.first)
+        result = run_bench(setting.from_signoff(), first_a=first_a, first_b=first_b)
+        if arguments.first:
+            for name, first in zip("AB", (first_a, first_b)):
+                print(f"chain {name} first gate: {first.cell} with {state_label(first.function, first.state)}")
         report(result)
     except (BenchError, netlist.NetlistError, measure.MeasureError, run.SimulationError, RuntimeError) as error:
         print(f"wake chain: {error}", file=sys.stderr)

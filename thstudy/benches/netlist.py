@@ -70,18 +70,29 @@ def subcircuit(text: str, cell: str, where: str) -> Cell:
     return Cell(cell, ports, tuple(transistors), tuple(capacitors), parameters)
 
 
-def storage_net(cell: Cell, output: str) -> str:
-    """The one net other than a port on the gates of the devices whose drain or source is the output.
+def storage_net(cell: Cell, output: str, inputs: tuple[str, ...]) -> str:
+    """The one net other than a port that gates a device on the output and is the drain or source
+    of a device gated by a data input.
 
-    Net names are not kept when a layout fault is extracted, so the node is found by structure.
+    Net names are not kept when a layout fault is extracted, so the node is found by structure. The
+    data input test leaves out the gates that SLEEP drives through a delay inside the cell.
     """
-    if output not in cell.ports:
+    ports = set(cell.ports)
+    if output not in ports:
         raise NetlistError(f"{cell.name}: {output} is no port")
-    gates = {t.gate for t in cell.transistors if output in (t.drain, t.source)}
-    inner = sorted(gates - set(cell.ports))
+    if not inputs:
+        raise NetlistError(f"{cell.name}: no data input given")
+    missing = [name for name in inputs if name not in ports]
+    if missing:
+        raise NetlistError(f"{cell.name}: data input {', '.join(missing)} is no port")
+
+    stage = {t.gate for t in cell.transistors if output in (t.drain, t.source)} - ports
+    networks = {net for t in cell.transistors if t.gate in inputs for net in (t.drain, t.source)}
+    inner = sorted(stage & networks)
     if len(inner) != 1:
         found = ", ".join(inner) if inner else "none"
-        raise NetlistError(f"{cell.name}: one storage net expected on the gates of the output stage, found {found}")
+        raise NetlistError(f"{cell.name}: one storage net expected on the gates of the output stage and on a "
+                           f"device gated by {', '.join(inputs)}, found {found}")
     return inner[0]
 
 

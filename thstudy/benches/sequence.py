@@ -184,7 +184,7 @@ def read_levels(time, volts, count: int, vdd: float) -> list[str]:
 def run_spice(folder: Path, function: logic.Function, netlist_path: Path, header: Path, vdd: float,
               steps: list[Step], charge_fc: float) -> tuple[str, list[str]]:
     text, cell = netlist.read_file(netlist_path, function.cell)
-    store = netlist.storage_net(cell, function.output)
+    store = netlist.storage_net(cell, function.output, function.inputs)
     copy = folder / f"{function.cell}.injected.spice"
     copy.write_text(netlist.with_port(text, function.cell, store))
     deck = spice_deck(function, cell.ports, steps, storage_levels(function, steps), header, copy.resolve(),

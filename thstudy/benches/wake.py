@@ -14,7 +14,7 @@ from thstudy.characterise import corners as grid
 from thstudy.characterise import logic, measure, run
 
 # TIMING OF ONE RUN (ns)
-HOLD_NS = 2.0            # asleep in the input state before SLEEP falls
+HOLD_NS = 2.0            # in the input state before the SLEEP edge
 TAIL_NS = 5.0            # end of the SLEEP ramp to the end of the run
 MAX_STEP_NS = 0.005      # peaks within 0.001 VDD of a 1 ps step
 
@@ -22,6 +22,10 @@ MAX_STEP_NS = 0.005      # peaks within 0.001 VDD of a 1 ps step
 # of measure.settled, and X ends at the rail when it has settled, because the set function is false.
 START_LOW = 0.1
 END_LOW = 0.02
+
+# SLEEP edges: a wake falls and a sleep entry rises
+WAKE = "fall"
+ENTRY = "rise"
 
 LIBRARY = ("th22_1", "th23_1", "th22m_1", "th23m_1")
 WIRED_RECEIVER = ("th22_1", "A")
@@ -47,7 +51,7 @@ class Point:
 @dataclass(frozen=True)
 class Reading:
     peak: float                  # highest X over VDD from the start of the SLEEP edge to the end
-    asleep: float                # highest X over VDD before the edge
+    before: float                # highest X over VDD before the edge, asleep for a wake, awake for an entry
 
 
 def false_states(function: logic.Function) -> list[tuple[int, ...]]:
@@ -61,8 +65,17 @@ def false_states(function: logic.Function) -> list[tuple[int, ...]]:
     return states
 
 
+def entry_states(function: logic.Function) -> list[tuple[int, ...]]:
+    """Every input state in which X is low before SLEEP rises. Awake, X is the set function."""
+    return false_states(function)
+
+
 def points(function: logic.Function, slews_ns=grid.SLEWS_NS) -> list[Point]:
     return [Point(state, slew) for state in false_states(function) for slew in slews_ns]
+
+
+def entry_points(function: logic.Function, slews_ns=grid.SLEWS_NS) -> list[Point]:
+    return [Point(state, slew) for state in entry_states(function) for slew in slews_ns]
 
 
 def state_label(function: logic.Function, state: tuple[int, ...]) -> str:
@@ -71,12 +84,21 @@ def state_label(function: logic.Function, state: tuple[int, ...]) -> str:
 
 # DECK
 
+def sleep_source(sleep: str, edge: str) -> str:
+    if edge == WAKE:
+        return f"V{sleep} {sleep} 0 PWL(0 {{vdd}} {{hold}} {{vdd}} {{hold+ramp}} 0)"
+    if edge == ENTRY:
+        return f"V{sleep} {sleep} 0 PWL(0 0 {{hold}} 0 {{hold+ramp}} {{vdd}})"
+    raise BenchError(f"no SLEEP edge '{edge}', only {WAKE} or {ENTRY}")
+
+
 def deck(function: logic.Function, ports, header: Path, cell_netlist: Path, load_pf: float,
-         runs: list[Point]) -> str:
-    """One process for every point at one load: each point alters the input levels and the ramp."""
+         runs: list[Point], edge: str = WAKE) -> str:
+    """One process for every point at one load and edge: each point alters the input levels and the ramp."""
     sleep = function.sleep
+    title = "wake" if edge == WAKE else "sleep-entry"
     lines = [
-        f"* wake bench of {function.cell}, {load_pf * 1e3:.4g} fF on {function.output}",
+        f"* {title} bench of {function.cell}, {load_pf * 1e3:.4g} fF on {function.output}",
         f".include '{header}'",
         f".include '{cell_netlist}'",
         f".option {run.TIMING_OPTIONS}",
@@ -88,7 +110,7 @@ def deck(function: logic.Function, ports, header: Path, cell_netlist: Path, load
         "Vvdd VDD 0 {vdd}",
         "Vvss VSS 0 0",
         f"Cload {function.output} 0 {load_pf:.6g}p",
-        f"V{sleep} {sleep} 0 PWL(0 {{vdd}} {{hold}} {{vdd}} {{hold+ramp}} 0)",
+        sleep_source(sleep, edge),
     ]
     lines += [f"V{name} {name} 0 {{level_{name}*vdd}}" for name in function.inputs]
     vectors = f"v({function.output}) v({sleep})"
@@ -124,57 +146,80 @@ def peak_fraction(time, output, vdd: float, point: Point) -> float:
     return setting.peak(time, output, edge, stop) / vdd
 
 
-def asleep_fraction(time, output, vdd: float, point: Point) -> float:
-    """Highest X over VDD while asleep, before the SLEEP edge."""
+def before_fraction(time, output, vdd: float, point: Point) -> float:
+    """Highest X over VDD before the SLEEP edge."""
     edge, _ = window(np.asarray(time), point)
     return setting.peak(time, output, float(time[0]), edge) / vdd
 
 
-def reading(time, output, sleep, vdd: float, point: Point) -> Reading:
+def reading(time, output, sleep, vdd: float, point: Point, edge: str = WAKE) -> Reading:
     time, output, sleep = (np.asarray(values, dtype=float) for values in (time, output, sleep))
     window(time, point)
-    if sleep[0] < (1 - START_LOW) * vdd or sleep[-1] > START_LOW * vdd:
-        raise BenchError(f"SLEEP goes from {sleep[0]:.3g} V to {sleep[-1]:.3g} V, not from VDD to 0")
+    if edge not in (WAKE, ENTRY):
+        raise BenchError(f"no SLEEP edge '{edge}', only {WAKE} or {ENTRY}")
+    high, low = (sleep[0], sleep[-1]) if edge == WAKE else (sleep[-1], sleep[0])
+    if high < (1 - START_LOW) * vdd or low > START_LOW * vdd:
+        span = "VDD to 0" if edge == WAKE else "0 to VDD"
+        raise BenchError(f"SLEEP goes from {sleep[0]:.3g} V to {sleep[-1]:.3g} V, not from {span}")
     if output[0] > START_LOW * vdd:
         raise BenchError(f"X starts at {output[0]:.3g} V, not low")
     if output[-1] > END_LOW * vdd:
         raise BenchError(f"X ends at {output[-1]:.3g} V and has not settled low")
-    return Reading(peak_fraction(time, output, vdd, point), asleep_fraction(time, output, vdd, point))
+    return Reading(peak_fraction(time, output, vdd, point), before_fraction(time, output, vdd, point))
 
 
-def read_point(path: Path, function: logic.Function, vdd: float, point: Point) -> Reading:
+def read_point(path: Path, function: logic.Function, vdd: float, point: Point, edge: str = WAKE) -> Reading:
     columns = [f"v({function.output})", f"v({function.sleep})"]
     wave = measure.read_wrdata(path, columns)
     try:
-        return reading(wave["time"], wave[columns[0]], wave[columns[1]], vdd, point)
+        return reading(wave["time"], wave[columns[0]], wave[columns[1]], vdd, point, edge)
     except BenchError as error:
         raise BenchError(f"{path} ({point.slew_ns} ns slew): {error}") from None
 
 
-def run_load(folder: Path, function: logic.Function, bench: setting.Setting, load_pf: float,
-             runs: list[Point]) -> dict[Point, Reading]:
+def run_edge(folder: Path, function: logic.Function, bench: setting.Setting, load_pf: float,
+             runs: list[Point], edge: str) -> dict[Point, Reading]:
     folder.mkdir(parents=True, exist_ok=True)
     _, cell = netlist.read_file(bench.netlist, function.cell)
     if set(cell.ports) != set(function.ports):
         raise BenchError(f"{bench.netlist}: {function.cell} has ports {cell.ports}, the CDL {function.ports}")
-    text = deck(function, cell.ports, bench.header.resolve(), bench.netlist.resolve(), load_pf, runs)
-    run.ngspice(folder, text, "wake")
-    return {point: read_point(folder / f"point{index}.txt", function, bench.vdd, point)
+    text = deck(function, cell.ports, bench.header.resolve(), bench.netlist.resolve(), load_pf, runs, edge)
+    run.ngspice(folder, text, "wake" if edge == WAKE else "entry")
+    return {point: read_point(folder / f"point{index}.txt", function, bench.vdd, point, edge)
             for index, point in enumerate(runs)}
+
+
+def run_load(folder: Path, function: logic.Function, bench: setting.Setting, load_pf: float,
+             runs: list[Point]) -> dict[Point, Reading]:
+    return run_edge(folder, function, bench, load_pf, runs, WAKE)
+
+
+def run_entry(folder: Path, function: logic.Function, bench: setting.Setting, load_pf: float,
+              runs: list[Point]) -> dict[Point, Reading]:
+    return run_edge(folder, function, bench, load_pf, runs, ENTRY)
 
 
 # WORST CASES
 
-def worst(function: logic.Function, readings: dict[Point, Reading]) -> tuple[float, Point]:
-    """The highest peak over every point; every state whose set function is false must be there."""
-    due = set(false_states(function))
-    found = {point.state for point in readings}
+def highest(function: logic.Function, readings: dict[Point, Reading], due: list[tuple[int, ...]],
+            what: str) -> tuple[float, Point]:
+    due, found = set(due), {point.state for point in readings}
     if found != due:
         missing = ", ".join(state_label(function, state) for state in sorted(due - found)) or "none"
         extra = ", ".join(state_label(function, state) for state in sorted(found - due)) or "none"
-        raise BenchError(f"{function.cell}: states missing {missing}, states not due {extra}")
+        raise BenchError(f"{what}: states missing {missing}, states not due {extra}")
     point = max(readings, key=lambda point: readings[point].peak)
     return readings[point].peak, point
+
+
+def worst(function: logic.Function, readings: dict[Point, Reading]) -> tuple[float, Point]:
+    """The highest wake peak over every point; every state whose set function is false must be there."""
+    return highest(function, readings, false_states(function), function.cell)
+
+
+def worst_entry(function: logic.Function, readings: dict[Point, Reading]) -> tuple[float, Point]:
+    """The highest sleep-entry peak over every point; every state with X low awake must be there."""
+    return highest(function, readings, entry_states(function), f"{function.cell} sleep entry")
 
 
 def worst_by_state(readings: dict[Point, Reading]) -> dict[tuple[int, ...], tuple[float, float]]:
@@ -359,17 +404,20 @@ def block_file(name: str) -> Path:
 
 # BENCH
 
-def measure_loads(function: logic.Function, bench: setting.Setting, loads: dict[str, float]):
-    runs = points(function)
-    with run.pool(min(len(loads), run.workers())) as workers:
-        futures = {name: workers.submit(run_load, bench.folder / name, function, bench, load, runs)
-                   for name, load in loads.items()}
+def measure_loads(function: logic.Function, bench: setting.Setting, loads: dict[str, float],
+                  entry_loads: dict[str, float] | None = None):
+    """Wake runs at every load and entry runs at every entry load, one ngspice process for each."""
+    jobs = [(name, run_load, load, points(function)) for name, load in loads.items()]
+    jobs += [(name, run_entry, load, entry_points(function)) for name, load in (entry_loads or {}).items()]
+    with run.pool(min(len(jobs), run.workers())) as workers:
+        futures = {name: workers.submit(job, bench.folder / name, function, bench, load, runs)
+                   for name, job, load, runs in jobs}
         return {name: future.result() for name, future in futures.items()}
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="wake", description="peak of X when SLEEP falls in every state "
-                                                              "whose set function is false")
+    parser = argparse.ArgumentParser(prog="wake", description="peak of X when SLEEP falls and when it rises, "
+                                                              "in every state whose set function is false")
     parser.add_argument("cell")
     args = parser.parse_args(argv)
 
@@ -383,11 +431,13 @@ def main(argv=None) -> int:
         wire, wire_count = median_wire_pf(spef, block_file("6_final.v"))
         loads = {"lightest": lightest, "wired": receiver + wire}
 
-        results = measure_loads(function, bench, loads)
+        results = measure_loads(function, bench, loads, {"entry": lightest})
         peak, worst_point = worst(function, results["lightest"])
         wired_peak, _ = worst(function, results["wired"])
-        asleep = max(value.asleep for table in results.values() for value in table.values())
+        asleep = max(value.before for name in loads for value in results[name].values())
         by_state = worst_by_state(results["lightest"])
+        entry_peak, entry_point = worst_entry(function, results["entry"])
+        entry_by_state = worst_by_state(results["entry"])
     except (BenchError, netlist.NetlistError, logic.LogicError, measure.MeasureError, run.SimulationError,
             ValueError, RuntimeError) as error:
         print(f"wake {args.cell}: {error}", file=sys.stderr)
@@ -404,6 +454,11 @@ def main(argv=None) -> int:
     print(f"wired_peak_fraction = {wired_peak:.4f}")
     print(f"asleep_fraction = {asleep:.4f}")
     print(f"states_tried = {len(by_state)}")
+    for state, (value, slew) in sorted(entry_by_state.items()):
+        print(f"entry state {state_label(function, state)}: peak {value:.4f} VDD at {slew} ns slew")
+    print(f"entry worst state {state_label(function, entry_point.state)} at {entry_point.slew_ns} ns slew")
+    print(f"entry_peak_fraction = {entry_peak:.4f}")
+    print(f"entry_states_tried = {len(entry_by_state)}")
     return 0
 
 

@@ -67,7 +67,7 @@ def roles(cell: netlist.Cell, function: logic.Function) -> Roles:
     if missing:
         raise BenchError(f"{cell.name} has no port {', '.join(missing)}")
     try:
-        storage = netlist.storage_net(cell, output)
+        storage = netlist.storage_net(cell, output, function.inputs)
     except netlist.NetlistError as error:
         raise BenchError(str(error)) from None
 
