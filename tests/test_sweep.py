@@ -102,6 +102,93 @@ def test_a_garbled_cdl_fails():
                          "SLEEP", "X", "case", MINIMUMS, WIDEST)
 
 
+# OUTPUT STAGE
+
+def test_names_read_back_as_their_points():
+    for point in (Point("th23m_1", None), Point("th23m_1", "width", 0.32), Point("th23m_1", "oxide", 0.4, 0.8, True),
+                  Point("th22m_1", "stack", 2, 0.5, True), Point("th23m_1", None, None, 0.5)):
+        assert points.parse(point.name) == point
+    for name in ("th23m_1_w0p5", "th23m_1_late_o0p50", "nokit_1 x"):
+        with pytest.raises(PointError, match="not the name of a sweep point"):
+            points.parse(name)
+
+
+def test_a_wider_pull_up_changes_only_the_output_pull_up():
+    base = devices(points.cdl_from_text(committed(), "th23m_1", "committed"))
+    changed = devices(written(Point("th23m_1", "width", 0.5, 0.8)))
+    for name in ("MP7", "MP8"):
+        assert changed.pop(name).w_um == pytest.approx(0.8)
+        assert base.pop(name).w_um == pytest.approx(0.32)
+    assert changed.pop("MP6").w_um == pytest.approx(0.5)
+    base.pop("MP6")
+    assert changed == base
+
+
+@pytest.mark.parametrize("width, message", [(0.31, "under the least contacted 0.32 um"),
+                                            (1.13, "wider than a PMOS diffusion"),
+                                            (0.5012, "not on the 0.005 um grid")])
+def test_pull_ups_the_row_cannot_draw_are_refused(width, message):
+    with pytest.raises(PointError, match=message):
+        written(Point("th23m_1", "width", 0.5, width))
+
+
+@pytest.mark.parametrize("cell, added", [("th23m_1", 8), ("th22m_1", 8)])
+def test_the_late_woken_stage_is_a_nor_of_xb_sleep_and_its_delayed_copy(cell, added):
+    point = Point(cell, "width", 0.5, 0.8, True)
+    found = written(point, cell)
+    base = points.cdl_from_text(committed(cell), cell, "committed")
+    assert len(found.devices) == len(base.devices) + added
+    on_x = {d.gate for d in found.devices if "X" in (d.drain, d.source)}
+    assert on_x == {"xb", "SLEEP", "sd"}
+    element = points.delay_element(found, "SLEEP", "X")
+    assert (element["delayed"], element["inverted"]) == ("sd", "sn")
+    assert len(element["devices"]) == 6
+    pull = {d.gate: d for d in found.devices if d.kind == "p" and {d.drain, d.source} & {"X", "nv", "nd"}}
+    assert set(pull) == {"xb", "SLEEP", "sd"}
+    assert "X" in (pull["xb"].drain, pull["xb"].source)
+    assert "VDD" in (pull["sd"].drain, pull["sd"].source)
+    assert all(d.w_um == pytest.approx(0.8) for d in pull.values())
+
+
+def test_a_late_point_without_its_delay_element_is_refused():
+    found = written(Point("th23m_1", "width", 0.5, 0.8, True))
+    element = set(points.delay_element(found, "SLEEP", "X")["devices"])
+    text = "\n".join(line for line in points.schematic(committed(), Point("th23m_1", "width", 0.5, 0.8, True),
+                                                        "SLEEP", "X", "case", MINIMUMS, WIDEST).splitlines()
+                      if not line.split() or line.split()[0] not in element)
+    stripped = points.cdl_from_text(text, "th23m_1_w0p50_o0p80_late", "case")
+    with pytest.raises(PointError, match="sd on the output stage is not SLEEP through two inverters"):
+        points.delay_element(stripped, "SLEEP", "X")
+    with pytest.raises(PointError, match="one delayed SLEEP expected"):
+        points.delay_element(points.cdl_from_text(committed(), "th23m_1", "case"), "SLEEP", "X")
+
+
+@pytest.mark.parametrize("cell", ["th22m_1", "th23m_1"])
+@pytest.mark.parametrize("knob, value", [("width", 0.5), ("stack", 2), ("oxide", 0.4)])
+def test_late_plans_place_every_device(tmp_path, cell, knob, value):
+    point = Point(cell, knob, value, 0.8, True)
+    (tmp_path / f"{point.name}.cdl").write_text(points.schematic(committed(cell), point, "SLEEP", "X", "case",
+                                                                 MINIMUMS, WIDEST))
+    base = points.cdl_from_text(committed(cell), cell, "case")
+    old = points.header(base, "SLEEP", "X")
+    plan = points.derived_plan((ROOT / "cells" / cell / f"{cell}.plan.toml").read_text(), point, old,
+                               points.replacement(point, old, WIDEST))
+    plan = points.late_plan(plan, point, points.output_stage(base, "SLEEP", "X"), points.late_names(base),
+                            "SLEEP", "X")
+    assert "metal2 = true" in plan
+    (tmp_path / f"{point.name}.plan.toml").write_text(plan)
+    assert plans.load(tmp_path / f"{point.name}.plan.toml").cell == point.name
+
+
+def test_a_plan_that_does_not_start_with_the_output_stage_is_refused():
+    base = points.cdl_from_text(committed(), "th23m_1", "case")
+    text = (ROOT / "cells" / "th23m_1" / "th23m_1.plan.toml").read_text().replace(
+        'pmos = "X MP8 nv MP7 VDD', 'pmos = "nv MP8 X MP7 VDD')
+    with pytest.raises(PointError, match="does not start with the output stage"):
+        points.late_plan(text, Point("th23m_1", None, None, 0.8, True), points.output_stage(base, "SLEEP", "X"),
+                         points.late_names(base), "SLEEP", "X")
+
+
 # PLAN
 
 @pytest.mark.parametrize("cell", ["th22m_1", "th23m_1"])
@@ -123,10 +210,14 @@ def test_derived_plans_place_every_device(tmp_path, cell, knob, value):
 
 # CHOICE
 
-def record(rise=500.0, fall=300.0, energy=50.0, asleep=400.0, peak=0.2, slow_peak=None, drawn=True):
-    corner = {"rise_ps": rise, "fall_ps": fall, "total_fj": energy, "asleep_pa": asleep, "wake_peak": peak}
-    slow = dict(corner, wake_peak=peak if slow_peak is None else slow_peak)
-    return {"drawn": drawn, "drc": "pass", "lvs": "pass",
+def record(rise=500.0, fall=300.0, energy=50.0, asleep=400.0, peak=0.2, slow_peak=None, drawn=True,
+           entry=0.05, slow_entry=None, chain=0.2, slow_chain=None, flips=0, model="sg13_lv_pmos"):
+    corner = {"rise_ps": rise, "fall_ps": fall, "total_fj": energy, "asleep_pa": asleep, "wake_peak": peak,
+              "entry_peak": entry, "chain_peak": chain, "chain_flips": flips}
+    slow = dict(corner, wake_peak=peak if slow_peak is None else slow_peak,
+                entry_peak=entry if slow_entry is None else slow_entry,
+                chain_peak=chain if slow_chain is None else slow_chain)
+    return {"drawn": drawn, "drc": "pass", "lvs": "pass", "header_model": model,
             "corners": {choice.TYPICAL: corner, choice.SLOW: slow}}
 
 
@@ -160,6 +251,37 @@ def test_wake_peak_at_the_limit():
     picked = choice.choose(records)
     assert picked.chosen == "under"
     assert "0.301 VDD at slow_1p08V_125C" in picked.left_out["over"]
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_entry_peak_at_the_limit(corner):
+    over = record(entry=0.301) if corner == "typ" else record(slow_entry=0.301)
+    records = {"under": record(entry=0.299, slow_entry=0.299, rise=900.0), "over": over}
+    picked = choice.choose(records)
+    assert picked.chosen == "under"
+    assert "entry peak 0.301 VDD" in picked.left_out["over"]
+
+
+def test_chain_peak_and_receiver_flips_leave_a_point_out():
+    records = {"kept": record(rise=900.0, chain=0.299), "high": record(slow_chain=0.301),
+               "flipped": record(flips=1)}
+    picked = choice.choose(records)
+    assert picked.chosen == "kept"
+    assert "chain peak 0.301 VDD at slow_1p08V_125C" in picked.left_out["high"]
+    assert "1 receiver flips at typ_1p20V_25C" in picked.left_out["flipped"]
+
+
+def test_a_thick_oxide_header_is_refused():
+    records = {"thin": record(), "thick": record(rise=100.0, model="sg13_hv_pmos")}
+    with pytest.raises(choice.ChoiceError, match="thick: a sg13_hv_pmos header is a study point"):
+        choice.choose(records)
+
+
+def test_a_point_without_a_header_model_is_refused():
+    records = {"thin": record()}
+    del records["thin"]["header_model"]
+    with pytest.raises(choice.ChoiceError, match="no header model"):
+        choice.choose(records)
 
 
 @pytest.mark.parametrize("garble", [None, "n/a", math.nan, -1.0, True])

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import hashlib
 import json
 import subprocess
@@ -22,9 +23,21 @@ CONFIG = SWEEP / "sweep.toml"
 DOCS = ROOT / "docs" / "sweep"
 
 HEADER_POINTS = [Point("th23m_1", None)] + \
-    [Point("th23m_1", "width", value) for value in (0.5, 0.8, 1.2, 1.6)] + \
+    [Point("th23m_1", "width", value) for value in (0.32, 0.4, 0.5, 0.8, 1.2, 1.6)] + \
     [Point("th23m_1", "length", value) for value in (0.25, 0.5)] + \
     [Point("th23m_1", "stack", 2), Point("th23m_1", "oxide", 0.4)]
+
+# output pull-up widths beside the committed 0.32 um, and the headers woken late
+STAGE_WIDTHS = (0.5, 0.8)
+LATE_HEADERS = (Point("th23m_1", "stack", 2), Point("th23m_1", "oxide", 0.4))
+
+
+def stage_points(header: Point) -> list[Point]:
+    """The output-stage sweep at the chosen header: wider pull-ups, and the stage woken late."""
+    found = [Point(header.base, header.knob, header.value, width) for width in STAGE_WIDTHS]
+    for late in (header,) + LATE_HEADERS:
+        found += [Point(late.base, late.knob, late.value, width, True) for width in STAGE_WIDTHS]
+    return list(dict.fromkeys(found))
 
 # the order search's settings for a point whose committed plan does not close
 SEARCH = dict(seed=1, tries=3000, limit=60, metal2_options=(False,), method="columns", retries=2)
@@ -36,7 +49,7 @@ def folder_of(point: Point) -> Path:
     return SWEEP / "cells" / point.name
 
 
-def write_point(point: Point) -> None:
+def write_point(point: Point) -> dict:
     function = logic.load(ROOT / "cells" / point.base)
     source = ROOT / "cells" / point.base / f"{point.base}.cdl"
     text = points.schematic(source.read_text(), point, function.sleep, function.output,
@@ -48,26 +61,65 @@ def write_point(point: Point) -> None:
     committed = points.cdl_from_text(source.read_text(), point.base, str(source))
     old = points.header(committed, function.sleep, function.output)
     new = points.replacement(point, old, points.widest_pmos_um())
-    plan = ROOT / "cells" / point.base / f"{point.base}.plan.toml"
-    (folder / f"{point.name}.plan.toml").write_text(points.derived_plan(plan.read_text(), point, old, new))
+    plan = (ROOT / "cells" / point.base / f"{point.base}.plan.toml").read_text()
+    if point.knob is not None:
+        plan = points.derived_plan(plan, point, old, new)
+    if point.late:
+        points.delay_element(points.cdl_from_text(text, point.name, str(folder)), function.sleep, function.output)
+        stage = points.output_stage(committed, function.sleep, function.output)
+        plan = points.late_plan(plan, point, stage, points.late_names(committed), function.sleep, function.output)
+    plan = "\n".join(f'cell = "{point.name}"' if line.startswith("cell") else line for line in plan.splitlines())
+    (folder / f"{point.name}.plan.toml").write_text(plan + "\n")
+    return {"header_model": new[0].model, "devices": len(points.cdl_from_text(text, point.name, "point").devices)}
+
+
+# spare columns and negotiations tried in turn on a derived plan that does not close as written
+SPARES = ((0, 0, 3), (2, 1, 3), (1, 2, 3), (2, 2, 3))
+
+
+def with_spares(text: str, left: int, right: int, retries: int) -> str:
+    values = {"left": left, "right": right, "retries": retries}
+    lines = [f"{line.split('=')[0].strip()} = {values[line.split('=')[0].strip()]}"
+             if line.split("=")[0].strip() in values else line for line in text.splitlines()]
+    lines += [f"{key} = {value}" for key, value in values.items()
+              if not any(line.split("=")[0].strip() == key for line in text.splitlines())]
+    return "\n".join(lines) + "\n"
 
 
 def draw(point: Point, progress=print) -> str:
-    """Draws the point from its derived plan, or from a searched one when that does not close."""
+    """Draws the point from its derived plan, then with other spares, then from a searched plan."""
     folder = folder_of(point)
     gds = SWEEP / "gds" / f"{point.name}.gds"
+    path = folder / f"{point.name}.plan.toml"
+    derived = path.read_text()
     try:
-        build.build(folder / f"{point.name}.plan.toml", gds)
+        build.build(path, gds)
         how = "committed order"
-    except (build.LayoutError, RouteError) as error:
-        progress(f"sweep: {point.name} does not close in the committed order ({error}), searching")
-        found = search.search(point.name, folder, **SEARCH)
-        closed = [text for text, width, _ in found if width is not None]
-        if not closed:
-            raise points.PointError(f"{point.name}: no order closed in {len(found)} attempts")
-        (folder / f"{point.name}.plan.toml").write_text(closed[0])
-        build.build(folder / f"{point.name}.plan.toml", gds)
-        how = "searched order"
+    except (build.LayoutError, RouteError) as first:
+        error, how = first, None
+        for left, right, retries in SPARES:
+            progress(f"sweep: {point.name} does not close ({error}), trying spares {left}, {right} "
+                     f"and {retries} negotiations")
+            path.write_text(with_spares(derived, left, right, retries))
+            try:
+                build.build(path, gds)
+                how = f"committed order, spares {left} and {right}, {retries} negotiations"
+                break
+            except (build.LayoutError, RouteError) as again:
+                error = again
+        if how is None:
+            path.write_text(derived)
+            # the order search neither knows the thick-oxide spacing nor closes a late-woken stage in time
+            if point.late or point.knob == "oxide":
+                raise points.PointError(f"{point.name}: the derived plan does not close ({error})") from None
+            progress(f"sweep: {point.name} does not close in the committed order ({error}), searching")
+            found = search.search(point.name, folder, **SEARCH)
+            closed = [text for text, width, _ in found if width is not None]
+            if not closed:
+                raise points.PointError(f"{point.name}: no order closed in {len(found)} attempts")
+            path.write_text(closed[0])
+            build.build(path, gds)
+            how = "searched order"
     out = SWEEP / "lef" / f"{point.name}.lef"
     out.parent.mkdir(parents=True, exist_ok=True)
     if lef.main([str(gds), point.name, str(folder / f"{point.name}.cdl"), str(out)]) != 0:
@@ -121,7 +173,7 @@ def extract(names: list[str]) -> None:
 # TARGETS
 
 def drawn_target(point: Point) -> measure.Target:
-    path = (ROOT / "build" / "extracted" if point.knob is None else SWEEP / "extracted") / f"{point.name}.spice"
+    path = (ROOT / "build" / "extracted" if point.committed else SWEEP / "extracted") / f"{point.name}.spice"
     if not path.is_file():
         raise points.PointError(f"{path}: no extracted netlist")
     files = {name: measure.extracted_netlist(path, point.name, corner, SWEEP / "models" / f"{point.name}.{name}.spice")
@@ -132,7 +184,7 @@ def drawn_target(point: Point) -> measure.Target:
 def schematic_target(point: Point, suffix: str = "") -> measure.Target:
     """The point's schematic, with no wiring, under a name of its own."""
     name = point.name + suffix
-    source = ROOT / "cells" / point.base / f"{point.base}.cdl" if point.knob is None else \
+    source = ROOT / "cells" / point.base / f"{point.base}.cdl" if point.committed else \
         folder_of(point) / f"{point.name}.cdl"
     text = source.read_text().replace(f".SUBCKT {point.name} ", f".SUBCKT {name} ")
     copy = SWEEP / "schematic" / f"{name}.cdl"
@@ -145,7 +197,7 @@ def schematic_target(point: Point, suffix: str = "") -> measure.Target:
 
 
 def area_um2(point: Point) -> float:
-    path = ROOT / "views" / "lef" / f"{point.name}.lef" if point.knob is None else SWEEP / "lef" / f"{point.name}.lef"
+    path = ROOT / "views" / "lef" / f"{point.name}.lef" if point.committed else SWEEP / "lef" / f"{point.name}.lef"
     return liberty.lef_area(path)
 
 
@@ -155,21 +207,23 @@ def sweep_points(selected: list[Point], progress=print) -> dict:
     """Writes, draws, checks, extracts and measures the points; returns a record for each."""
     records, drawn, targets = {}, [], []
     for point in selected:
-        if point.knob is not None:
-            write_point(point)
-        if point.knob is None:
+        if point.committed:
+            function = logic.load(ROOT / "cells" / point.base)
+            subckt = cdl.read(ROOT / "cells" / point.base / f"{point.base}.cdl", point.base)
             records[point.name] = {"label": point.label, "drawn": True, "drc": "pass", "lvs": "pass",
-                                   "how": "signed off in signoff/central.toml"}
+                                   "how": "signed off in signoff/central.toml", "devices": len(subckt.devices),
+                                   "header_model": points.header(subckt, function.sleep, function.output).model}
             continue
+        written = write_point(point)
         start = time.time()
         try:
             how = draw(point, progress)
         except (points.PointError, build.LayoutError, plans.PlanError, RouteError) as error:
-            records[point.name] = {"label": point.label, "drawn": False, "drc": "not drawn", "lvs": "not drawn",
-                                   "how": str(error)}
+            records[point.name] = dict(written, label=point.label, drawn=False, drc="not drawn", lvs="not drawn",
+                                       how=str(error))
             progress(f"sweep: {point.name} not drawn: {error}")
             continue
-        records[point.name] = {"label": point.label, "drawn": True, "how": how}
+        records[point.name] = dict(written, label=point.label, drawn=True, how=how)
         drawn.append(point)
         progress(f"sweep: {point.name} drawn ({how}) in {time.time() - start:.0f} s")
 
@@ -181,7 +235,7 @@ def sweep_points(selected: list[Point], progress=print) -> dict:
     extract([point.name for point in clean])
 
     for point in selected:
-        if records[point.name].get("drawn") and (point.knob is None or point in clean):
+        if records[point.name].get("drawn") and (point.committed or point in clean):
             targets.append(drawn_target(point))
             records[point.name]["area_um2"] = area_um2(point)
 
@@ -191,9 +245,9 @@ def sweep_points(selected: list[Point], progress=print) -> dict:
         records[point.name]["drawn"] = False
         targets.append(schematic_target(point))
     if unclean:
-        committed = next(point for point in selected if point.knob is None)
+        committed = next(point for point in selected if point.committed)
         targets.append(schematic_target(committed, "_sch"))
-        records[committed.name + "_sch"] = {"label": "committed, schematic", "drawn": False}
+        records[committed.name + "_sch"] = dict(records[committed.name], label="committed, schematic", drawn=False)
 
     measured = measure.measure(targets, progress=progress)
     for name, record in measured.items():
@@ -205,26 +259,42 @@ def fingerprint(folder: Path) -> dict:
     return {path.name: hashlib.sha256(path.read_bytes()).hexdigest() for path in sorted(folder.glob("*"))}
 
 
+def thin(records: dict) -> dict:
+    """The points that the choice may take: the library keeps an sg13_lv_pmos header."""
+    return {name: record for name, record in records.items() if record.get("header_model") != points.THICK}
+
+
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="sweep", description="the header sweep of the sleep-gated central cells")
-    parser.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="sweep", description="the header and output-stage sweep of the "
+                                                               "sleep-gated central cells")
+    parser.add_argument("--points", nargs="+", help="draw and measure these points alone and print their figures")
+    args = parser.parse_args(argv)
 
     start = time.time()
     signed = fingerprint(ROOT / "build" / "extracted")
     try:
-        records = sweep_points(HEADER_POINTS)
-        picked = choice.choose(records)
-        print(f"sweep: chosen {picked.chosen}, least standby {picked.least_standby}")
-        pair = [Point("th22m_1", None)] + [point_of(name, "th22m_1") for name in
-                                           dict.fromkeys((picked.chosen, picked.least_standby))]
-        pair = list(dict.fromkeys(pair))
-        records.update(sweep_points(pair))
-        kept = keeper_figures(list(dict.fromkeys(
-            [Point(base, None) for base in ("th22m_1", "th23m_1")] +
-            [point_of(picked.chosen, base) for base in ("th22m_1", "th23m_1")])))
-        lone = {name: keeper.lone_off_pa(corner, run.fresh_folder("sweep", "lone", name))
-                for name, corner in corners.CORNERS.items()}
-        report.write(records, picked, DOCS, time.time() - start, kept, lone)
+        if args.points:
+            records = sweep_points([points.parse(name) for name in args.points])
+            print(json.dumps(records, indent=1))
+        else:
+            records = sweep_points(HEADER_POINTS)
+            header = choice.choose(thin(records))
+            print(f"sweep: header chosen {header.chosen}, least standby {header.least_standby}")
+            stage = sweep_points(stage_points(points.parse(header.chosen)))
+            final = choice.choose(thin({**records, **stage}))
+            print(f"sweep: design chosen {final.chosen}, least standby {final.least_standby}")
+
+            names = (header.chosen, header.least_standby, final.chosen, final.least_standby)
+            pair = [Point("th22m_1", None)] + [dataclasses.replace(points.parse(name), base="th22m_1")
+                                               for name in names]
+            pair_records = sweep_points(list(dict.fromkeys(pair)))
+            kept = keeper_figures(list(dict.fromkeys(
+                [Point(base, None) for base in ("th22m_1", "th23m_1")] +
+                [dataclasses.replace(points.parse(final.chosen), base=base) for base in ("th22m_1", "th23m_1")])))
+            lone = {name: keeper.lone_off_pa(corner, run.fresh_folder("sweep", "lone", name))
+                    for name, corner in corners.CORNERS.items()}
+            report.write(records, header, stage, final, pair_records, DOCS, time.time() - start, kept, lone)
+            records = {**records, **stage, **pair_records}
     except (points.PointError, choice.ChoiceError, measure.MeasureError, BenchError, netlists.NetlistError,
             logic.LogicError, run.SimulationError, waves.MeasureError, cdl.CdlError, liberty.LibertyError,
             report.ReportError) as error:
@@ -250,13 +320,6 @@ def keeper_figures(selected: list[Point], progress=print) -> dict:
             run.done(folder)
         progress(f"sweep: keeper of {point.name} measured")
     return found
-
-
-def point_of(name: str, base: str) -> Point:
-    for point in HEADER_POINTS:
-        if point.name == name:
-            return Point(base, point.knob, point.value)
-    raise points.PointError(f"no sweep point {name}")
 
 
 if __name__ == "__main__":

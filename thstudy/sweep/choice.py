@@ -1,7 +1,8 @@
 import math
 from dataclasses import dataclass
 
-WAKE_LIMIT = 0.3          # VDD, the limit of the wake_CELL rows
+WAKE_LIMIT = 0.3          # VDD, the limit of the wake_CELL, entry and wake_chain rows
+THICK = "sg13_hv_pmos"
 TIE_PCT = 1.0
 TYPICAL = "typ_1p20V_25C"
 SLOW = "slow_1p08V_125C"
@@ -44,22 +45,38 @@ def standby(records: dict, name: str) -> float:
 
 
 def left_out(records: dict, name: str) -> str | None:
+    """Why a point takes no part, or None: drawn clean, and within the wake, entry and chain limits."""
     record = records[name]
     if not record.get("drawn", False):
         return "not drawn, schematic figures only"
     failed = [check for check in ("drc", "lvs") if record.get(check) != "pass"]
     if failed:
         return f"failed {' and '.join(failed)}"
-    peaks = {corner: figure(records, name, corner, "wake_peak") for corner in CORNERS}
-    over = [f"{peaks[corner]:.3f} VDD at {corner}" for corner in CORNERS if peaks[corner] > WAKE_LIMIT]
+    over = []
+    for key, what in (("wake_peak", "wake peak"), ("entry_peak", "entry peak"), ("chain_peak", "chain peak")):
+        peaks = {corner: figure(records, name, corner, key) for corner in CORNERS}
+        over += [f"{what} {peaks[corner]:.3f} VDD at {corner}" for corner in CORNERS if peaks[corner] > WAKE_LIMIT]
+    flips = {corner: figure(records, name, corner, "chain_flips") for corner in CORNERS}
+    over += [f"{flips[corner]:.0f} receiver flips at {corner}" for corner in CORNERS if flips[corner] > 0]
     if over:
-        return f"wake peak {', '.join(over)}, over {WAKE_LIMIT} VDD"
+        return f"{', '.join(over)}, over {WAKE_LIMIT} VDD or a flip"
     return None
 
 
 def choose(records: dict) -> Choice:
+    """The least energy-delay product among the points that take part, and the least-standby point.
+
+    The library's cells keep an sg13_lv_pmos header, so a thick-oxide point is a study row only and is
+    refused here rather than left out quietly.
+    """
     if not records:
         raise ChoiceError("no point to choose from")
+    thick = [name for name, record in records.items() if record.get("header_model") == THICK]
+    if thick:
+        raise ChoiceError(f"{', '.join(thick)}: a {THICK} header is a study point, not offered to the choice")
+    unknown = [name for name, record in records.items() if not record.get("header_model")]
+    if unknown:
+        raise ChoiceError(f"{', '.join(unknown)}: no header model")
     reasons = {name: left_out(records, name) for name in records}
     taking_part = [name for name, reason in reasons.items() if reason is None]
     if not taking_part:

@@ -4,15 +4,17 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from thstudy import cdl
-from thstudy.benches import energy, netlist, setting, wake
+from thstudy.benches import chain, energy, netlist, setting, wake
 from thstudy.benches.setting import BenchError
-from thstudy.characterise import arcs as arc_list, characterise, corners, logic, run
+from thstudy.characterise import arcs as arc_list, characterise, corners, liberty, logic, run
 from thstudy.characterise import measure as waves
+from thstudy.sweep import delay
 
 SLEW_NS = corners.SLEWS_NS[1]       # 0.0966 ns
 LOAD_PF = corners.LOADS_PF[1]       # 23.4 fF
 ROOT = Path(__file__).resolve().parents[2]
 THICK = "sg13_hv_pmos"
+SLOW = "slow_1p08V_125C"
 
 
 class MeasureError(Exception):
@@ -106,10 +108,69 @@ def wake_peak(function: logic.Function, corner: corners.Corner, netlist: Path, f
             "wake_load_ff": lightest * 1e3}
 
 
+def entry_peak(function: logic.Function, corner: corners.Corner, netlist: Path, folder: Path) -> dict:
+    lightest = wake.lightest_load_pf(ROOT / "views" / "lib" / f"thstudy_{corner.name}.lib")
+    bench = setting.standalone(corner, netlist, folder)
+    readings = wake.run_entry(folder / "lightest", function, bench, lightest, wake.entry_points(function))
+    peak, point = wake.worst_entry(function, readings)
+    return {"entry_peak": peak, "entry_state": wake.state_label(function, point.state)}
+
+
+# the chain's later gates and receivers stay the committed cells
+CHAIN_CELLS = ("th22m_1", "th23m_1", "th22_1")
+
+
+def chain_netlist(target: "Target", corner: str, out: Path) -> Path:
+    """The point's netlist with the committed cells that the rest of the chain is made of."""
+    parts = [Path(target.netlists[corner]).read_text()]
+    for cell in CHAIN_CELLS:
+        if cell != target.name:
+            parts.append((ROOT / "build" / "extracted" / f"{cell}.spice").read_text())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(parts))
+    return out
+
+
+def chain_slew(function: logic.Function, name: str, corner: corners.Corner, netlist: Path, folder: Path,
+               slew_ns: float) -> dict:
+    """Both chains with the point as their first gate, at one SLEEP slew and every skew."""
+    bench = setting.standalone(corner, netlist, folder)
+    found = chain.figures(chain.run_bench(bench, (slew_ns,), first_a=(name, function)))
+    return {"chain_peak": found["peak_fraction"], "chain_flips": found["receiver_flips"]}
+
+
+def chain_figures(results: list[dict]) -> dict:
+    if not results:
+        raise MeasureError("no chain run")
+    return {"chain_peak": max(result["chain_peak"] for result in results),
+            "chain_flips": sum(result["chain_flips"] for result in results)}
+
+
+def load_limit(function: logic.Function, netlist: Path, workers: int | None = None) -> float:
+    """X's max_capacitance at the slow corner from the characteriser's full grid, as the Liberty derives it."""
+    job = characterise.Job(function, corners.CORNERS[SLOW], netlist)
+    results = characterise.characterise([job], workers)
+    try:
+        return liberty.max_capacitance(list(results.values()))
+    except liberty.LibertyError as error:
+        raise MeasureError(str(error)) from None
+
+
+def element_delay(function: logic.Function, corner: corners.Corner, netlist: Path, folder: Path) -> dict:
+    """SLEEP falling to the delayed copy that wakes the output stage, in NULL at the lightest load."""
+    lightest = wake.lightest_load_pf(ROOT / "views" / "lib" / f"thstudy_{corner.name}.lib")
+    found = delay.measure_delays(function, setting.standalone(corner, netlist, folder), ("sn", "sd"), lightest)
+    return {"inverted_ps": found.inverted_ps, "delay_ps": found.delayed_ps}
+
+
 def cycle_energy(function: logic.Function, corner: corners.Corner, netlist: Path, folder: Path) -> dict:
     found = energy.measure_cell(function, setting.standalone(corner, netlist, folder))
     return {"supply_fj": found.supply_fj, "inputs_fj": sum(found.inputs_fj.values()),
             "sleep_fj": found.sleep_fj, "total_fj": found.total_fj}
+
+
+def late(target: Target) -> bool:
+    return target.name.endswith("_late")
 
 
 FAILURES = (MeasureError, BenchError, waves.MeasureError, run.SimulationError, netlist.NetlistError)
@@ -124,7 +185,7 @@ def read(errors: dict, figures: dict, key: str, value) -> None:
 
 
 def measure(targets: list[Target], corner_names=tuple(corners.CORNERS), workers: int | None = None,
-            progress=print) -> dict:
+            progress=print, chained: bool = True, limits: bool = True) -> dict:
     """Every figure of every target at every corner, on one pool of single-thread ngspice runs."""
     point = run.Point(SLEW_NS, LOAD_PF)
     records, jobs = {}, {}
@@ -141,8 +202,18 @@ def measure(targets: list[Target], corner_names=tuple(corners.CORNERS), workers:
                     jobs[target.name, name, key] = pool.submit(characterise.measure_leakage, job, *state)
                 base = run.fresh_folder("sweep", target.name, name)
                 jobs[target.name, name, "wake"] = pool.submit(wake_peak, function, corner, netlist, base / "wake")
+                jobs[target.name, name, "entry"] = pool.submit(entry_peak, function, corner, netlist, base / "entry")
                 jobs[target.name, name, "energy"] = pool.submit(cycle_energy, function, corner, netlist,
                                                                 base / "energy")
+                if late(target):
+                    jobs[target.name, name, "delay"] = pool.submit(element_delay, function, corner, netlist,
+                                                                   base / "delay")
+                if chained:
+                    netlist_of_chain = chain_netlist(target, name, base / "chain" / "cells.spice")
+                    jobs[target.name, name, "chain"] = [
+                        pool.submit(chain_slew, function, target.name, corner, netlist_of_chain,
+                                    base / "chain" / f"slew{index}", slew)
+                        for index, slew in enumerate(chain.SLEEP_SLEWS_NS)]
 
         for target in targets:
             record = {"base": target.base, "drawn": target.drawn, "corners": {}, "errors": {}}
@@ -153,11 +224,16 @@ def measure(targets: list[Target], corner_names=tuple(corners.CORNERS), workers:
                         [future.result() for future in jobs[target.name, name, key]], f"{target.name} {name} {key}"))
                 for key in ("asleep_pa", "awake_pa"):
                     read(errors, figures, key, lambda: jobs[target.name, name, key].result()["supply_current_a"] * 1e12)
-                for bench in ("wake", "energy"):
+                for bench in ("wake", "entry", "energy") + (("delay",) if late(target) else ()):
                     try:
                         figures.update(jobs[target.name, name, bench].result())
                     except FAILURES as error:
                         errors[bench] = str(error)
+                if chained:
+                    try:
+                        figures.update(chain_figures([job.result() for job in jobs[target.name, name, "chain"]]))
+                    except FAILURES as error:
+                        errors["chain"] = str(error)
                 record["corners"][name] = figures
                 if errors:
                     record["errors"][name] = errors
@@ -165,6 +241,18 @@ def measure(targets: list[Target], corner_names=tuple(corners.CORNERS), workers:
                 else:
                     run.done(run.runs_root() / "sweep" / target.name / name)
             records[target.name] = record
+
+        # the load limit runs the whole slow grid, so it waits for the pool's other runs
+        if limits:
+            for target in targets:
+                if not target.drawn or SLOW not in target.netlists:
+                    continue
+                try:
+                    records[target.name]["corners"].setdefault(SLOW, {})["max_capacitance_pf"] = \
+                        load_limit(function_of(target), Path(target.netlists[SLOW]), workers)
+                except FAILURES as error:
+                    records[target.name]["errors"].setdefault(SLOW, {})["max_capacitance_pf"] = str(error)
+                    progress(f"sweep: {target.name}: no load limit: {error}")
             typical = record["corners"][corner_names[0]]
             progress(f"sweep: {target.name} measured, {corner_names[0]} rise {typical.get('rise_ps', math.nan):.0f} ps, "
                      f"asleep {typical.get('asleep_pa', math.nan):.1f} pA, "

@@ -17,6 +17,11 @@ FIGURES = (
     ("asleep_pa", "NULL asleep (pA)", "{:.2f}"),
     ("awake_pa", "NULL awake (pA)", "{:.2f}"),
     ("wake_peak", "wake peak (VDD)", "{:.3f}"),
+    ("entry_peak", "entry peak (VDD)", "{:.3f}"),
+    ("chain_peak", "chain peak (VDD)", "{:.3f}"),
+    ("chain_flips", "receiver flips", "{:.0f}"),
+    ("max_capacitance_pf", "X max_capacitance (pF)", "{:.4f}"),
+    ("delay_ps", "SLEEP fall to sd fall (ps)", "{:.1f}"),
 )
 SHORT = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow"}
 
@@ -62,7 +67,8 @@ def rows(records: dict) -> list[dict]:
     out = []
     for name, record in records.items():
         row = {"point": name, "header": record.get("label", ""), "drawn": "yes" if record.get("drawn") else "no",
-               "drc": record.get("drc", ""), "lvs": record.get("lvs", ""), "area_um2": record.get("area_um2")}
+               "drc": record.get("drc", ""), "lvs": record.get("lvs", ""), "area_um2": record.get("area_um2"),
+               "devices": record.get("devices")}
         for corner, short in SHORT.items():
             for key, _, _ in FIGURES:
                 row[f"{key}_{short}"] = value(record, corner, key)
@@ -96,24 +102,27 @@ def read_csv(path: Path) -> list[dict]:
     return table
 
 
-def markdown(table: list[dict], picked: choice.Choice) -> str:
+def markdown(table: list[dict], picked: choice.Choice, title: str) -> str:
     def cell(item, pattern="{:.2f}"):
         return "" if item is None else pattern.format(item)
 
-    lines = [f"<!-- written by {COMMAND} -->", "",
-             "| Point | Header | Area (um2) | Corner | Rise (ps) | Fall (ps) | SLEEP to X fall, rise (ps) "
-             "| Energy (fJ) | SLEEP part (fJ) | Asleep (pA) | Awake (pA) | Wake peak (VDD) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = [f"<!-- written by {COMMAND} -->", "", f"{title}", "",
+             "| Point | Design | Devices | Area (um2) | Corner | Rise (ps) | Fall (ps) | SLEEP to X fall, rise (ps) "
+             "| Energy (fJ) | SLEEP part (fJ) | Asleep (pA) | Awake (pA) | Wake peak (VDD) | Entry peak (VDD) "
+             "| Chain peak (VDD) | Flips | X max_capacitance (pF) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in table:
         for short in SHORT.values():
             name = f"`{row['point']}`" + ("" if row["drawn"] == "yes" else " (schematic)")
             lines.append(" | ".join([
-                "", name, row["header"], cell(row["area_um2"]), short,
+                "", name, row["header"], cell(row["devices"], "{:d}"), cell(row["area_um2"]), short,
                 cell(row[f"rise_ps_{short}"], "{:.0f}"), cell(row[f"fall_ps_{short}"], "{:.0f}"),
                 f"{cell(row[f'sleep_ps_{short}'], '{:.0f}')}, {cell(row[f'wake_ps_{short}'], '{:.0f}')}",
                 cell(row[f"total_fj_{short}"]), cell(row[f"sleep_fj_{short}"]),
                 cell(row[f"asleep_pa_{short}"]), cell(row[f"awake_pa_{short}"]),
-                cell(row[f"wake_peak_{short}"], "{:.3f}"), ""]).strip())
+                cell(row[f"wake_peak_{short}"], "{:.3f}"), cell(row[f"entry_peak_{short}"], "{:.3f}"),
+                cell(row[f"chain_peak_{short}"], "{:.3f}"), cell(row[f"chain_flips_{short}"], "{:.0f}"),
+                cell(row[f"max_capacitance_pf_{short}"], "{:.4f}"), ""]).strip())
     lines += ["", f"Chosen: `{picked.chosen}`. Least standby: `{picked.least_standby}`."]
     for name, reason in picked.left_out.items():
         lines.append(f"- `{name}` takes no part: {reason}.")
@@ -133,7 +142,7 @@ def svg(figure, path: Path) -> None:
     path.write_text(f"{head}\n<!-- written by {COMMAND} -->\n{rest}")
 
 
-def plots(table: list[dict], folder: Path) -> None:
+def plots(table: list[dict], folder: Path, prefix: str, title: str) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -141,15 +150,16 @@ def plots(table: list[dict], folder: Path) -> None:
     drawn = [row for row in table if row["drawn"] == "yes" and row["rise_ps_typ"] is not None]
     figure, axes = plt.subplots(figsize=(5, 3.6))
     for row in drawn:
-        over = any((row[f"wake_peak_{short}"] or 0) > choice.WAKE_LIMIT for short in SHORT.values())
+        over = any((row[f"{key}_{short}"] or 0) > choice.WAKE_LIMIT for short in SHORT.values()
+                   for key in ("wake_peak", "entry_peak", "chain_peak"))
         axes.plot(row["rise_ps_typ"], row["asleep_pa_slow"], "x" if over else "o", color="k")
         axes.annotate(row["point"], (row["rise_ps_typ"], row["asleep_pa_slow"]), fontsize=7,
                       xytext=(3, 3), textcoords="offset points")
     axes.set_xlabel("A to X rise, typical (ps)")
     axes.set_ylabel("VDD current asleep in NULL, slow (pA)")
-    axes.set_title("Header sweep: x marks a wake peak over 0.3 VDD", fontsize=9)
+    axes.set_title(f"{title}: x marks a wake, entry or chain peak over 0.3 VDD", fontsize=9)
     figure.tight_layout()
-    svg(figure, folder / "header_leakage_delay.svg")
+    svg(figure, folder / f"{prefix}_leakage_delay.svg")
     plt.close(figure)
 
     figure, axes = plt.subplots(figsize=(5, 3.6))
@@ -162,7 +172,7 @@ def plots(table: list[dict], folder: Path) -> None:
     axes.set_ylabel("wake peak (VDD)")
     axes.legend(fontsize=7)
     figure.tight_layout()
-    svg(figure, folder / "header_wake.svg")
+    svg(figure, folder / f"{prefix}_wake.svg")
     plt.close(figure)
 
 
@@ -179,10 +189,18 @@ def keeper_text(kept: dict, lone: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write(records: dict, picked: choice.Choice, folder: Path, seconds: float, kept: dict, lone: dict) -> None:
+def write(records: dict, header: choice.Choice, stage: dict, final: choice.Choice, pair: dict, folder: Path,
+          seconds: float, kept: dict, lone: dict) -> None:
     folder.mkdir(parents=True, exist_ok=True)
-    table = rows(records)
-    (folder / "header.csv").write_text(csv_text(table, seconds))
-    (folder / "header.md").write_text(markdown(table, picked))
+    header_table = rows({**records, **pair})
+    (folder / "header.csv").write_text(csv_text(header_table, seconds))
+    (folder / "header.md").write_text(markdown(header_table, header, "Header points, with th22m_1 at the chosen "
+                                                                     "points of both rounds."))
+    plots(header_table, folder, "header", "Header sweep")
+    stage_table = rows({**{name: records[name] for name in (header.chosen,)}, **stage})
+    (folder / "stage.csv").write_text(csv_text(stage_table, seconds))
+    (folder / "stage.md").write_text(markdown(stage_table, final, f"Output-stage points at the chosen header "
+                                                                 f"`{header.chosen}`; the choice is over every "
+                                                                 "sg13_lv_pmos point of both rounds."))
+    plots(stage_table, folder, "stage", "Output-stage sweep")
     (folder / "keeper.csv").write_text(keeper_text(kept, lone))
-    plots(table, folder)
