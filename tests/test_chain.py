@@ -360,9 +360,10 @@ def test_figures_are_the_worst_peak_and_the_flip_count():
 def test_typical_chain_at_zero_skew(tmp_path):
     """Hand check: the cells from their CDL at typ_1p20V_25C, SLEEP falling at every gate at once.
 
-    The schematics gave peaks over VDD of A1 0.2374, A2 0.0986 and A3 0.0827, the same in chain
-    B, and 0.0063 VDD at most on any receiver, from the request edge in the preamble. The extracted
-    cells gave 0.1712, 0.0707 and 0.0558 at the same point. Gate 3 drives two th22_1 inputs, so
+    The schematics gave peaks over VDD of A1 0.2912, A2 0.1179 and A3 0.1063, the same in chain
+    B to 0.0004, and 0.0063 VDD at most on any receiver, from the request edge in the preamble. The
+    cells drawn with the 0.80 um header gave 0.2374, 0.0986 and 0.0827 on their schematics and
+    0.1712, 0.0707 and 0.0558 extracted at the same point. Gate 3 drives two th22_1 inputs, so
     its glitch is the smallest.
     """
     cells = tmp_path / "cells.spice"
@@ -372,8 +373,8 @@ def test_typical_chain_at_zero_skew(tmp_path):
     plan = chain.timing(0.149228)
     plan = chain.Plan((0.0,), plan.edge_ns, plan.ramp_ns, plan.stop_ns)
     peaks, highs, _ = chain.simulate(bench, plan)
-    assert peaks[0.0]["A1"] == pytest.approx(0.2374, abs=0.01)
-    assert peaks[0.0]["A2"] == pytest.approx(0.0986, abs=0.01)
-    assert peaks[0.0]["A3"] == pytest.approx(0.0827, abs=0.01)
+    assert peaks[0.0]["A1"] == pytest.approx(0.2912, abs=0.01)
+    assert peaks[0.0]["A2"] == pytest.approx(0.1179, abs=0.01)
+    assert peaks[0.0]["A3"] == pytest.approx(0.1063, abs=0.01)
     assert peaks[0.0]["B1"] == pytest.approx(peaks[0.0]["A1"], abs=0.002)
     assert max(highs[0.0].values()) < 0.02

@@ -396,19 +396,19 @@ def test_max_capacitance_is_the_grid_end_when_never_reached_and_fails_past_the_f
 
 def test_max_capacitance_of_th23m_1_against_a_linear_read_of_the_slow_grid():
     """The committed slow Liberty of th23m_1. Over every arc and input slew, X's slowest transition is
-    1.3603 ns at 0.0234 pF and 2.9668 ns at 0.0648 pF, both on the SLEEP arc at 2.5074 ns input slew.
-    The limit of 2.5074 ns falls between them, at 0.0234 + (2.5074 - 1.3603) / (2.9668 - 1.3603)
-    x (0.0648 - 0.0234) = 0.0234 + 0.71404 x 0.0414 = 0.05296 pF. The static cells never reach the
+    1.3591 ns at 0.0234 pF and 2.9615 ns at 0.0648 pF, both on the SLEEP arc at 2.5074 ns input slew.
+    The limit of 2.5074 ns falls between them, at 0.0234 + (2.5074 - 1.3591) / (2.9615 - 1.3591)
+    x (0.0648 - 0.0234) = 0.0234 + 0.71661 x 0.0414 = 0.05307 pF. The static cells never reach the
     limit on the grid (1.896 ns for th22_1 and 1.919 ns for th23_1 at 0.3 pF), so they keep 0.3 pF."""
     lib = liberty.read(ROOT / "views" / "lib" / "central_slow_1p08V_125C.lib")
     output = lib.get_group("cell", "th23m_1").get_group("pin", "X")
     curves = [timing.get_group(name).get_array("values").max(axis=0)
               for timing in output.get_groups("timing") for name in ("rise_transition", "fall_transition")]
     slowest = np.max(curves, axis=0)
-    assert slowest[1] == pytest.approx(1.3603, abs=1e-4)
-    assert slowest[2] == pytest.approx(2.9668, abs=1e-4)
-    read = 0.0234 + (2.5074 - 1.3603) / (2.9668 - 1.3603) * (0.0648 - 0.0234)
-    assert read == pytest.approx(0.05296, abs=1e-5)
+    assert slowest[1] == pytest.approx(1.3591, abs=1e-4)
+    assert slowest[2] == pytest.approx(2.9615, abs=1e-4)
+    read = 0.0234 + (2.5074 - 1.3591) / (2.9615 - 1.3591) * (0.0648 - 0.0234)
+    assert read == pytest.approx(0.05307, abs=1e-5)
     assert float(output.get("max_capacitance")) == pytest.approx(read, abs=1e-5)
     for cell in ("th22_1", "th23_1"):
         assert float(lib.get_group("cell", cell).get_group("pin", "X").get("max_capacitance")) == 0.3

@@ -276,7 +276,7 @@ WOT = {"n": -1e-8, "p": 1.5e-8}
 DWQ = {"n": -1e-8, "p": 1.5e-8}
 CFRW = {"n": 2e-16, "p": 1e-16}
 LVARO, LVARL = {"n": 0.0, "p": 9.695e-8}, {"n": 0.0, "p": -0.03438}
-WIRING_FF = 1.3213   # the seven Cw on SLEEP in build/extracted/th23m_1.spice
+WIRING_FF = 1.1043   # the six Cw on SLEEP in build/extracted/th23m_1.spice
 
 
 def gate_capacitance(device: cdl.Device) -> float:
@@ -293,7 +293,7 @@ def gate_capacitance(device: cdl.Device) -> float:
 def test_sleep_charge_against_its_capacitance(tmp_path):
     """SLEEP of th23m_1 at the typical corner, on the schematic with pre_layout=0 and the extracted wiring.
 
-    The gate capacitance of the four devices on SLEEP (MP6 0.8 um, MP8 0.32 um, MN5 0.3 um, MN7 0.74 um,
+    The gate capacitance of the four devices on SLEEP (MP6 0.5 um, MP8 0.32 um, MN5 0.3 um, MN7 0.74 um,
     all 0.13 um long) is taken from the PSP cards sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp in
     $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib, with the mos_tt factors of
     1.0 in cornerMOSlv.lib. The oxide is toxo (and toxovo) = 2.2404 nm for the NMOS and 1.9704 nm for
@@ -306,21 +306,21 @@ def test_sleep_charge_against_its_capacitance(tmp_path):
     | Part | fF |
     |---|---|
     | NMOS channel, overlap, fringe | 0.612, 0.667, 0.408 |
-    | PMOS channel, overlap, fringe | 0.475, 0.627, 0.230 |
-    | Gates | 3.019 |
-    | Wiring (sum of the Cw on SLEEP, grounded here) | 1.321 |
-    | C | 4.340 |
+    | PMOS channel, overlap, fringe | 0.344, 0.454, 0.170 |
+    | Gates | 2.656 |
+    | Wiring (sum of the Cw on SLEEP, grounded here) | 1.104 |
+    | C | 3.760 |
 
-    C x VDD is 5.21 fC and C x VDD^2 is 6.25 fJ. The run drew 4.51 fC (5.41 fJ), a ratio of 0.87.
+    C x VDD is 4.51 fC and C x VDD^2 is 5.41 fJ. The run drew 4.08 fC (4.90 fJ), a ratio of 0.90.
     The band 0.7 to 1.4 fails at half or twice the charge. With the drawn 0.13 um as channel
-    length the gates would count 5.93 fF and the ratio would be 0.52.
+    length the gates would count 5.62 fF and the ratio would be 0.51.
     """
     cell = "th23m_1"
     subckt = cdl.read(ROOT / "cells" / cell / f"{cell}.cdl", cell)
     on_sleep = [device for device in subckt.devices if device.gate == "SLEEP"]
     assert sorted(device.name for device in on_sleep) == ["MN5", "MN7", "MP6", "MP8"]
     capacitance = WIRING_FF * 1e-15 + sum(gate_capacitance(device) for device in on_sleep)
-    assert capacitance * 1e15 == pytest.approx(4.340, abs=0.001)
+    assert capacitance * 1e15 == pytest.approx(3.760, abs=0.001)
 
     th = function(cell)
     where = setting.standalone(TYPICAL, schematic(tmp_path, cell, WIRING_FF), tmp_path / "run")
@@ -339,9 +339,9 @@ JUNCTIONS = {   # cjorbot (fF/um2), cjorsti and cjorgat (fF/um), vbirbot (V), pb
 }
 # diffusions on xb in build/extracted/th23m_1.spice: kind, area (um2), perimeter (um), gate width (um)
 XB_DIFFUSIONS = [("n", 0.1053, 0.93, 0.54), ("n", 0.1053, 0.93, 0.54), ("n", 0.1035, 1.29, 0.30),
-                 ("p", 0.276, 2.29, 0.80)]
-XB_WIRING_FF = 1.4768      # the eleven Cw on xb in the same netlist
-XB_SLEEP_FF = 0.33573      # Cw30, counted twice because SLEEP falls while xb rises
+                 ("p", 0.1725, 1.69, 0.50)]
+XB_WIRING_FF = 1.70987     # the ten Cw on xb in the same netlist
+XB_SLEEP_FF = 0.27833      # Cw30, counted twice because SLEEP falls while xb rises
 
 
 def junction_capacitance(kind: str, area: float, perimeter: float, width: float, volts: float) -> float:
@@ -360,15 +360,16 @@ def test_sleep_internal_power_against_the_charge_of_xb():
 
     | Part | fF |
     |---|---|
-    | wiring on xb, SLEEP to xb counted twice | 1.477 + 0.336 |
+    | wiring on xb, SLEEP to xb counted twice | 1.710 + 0.278 |
     | gates of MP7 and MN6, as in the SLEEP charge check | 0.375 + 1.197 |
-    | junctions of MN0, MN2, MN5 and MP6 on xb, 0 to 1.2 V | 0.583 |
-    | C | 3.968 |
+    | junctions of MN0, MN2, MN5 and MP6 on xb, 0 to 1.2 V | 0.495 |
+    | C | 4.055 |
 
-    C x VDD^2 is 5.71 fJ. The Liberty gives -0.05 fJ on the rise and 8.01 fJ on the fall, 7.95 fJ in all,
-    a ratio of 1.39. In a run of the same edge with the header's drain and the output stage's source
-    split out, the header carried 4.81 fC into xb against C x VDD = 4.76 fC, the output stage 0.60 fC
-    (recharging nv and the wake glitch) and other paths 1.28 fC. The band 0.9 to 2.0 fails at half or
+    C x VDD^2 is 5.84 fJ. The Liberty gives 0.50 fJ on the rise and 7.76 fJ on the fall, 8.25 fJ in all,
+    a ratio of 1.41. In a run of the same edge on the cell drawn with the 0.80 um header, with the
+    header's drain and the output stage's source split out, the header carried 4.81 fC into xb against
+    C x VDD = 4.76 fC, the output stage 0.60 fC (recharging nv and the wake glitch) and other paths
+    1.28 fC; that run was not repeated on the 0.50 um header. The band 0.9 to 2.0 fails at half or
     twice the Liberty figure, and at the 1.0 fJ that an ideal SLEEP source integrates to.
     """
     cell = "th23m_1"
@@ -379,7 +380,7 @@ def test_sleep_internal_power_against_the_charge_of_xb():
     gates = sum(gate_capacitance(device) for device in on_xb) * 1e15
     junctions = sum(junction_capacitance(*diffusion, vdd) for diffusion in XB_DIFFUSIONS)
     capacitance = XB_WIRING_FF + XB_SLEEP_FF + gates + junctions
-    assert capacitance == pytest.approx(3.968, abs=0.002)
+    assert capacitance == pytest.approx(4.055, abs=0.002)
 
     lib = liberty.read(ROOT / "views" / "lib" / "central_typ_1p20V_25C.lib")
     sleep = lib.get_group("cell", cell).get_group("pin", "SLEEP")

@@ -40,11 +40,11 @@ def test_kit_minimums_of_a_wrong_kit_fail(tmp_path):
 
 def test_only_the_header_changes():
     base = devices(points.cdl_from_text(committed(), "th23m_1", "committed"))
-    point = written(Point("th23m_1", "width", 0.5))
+    point = written(Point("th23m_1", "width", 0.8))
     changed = devices(point)
-    assert point.name == "th23m_1_w0p50"
-    assert changed.pop("MP6").w_um == pytest.approx(0.5)
-    assert base.pop("MP6").w_um == pytest.approx(0.8)
+    assert point.name == "th23m_1_w0p80"
+    assert changed.pop("MP6").w_um == pytest.approx(0.8)
+    assert base.pop("MP6").w_um == pytest.approx(0.5)
     assert changed == base
 
 
@@ -89,8 +89,8 @@ def test_the_thick_header_is_two_hv_fingers_in_the_band():
 
 
 def test_a_cell_with_two_headers_is_refused():
-    text = committed().replace("MP6 xb SLEEP ns VDD sg13_lv_pmos w=0.80u l=0.13u",
-                               "MP6 xb SLEEP ns VDD sg13_lv_pmos w=0.80u l=0.13u\n"
+    text = committed().replace("MP6 xb SLEEP ns VDD sg13_lv_pmos w=0.50u l=0.13u",
+                               "MP6 xb SLEEP ns VDD sg13_lv_pmos w=0.50u l=0.13u\n"
                                "MP9 xb SLEEP ns VDD sg13_lv_pmos w=0.80u l=0.13u")
     with pytest.raises(PointError, match="found MP6, MP9"):
         points.schematic(text, Point("th23m_1", "width", 0.5), "SLEEP", "X", "case", MINIMUMS, WIDEST)
@@ -163,8 +163,8 @@ def test_a_late_point_without_its_delay_element_is_refused():
         points.delay_element(points.cdl_from_text(committed(), "th23m_1", "case"), "SLEEP", "X")
 
 
-@pytest.mark.parametrize("cell", ["th22m_1", "th23m_1"])
-@pytest.mark.parametrize("knob, value", [("width", 0.5), ("stack", 2), ("oxide", 0.4)])
+@pytest.mark.parametrize("cell", ["th23m_1"])
+@pytest.mark.parametrize("knob, value", [("width", 0.8), ("stack", 2), ("oxide", 0.4)])
 def test_late_plans_place_every_device(tmp_path, cell, knob, value):
     point = Point(cell, knob, value, 0.8, True)
     (tmp_path / f"{point.name}.cdl").write_text(points.schematic(committed(cell), point, "SLEEP", "X", "case",
@@ -178,6 +178,14 @@ def test_late_plans_place_every_device(tmp_path, cell, knob, value):
     assert "metal2 = true" in plan
     (tmp_path / f"{point.name}.plan.toml").write_text(plan)
     assert plans.load(tmp_path / f"{point.name}.plan.toml").cell == point.name
+
+
+def test_the_redrawn_th22m_1_plan_has_no_output_stage_at_its_left_end():
+    base = points.cdl_from_text(committed("th22m_1"), "th22m_1", "case")
+    text = (ROOT / "cells" / "th22m_1" / "th22m_1.plan.toml").read_text()
+    with pytest.raises(PointError, match="does not start with the output stage"):
+        points.late_plan(text, Point("th22m_1", None, None, 0.8, True), points.output_stage(base, "SLEEP", "X"),
+                         points.late_names(base), "SLEEP", "X")
 
 
 def test_a_plan_that_does_not_start_with_the_output_stage_is_refused():

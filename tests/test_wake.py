@@ -318,8 +318,9 @@ def test_spef_without_own_drivers_fails():
 def test_hand_check_th22m_1_slow(tmp_path):
     """th22m_1 from its CDL, slow corner, 0.3294 ns slew, 2.197 fF on X.
 
-    The schematic gave 0.1153 VDD with A high and 0.0889 VDD with B high, against 0.0980 and
-    0.0831 VDD for the extracted cell in the bench, and 1.5e-7 VDD asleep. The bounds hold each
+    The schematic gave 0.1526 VDD with A high and 0.1149 VDD with B high, and 1.5e-7 VDD asleep. The
+    extracted cell in the bench gave 0.1712 and 0.1482 VDD in the same states and slew.
+    The cell drawn with the 0.80 um header gave 0.1153 and 0.0889 VDD on its schematic. The bounds hold each
     within 0.015 VDD and keep the order of the two states.
     """
     th22m = function("th22m_1")
@@ -328,8 +329,8 @@ def test_hand_check_th22m_1_slow(tmp_path):
     bench = setting.standalone(corners.CORNERS["slow_1p08V_125C"], cells, tmp_path)
     runs = [wake.Point((1, 0), 0.3294), wake.Point((0, 1), 0.3294)]
     table = wake.run_load(tmp_path / "run", th22m, bench, 0.00219672, runs)
-    assert table[runs[0]].peak == pytest.approx(0.1153, abs=0.015)
-    assert table[runs[1]].peak == pytest.approx(0.0889, abs=0.015)
+    assert table[runs[0]].peak == pytest.approx(0.1526, abs=0.015)
+    assert table[runs[1]].peak == pytest.approx(0.1149, abs=0.015)
     assert table[runs[0]].peak > table[runs[1]].peak
     assert table[runs[0]].before < 0.01
 

@@ -17,8 +17,10 @@ MP2 ns C p1 VDD sg13_lv_pmos w=0.80u l=0.13u
 MP3 p2 A p1 VDD sg13_lv_pmos w=0.80u l=0.13u
 MP4 ns B p2 VDD sg13_lv_pmos w=0.80u l=0.13u
 MP5 ns X VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-* sleep header
-MP6 xb SLEEP ns VDD sg13_lv_pmos w=0.80u l=0.13u
+* sleep header, 0.50 um: the least energy-delay product of the header and output-stage sweep
+* (study "Static NCL against sleep-gated MTNCL on SG13G2", section "Output-stage sweep").
+* Narrower headers lift the wake glitch of a chain of these gates past 0.3 VDD.
+MP6 xb SLEEP ns VDD sg13_lv_pmos w=0.50u l=0.13u
 * go-to-DATA (pull-down): AB + C(A + B)
 MN0 xb A n1 VSS sg13_lv_nmos w=0.54u l=0.13u
 MN1 n1 B VSS VSS sg13_lv_nmos w=0.54u l=0.13u

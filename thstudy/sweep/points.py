@@ -17,6 +17,9 @@ LONG = "~"          # plan slot under a gate that spans two gate columns
 LEAST_CONTACTED_PMOS_UM = 0.32    # narrowest PMOS whose diffusion takes a contact on the row grid
 LATE_NMOS_UM = 0.30               # narrowest contacted NMOS, as the committed sleep devices
 LATE_LENGTH_UM = 0.13
+# The thick-oxide study point keeps the width it was first drawn at, two 0.40 um fingers, because
+# the redrawn cells' 0.50 um header would split into fingers under the least hv width.
+THICK_WIDTH_UM = 0.80
 
 
 class PointError(Exception):
@@ -149,7 +152,7 @@ def check(point: Point, device: cdl.Device, minimums: dict, widest: float) -> No
             raise PointError(f"{point.base}: {point.knob} '{point.value}' is not on the {GRID_UM} um grid")
     model = THICK if point.knob == "oxide" else device.model
     least_w, least_l = minimums[model]
-    width = point.value if point.knob == "width" else device.w_um
+    width = point.value if point.knob == "width" else THICK_WIDTH_UM if point.knob == "oxide" else device.w_um
     length = point.value if point.knob in ("length", "oxide") else device.l_um
     if width < least_w - 1e-9:
         raise PointError(f"{point.name}: width {width:.3f} um is under the least {least_w:.3f} um of {model}")
@@ -174,8 +177,8 @@ def replacement(point: Point, device: cdl.Device, widest: float) -> list[cdl.Dev
     if point.knob == "length":
         return [cdl.Device(device.name, **dict(same, l_um=point.value))]
     if point.knob == "oxide":
-        count = fingers(device.w_um, thick_band_um())
-        thick = dict(same, model=THICK, l_um=point.value, w_um=device.w_um / count)
+        count = fingers(THICK_WIDTH_UM, thick_band_um())
+        thick = dict(same, model=THICK, l_um=point.value, w_um=THICK_WIDTH_UM / count)
         if count == 1:
             return [cdl.Device(device.name, **thick)]
         return [cdl.Device(f"{device.name}{chr(ord('A') + k)}", **thick) for k in range(count)]

@@ -9,9 +9,9 @@ module th22m_1 (X, A, B, SLEEP);
   th22m_1_logic gate (X, A, B, SLEEP);
 
   specify
-    (A +=> X) = (0.701, 0.166);
-    (B +=> X) = (0.702, 0.176);
-    (SLEEP -=> X) = (0.626, 0.105);
+    (A +=> X) = (0.695, 0.187);
+    (B +=> X) = (0.695, 0.197);
+    (SLEEP -=> X) = (0.613, 0.105);
   endspecify
 endmodule
 `endcelldefine

@@ -9,10 +9,10 @@ module th23m_1 (X, A, B, C, SLEEP);
   th23m_1_logic gate (X, A, B, C, SLEEP);
 
   specify
-    (A +=> X) = (0.721, 0.289);
-    (B +=> X) = (0.724, 0.279);
-    (C +=> X) = (0.725, 0.251);
-    (SLEEP -=> X) = (0.630, 0.105);
+    (A +=> X) = (0.698, 0.308);
+    (B +=> X) = (0.701, 0.298);
+    (C +=> X) = (0.702, 0.269);
+    (SLEEP -=> X) = (0.616, 0.105);
   endspecify
 endmodule
 `endcelldefine
