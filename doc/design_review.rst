@@ -3,7 +3,7 @@ Design review table
 
 This table has one row for each finding of the design review of the plan and one for each case found since. Every row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or states plainly that its part is not built yet. The findings are those of *Design review of the architecture*, and the parts are named as in *Threshold-gate study for SG13G2: architecture*.
 
-A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F7 are cases found while the central cells were drawn, F8 to F11 cases found while they were characterised, F12 to F14 cases found with the central block and the sequence bench, F15 to F17 cases found with the leakage, energy and wake benches, F18 and F19 cases found while the views were repaired, and F20 onwards cases found with the header sweep. T1 to T5 are the findings of the third review.
+A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F7 are cases found while the central cells were drawn, F8 to F11 cases found while they were characterised, F12 to F14 cases found with the central block and the sequence bench, F15 to F17 cases found with the leakage, energy and wake benches, F18 and F19 cases found while the views were repaired, F20 to F26 cases found with the header sweep, and F27 onwards cases found with the output-stage sweep and the redrawn sleep-gated cells. T1 to T5 are the findings of the third review, and U3 is one of the fourth.
 
 Findings
 --------
@@ -161,12 +161,12 @@ Findings
      - With a late-woken output stage, X is the NOR of ``xb``, SLEEP and a delayed SLEEP, so two nets other than ports gate devices on X and the storage-node search of the sequence bench exits non-zero.
      - high
      - The storage node must also be the drain or source of a device gated by a data input.
-     - not built yet; its row stands in signoff/pending (header and output pull-up width sweep)
+     - unit tests ``tests/test_sequence.py`` on the hand-written late-woken netlist ``tests/cases/sequence/th23m_late.spice`` (``xb`` is found where the old rule saw ``xb`` and ``sd``, and a net reached only through SLEEP-gated devices is not taken); the sequence benches of ``signoff run signoff/central.toml`` pass on the redrawn cells. The output-stage sweep did not choose a late-woken stage, so no sequence bench runs on a drawn late-woken cell
    * - T5
      - The energy-delay product is continuous, so the leakage tie-break of the sweep's choosing rule never fires, and a longer or stacked header always costs delay.
      - medium
      - The study gives the sleep-gated topology at the least-product point and at the least-standby point that meets the wake limit, each with its delay, energy and leakage.
-     - the header sweep's choice in ``docs/study.md``, where both points are ``th23m_1_w0p50``, because the two points that sleep lower (two headers in series and a 0.50 um length) fail the wake limit; unit tests ``tests/test_sweep.py::test_least_product_is_chosen_in_either_order``, ``test_products_within_one_percent_go_to_the_least_leakage`` and ``test_wake_peak_at_the_limit``. The output-stage half of the sweep is not built yet and its row stands in signoff/pending
+     - the header and output-stage choices in ``docs/study.md``, where both points are ``th23m_1_w0p50`` in both rounds, because every point that sleeps lower fails the wake or chain limit or, woken late, sleeps higher; unit tests ``tests/test_sweep.py::test_least_product_is_chosen_in_either_order``, ``test_products_within_one_percent_go_to_the_least_leakage``, ``test_wake_peak_at_the_limit``, ``test_entry_peak_at_the_limit`` and ``test_chain_peak_and_receiver_flips_leave_a_point_out``
    * - F1
      - With the PMOS diffusion grown down from 3.16 um, the 1.12 um output PMOS lay 0.29 um inside NWell and its gate 0.28 um inside pSD. Found by ``drc`` (NW.c, pSD.i).
      - medium
@@ -297,6 +297,46 @@ Findings
      - medium
      - None yet. The sweep's LEFs are read only by its ``drc`` and ``lvs`` run, and no cell of the library has a thick device.
      - not built yet; its row ``thstudy:views:thick_antenna`` stands in signoff/pending
+   * - U3
+     - The chosen 0.50 um header was the narrowest width the header sweep drew, and the product and the sleeping current still fell toward narrower headers, so an untried point could beat the rule.
+     - high
+     - 0.32 and 0.40 um headers were drawn, checked and measured, and the rule applied again over every point. Both have lower products (54.80 and 53.69 fJ ns against 57.02) but fail the chain (0.344 to 0.354 and 0.305 VDD), so 0.50 um is the narrowest header the chain allows and stands.
+     - ``docs/sweep/header.md`` of ``make sweep`` on d4666b4; ``drc`` and ``lvs`` of ``th23m_1_w0p32`` and ``th23m_1_w0p40`` in that run
+   * - F27
+     - Three headers that meet the wake limit alone fail the chain with the point as first gate: 0.40 um (0.305 VDD), 0.32 um (0.344 and 0.354 VDD) and the 0.25 um length (0.306 VDD). The header sweep's rule held only the wake peak, so it would have let the narrow headers take part.
+     - high
+     - Rule 1 of the choice also holds the entry peak and the chain's worst peak to 0.3 VDD at both corners and allows no receiver flip. The rule was changed from the work item's statement after seven exploratory points had been read and before the full run. It leaves out ``th23m_1_l0p25``, which took part in the first header sweep, and does not move the choice.
+     - ``make sweep`` on d4666b4; unit tests ``tests/test_sweep.py::test_entry_peak_at_the_limit`` (0.299 and 0.301 VDD at each corner) and ``test_chain_peak_and_receiver_flips_leave_a_point_out``
+   * - F28
+     - The sweep's chain puts the point first and the committed cells after it. With the redrawn cells in every place, the first gate peaks at 0.297 VDD at the typical corner against 0.272 VDD in the sweep, 0.003 VDD under the limit.
+     - medium
+     - None to the design: the limit is met. The study states the margin, and a later sleep-gated function that copies this design is the first gate of a chain of its own (U5).
+     - ``spec:wake_chain_peak`` of ``signoff run signoff/central.toml`` at both corners (0.2972 and 0.2825 VDD)
+   * - F29
+     - Every late-woken thin-oxide point meets every limit with a wide margin but costs 26 to 32% more energy per cycle, eight transistors and 31% more area, and sleeps at 423 to 565 pA at the slow corner against 316 pA, so none comes within 10% of the chosen product.
+     - medium
+     - None: the committed output stage stays, and the study gives the figures and why. The delay element's wake-edge devices are stacks of two at the least contacted widths, as the CDL that the sweep writes says.
+     - ``docs/sweep/stage.md`` of ``make sweep`` on d4666b4; hand check ``tests/test_delay.py::test_delay_element_against_its_charge_over_its_drive`` at both corners (1.30 and 1.13 times C x VDD / I); ``tests/test_sweep.py::test_a_late_point_without_its_delay_element_is_refused``
+   * - F30
+     - The thick-oxide header woken late still fails the wake limit (0.58 to 0.88 VDD), because the delay element wakes the stage 200 to 330 ps after SLEEP falls while the thick header recovers ``xb`` in 780 to 1410 ps. Its sleeping current at the slow corner rises from 142 to 280 pA with the delay element and a 0.50 um pull-up.
+     - medium
+     - None: the point is a study row beyond the brief and the choice refuses it. A delay about four times longer was not drawn.
+     - ``docs/sweep/stage.md``; unit test ``tests/test_sweep.py::test_a_thick_oxide_header_is_refused``
+   * - F31
+     - The derived plan of ``th23m_1_st2_o0p50_late`` did not close with the committed spare columns (``SLEEP`` and ``sn`` clashed after 100 passes).
+     - medium
+     - A derived plan that does not close is tried again with a fixed list of spare columns and negotiations before a search; the point closed with no spares and three negotiations. Late-woken and thick-oxide points are never searched, because the search knows neither.
+     - ``drc`` and ``lvs`` of ``th23m_1_st2_o0p50_late`` in ``make sweep`` on d4666b4
+   * - F32
+     - Written from the redrawn 0.50 um header, the thick-oxide study point would split into two 0.25 um fingers, under the kit's least ``sg13_hv_pmos`` width of 0.30 um.
+     - medium
+     - The thick point keeps the width it was first drawn at, two 0.40 um fingers, whatever the committed header.
+     - unit test ``tests/test_sweep.py::test_the_thick_header_is_two_hv_fingers_in_the_band``
+   * - F33
+     - The redrawn ``th22m_1`` plan puts its output stage in the middle of the row, so the sweep's late-woken plan, which replaces the output stage at the left end, cannot be derived from it.
+     - medium
+     - None needed now: no late-woken stage was chosen. The derivation refuses such a plan instead of drawing a wrong one.
+     - unit test ``tests/test_sweep.py::test_the_redrawn_th22m_1_plan_has_no_output_stage_at_its_left_end``
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -22,9 +22,9 @@ The project needs the machine's `signoff` command, the IHP SG13G2 PDK under `$PD
 | Cell | Function | Transistors | Width (sites) | Area (um2) | Metal2 jumpers (um2) |
 |---|---|---|---|---|---|
 | `th22_1` | static TH22 | 12 | 10 | 18.14 | none |
-| `th22m_1` | sleep-gated TH22 | 11 | 10 | 18.14 | none |
+| `th22m_1` | sleep-gated TH22 | 11 | 9 | 16.33 | none |
 | `th23_1` | static TH23 | 18 | 15 | 27.22 | 1.38 |
-| `th23m_1` | sleep-gated TH23 | 17 | 16 | 29.03 | none |
+| `th23m_1` | sleep-gated TH23 | 17 | 15 | 27.22 | none |
 
 The widths and areas are those that `make all` draws from the committed plans, and `signoff run signoff/central.toml` reports the same areas. Each Metal2 jumper is declared as OBS in the cell's LEF.
 
@@ -34,12 +34,12 @@ Each signal pin of the LEF carries the antenna areas that its net reaches in the
 |---|---|---|---|---|---|---|
 | `th22_1` | 0.6417 | 0.1742 | 0.3484 | 0.3484 | | |
 | `th23_1` | 0.6417 | 0.3484 | 0.3484 | 0.3484 | 0.3484 | |
-| `th22m_1` | 0.621 | 0.052 | 0.1742 | 0.1742 | | 0.2808 |
-| `th23m_1` | 0.621 | 0.052 | 0.3484 | 0.3484 | 0.1742 | 0.2808 |
+| `th22m_1` | 0.399 | 0.052 | 0.1742 | 0.1742 | | 0.2418 |
+| `th23m_1` | 0.621 | 0.052 | 0.3484 | 0.3484 | 0.1742 | 0.2418 |
 
 Every gate area equals the sum of W times L of the CDL devices on that pin (`tests/test_lef.py::test_drawn_gates_match_the_schematic`).
 
-A plan places a device longer than the row's 0.13 um gate over two gate columns, with `~` for its diffusion between them (`ns MP6 ~ MP6 xb`), up to 0.65 um. An `sg13_hv_pmos` is drawn in the thick-oxide band of the row template (`[thick_oxide]`, diffusion from y 2.37 to 2.77 um) under its own ThickGateOx box, and the plan check refuses a plan whose thin diffusion or gates come closer to that box than TGO.b and TGO.d allow. No committed cell has either yet; the header sweep draws both.
+A plan places a device longer than the row's 0.13 um gate over two gate columns, with `~` for its diffusion between them (`ns MP6 ~ MP6 xb`), up to 0.65 um. An `sg13_hv_pmos` is drawn in the thick-oxide band of the row template (`[thick_oxide]`, diffusion from y 2.37 to 2.77 um) under its own ThickGateOx box, and the plan check refuses a plan whose thin diffusion or gates come closer to that box than TGO.b and TGO.d allow. No committed cell has either yet; the sweep draws both.
 
 Each cell folder `cells/CELL/` holds the CDL, written apart from the layout, and the cell plan: the device order in the PMOS and NMOS rows, found by `thstudy search CELL` with the seed recorded in the plan. `make all` routes each plan again on Metal1 and poly (and on Metal2 jumpers where the plan allows them) and writes a flat GDS with one top cell.
 
@@ -55,7 +55,8 @@ The commands below run in the project's environment, after `make all` has made i
 | `make characterise-CELL` | characterises one cell at both corners into `build/characterise` |
 | `make characterise models` | characterises every cell and writes both Liberty files of each corner and the Verilog into `build/lib` and `build/verilog` |
 | `make views` | copies the built LEF, Liberty and Verilog into `views/`, which is committed |
-| `make sweep` | runs the header sweep of the sleep-gated cells and writes its table and plots into `docs/sweep/` (not part of CI) |
+| `make sweep` | runs the header and output-stage sweep of the sleep-gated cells and writes its tables and plots into `docs/sweep/` (not part of CI) |
+| `python3 -m thstudy.sweep --points NAME ...` | draws and measures named sweep points alone (`th23m_1_w0p50_o0p80_late`) and prints their figures |
 
 ## Layout
 
@@ -71,8 +72,8 @@ The commands below run in the project's environment, after `make all` has made i
 | `views/lef/`, `views/lib/`, `views/verilog/` | generated LEF, Liberty and Verilog, committed |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | the project's review table |
-| `docs/` | the study, with the figures of the pair benches, and the header sweep's table and plots in `docs/sweep/` |
-| `thstudy/sweep/` | the header sweep: point schematics and plans, measurement, choice and report |
+| `docs/` | the study, with the figures of the pair benches, and the sweep's tables and plots in `docs/sweep/` |
+| `thstudy/sweep/` | the header and output-stage sweep: point schematics and plans, measurement, choice and report |
 | `tests/` | unit tests, and planted faults under `tests/faults/` |
 
 ## Characterisation
@@ -92,7 +93,7 @@ Each arc is timed in the slowest side state that the cell allows:
 
 Where several side states qualify, each is run at the four corners of the grid and the slowest is swept in full. The same runs give the pin capacitance (charge over swing at 0.0966 ns and 0.001 pF, rise and fall averaged) and the switching energy (supply energy less the final state's leakage and, for a rising X, the load's CV2). Leakage is the power of every source in three states, from an operating point with `gmin` and `abstol` at 1e-18, because the defaults (1e-12) are of the order of a cell's leakage at 25 C. Gate leakage through inputs held high is a large share at 25 C, so it is counted, and `build/characterise` keeps the supply and input parts apart.
 
-The SLEEP pin of a sleep-gated cell carries its own `internal_power`, one group for each input state whose set function is false, in which X stays low while SLEEP moves. Each group holds the supply energy of a SLEEP rise and of a SLEEP fall at the five input slews, less leakage, so a power tool counts the cost of sleeping against the cell. It is mostly the charge of `xb`, which sleep discharges and the supply recharges on wake: 7.95 fJ for a rise and a fall of `th23m_1` in NULL at the typical corner, against 5.71 fJ for C x VDD^2 of `xb` alone (`tests/test_energy.py::test_sleep_internal_power_against_the_charge_of_xb`). The integral of the SLEEP source itself is near zero over a rise and a fall, because an ideal source gets back on the fall what it gave on the rise.
+The SLEEP pin of a sleep-gated cell carries its own `internal_power`, one group for each input state whose set function is false, in which X stays low while SLEEP moves. Each group holds the supply energy of a SLEEP rise and of a SLEEP fall at the five input slews, less leakage, so a power tool counts the cost of sleeping against the cell. It is mostly the charge of `xb`, which sleep discharges and the supply recharges on wake: 8.25 fJ for a rise and a fall of `th23m_1` in NULL at the typical corner, against 5.84 fJ for C x VDD^2 of `xb` alone (`tests/test_energy.py::test_sleep_internal_power_against_the_charge_of_xb`). The integral of the SLEEP source itself is near zero over a rise and a fall, because an ideal source gets back on the fall what it gave on the rise.
 
 Each output's `max_capacitance` is the load at which its slowest transition, over every arc and input slew, reaches the library's `max_transition` (2.5074 ns) at the slow corner, read linearly between the grid's loads. Both corners' files in `views/lib`, written by `make characterise models`, carry that value. A transition that stays under the limit across the grid leaves the grid's last load.
 
@@ -100,8 +101,8 @@ Each output's `max_capacitance` is the load at which its slowest transition, ove
 |---|---|---|
 | `th22_1` | 0.3 | 1.896 ns at 0.3 pF |
 | `th23_1` | 0.3 | 1.919 ns at 0.3 pF |
-| `th22m_1` | 0.05305 | SLEEP fall to X rise |
-| `th23m_1` | 0.05296 | SLEEP fall to X rise |
+| `th22m_1` | 0.05298 | SLEEP fall to X rise |
+| `th23m_1` | 0.05307 | SLEEP fall to X rise |
 
 Static cells carry a `statetable` with the stored output `IX` as internal node, and a state-holding UDP. Sleep-gated cells carry a plain function (`!SLEEP & (...)`) and a combinational UDP. Each cell carries a `cell_footprint`, its name without the drive (`th23m`). Each Verilog `specify` delay is the typical Liberty's entry at 0.0966 ns and 0.0234 pF.
 
@@ -113,14 +114,14 @@ Figures of the committed Liberty (`views/lib`), written by `make characterise mo
 |---|---|---|---|---|---|
 | `th22_1` | typ | 203.6 | 225.1 | 4.44 | 149.2 |
 | `th23_1` | typ | 296.6 | 305.4 | 4.06 | 186.8 |
-| `th22m_1` | typ | 701.5 | 165.9 | 2.39 | 123.3 asleep, 90.6 awake |
-| `th23m_1` | typ | 721.3 | 288.8 | 4.59 | 160.9 asleep, 133.1 awake |
+| `th22m_1` | typ | 695.1 | 186.9 | 2.46 | 109.6 asleep, 85.2 awake |
+| `th23m_1` | typ | 697.7 | 307.7 | 4.49 | 147.3 asleep, 127.7 awake |
 | `th22_1` | slow | 307.9 | 346.5 | 4.28 | 547.5 |
 | `th23_1` | slow | 463.4 | 479.4 | 3.88 | 555.8 |
-| `th22m_1` | slow | 1129.2 | 251.5 | 2.30 | 468.3 asleep, 233.3 awake |
-| `th23m_1` | slow | 1167.1 | 449.5 | 4.40 | 479.2 asleep, 277.6 awake |
+| `th22m_1` | slow | 1115.2 | 287.3 | 2.37 | 335.5 asleep, 231.8 awake |
+| `th23m_1` | slow | 1123.4 | 479.9 | 4.30 | 346.4 asleep, 276.1 awake |
 
-Asleep, the leakage includes the gate current drawn through SLEEP, which is held high. The slow rise of the sleep-gated cells is the price of their 0.32 um output pull-up, which the wake limit sets. `signoff run signoff/central.toml` re-simulates these tables in its `arcs` check.
+Asleep, the leakage includes the gate current drawn through SLEEP, which is held high. The slow rise of the sleep-gated cells is the price of their 0.32 um output pull-up, which the wake limit sets. The sweep found no wider or late-woken output stage that beats it (`docs/study.md`). `signoff run signoff/central.toml` re-simulates these tables in its `arcs` check.
 
 ## Sequence benches
 
@@ -135,7 +136,7 @@ Every subset of the inputs rises in every order and falls in every order, one in
 | `th22m_1` | 77 |
 | `th23m_1` | 847 |
 
-A hold cannot show a floating storage node on its own, because the node keeps its charge for the length of the run. In every step the bench therefore injects 10 fC into the storage node of its own copy of the netlist, from 2.5 ns to 3.7 ns after the edge (a 1 ns flat top with 0.1 ns ramps), pushing against the level the node should hold. The node is found by structure, as the one net other than a port on the gates of the devices whose drain or source is X (`xb` in every central cell), because a layout fault does not keep net names. A driven node moves by 0.1 VDD at most and recovers, and a floating one flips. The planted fault `tests/faults/th23_hold_null_removed.patch` removes the Hold-NULL device MP3 from `th23_1`, and the bench finds 17 mismatches at each corner, every one in a hold with C alone high.
+A hold cannot show a floating storage node on its own, because the node keeps its charge for the length of the run. In every step the bench therefore injects 10 fC into the storage node of its own copy of the netlist, from 2.5 ns to 3.7 ns after the edge (a 1 ns flat top with 0.1 ns ramps), pushing against the level the node should hold. The node is found by structure, because a layout fault does not keep net names. It is the one net other than a port that gates a device whose drain or source is X and is itself the drain or source of a device gated by a data input (`xb` in every central cell). The second condition keeps out the delayed SLEEP of a late-woken output stage, which also gates a device on X (`tests/cases/sequence/th23m_late.spice`). A driven node moves by 0.1 VDD at most and recovers, and a floating one flips. The planted fault `tests/faults/th23_hold_null_removed.patch` removes the Hold-NULL device MP3 from `th23_1`, and the bench finds 17 mismatches at each corner, every one in a hold with C alone high.
 
 The bench prints `mismatches` and `samples_compared`, whose spec rows hold them to 0 and to the sequence length. It exits non-zero when it finds no storage net or several, and when `iverilog`, `vvp`, ngspice or the parse of either run fails.
 
@@ -147,17 +148,20 @@ Three more benches measure what the study compares, on the extracted netlists at
 |---|---|---|---|
 | `leakage_th22`, `leakage_th23` | a static cell and its sleep-gated twin | VDD current in NULL (static), NULL asleep and NULL awake (sleep-gated), by two routes, and the static to sleep-gated ratios | `route_gap_pct` of each state and `ratio_gap_pct`, at most 5% |
 | `energy_CELL` | each central cell | energy of one DATA-NULL cycle at 5 fF, from the supply and from each input and SLEEP | recorded |
-| `wake_th22m_1`, `wake_th23m_1` | each sleep-gated cell | peak of X when SLEEP falls, over every input state whose set function is false and every slew of the grid | `peak_fraction` at most 0.3 |
+| `wake_th22m_1`, `wake_th23m_1` | each sleep-gated cell | peak of X when SLEEP falls, over every input state whose set function is false and every slew of the grid, and peak of X when SLEEP rises, over every state in which X is low awake | `peak_fraction` and `entry_peak_fraction` at most 0.3 |
 | `wake_chain` | two chains of three sleep-gated gates and three `th22_1` receivers | the highest X of the chain and any receiver that switches, over SLEEP skew and slew | `peak_fraction` at most 0.3, `receiver_flips` 0 |
 
 - The leakage supply route averages the VDD current from 2 to 4 us of a transient that starts from the held state's operating point, and the device route simulates every transistor alone at its operating-point voltages and sums the currents of its terminals on VDD. Both run with `gmin` and `abstol` at 1e-18. The currents of the input and SLEEP sources are printed apart.
 - An input's energy is its charge from the start of its rise to the start of its fall, times VDD, because an ideal source gets back on the fall what it gave on the rise. A sleep-gated cell takes its NULL asleep.
 - The wake bench loads X with the smallest input capacitance of the committed Liberty at the same corner and no wire. It also records the peak with one `th22_1` input and the median routed wire of the central block, read from `build/blocks/central/6_final.spef`, which `make central-block` copies there with the block's netlist.
-- In the chain each gate is one input short of firing, each chain ends in a `th22_1` register gate with its request held high, and a third `th22_1` is the completion gate on both chains. The skew between neighbouring SLEEP edges is swept over eleven points from minus to plus one `sg13g2_buf_1` delay at the same corner, and the SLEEP slew over 0.0966, 0.3294 and 1.263 ns.
+- In the chain each gate is one input short of firing, each chain ends in a `th22_1` register gate with its request held high, and a third `th22_1` is the completion gate on both chains. The skew between neighbouring SLEEP edges is swept over eleven points from minus to plus one `sg13g2_buf_1` delay at the same corner, and the SLEEP slew over 0.0966, 0.3294 and 1.263 ns. The first gate of each chain is an argument (`python3 -m thstudy.benches.chain --first th22m_1:B=1 --first th23m_1`), so the two chains of one deck can carry two different functions. Without a state, a first gate takes the false state with the most inputs high, the last input high on a tie. With no argument both chains start with `th23m_1` with C high, as `signoff/central.toml` runs them.
+- The entry runs start awake in each state, with X low, and let SLEEP rise at each slew of the grid, because a stage whose SLEEP device is slower than the pull-down of `xb` would lift X on entry.
 
-## Header sweep
+## Header and output-stage sweep
 
-`make sweep` (`python3 -m thstudy.sweep`) writes one CDL for each header of the sweep in `docs/study.md` from the committed CDL of `th23m_1` and `th22m_1`, draws it from the committed plan with the header's columns changed (or from a searched plan when that does not close), checks every drawn point with `signoff run build/sweep/sweep.toml --only drc,lvs`, and extracts it with `signoff extract build/sweep/sweep.toml --to build/sweep/extracted`. It then measures every point at both corners with the characteriser, the wake bench and the energy bench, applies the study's choosing rule, measures the keeper of the chosen and the committed cells, and writes `docs/sweep/header.csv`, `header.md`, `keeper.csv` and two SVG plots. Everything else stays in `build/sweep/`. The run reads `build/extracted/` and fails if any file there changes. It takes about 5 minutes on 8 cores.
+`make sweep` (`python3 -m thstudy.sweep`) writes one CDL for each point of the sweep in `docs/study.md` from the committed CDL of `th23m_1` and `th22m_1`, changing only the swept devices: the first stage's header, the output pull-up, and for a late-woken point the output stage and its delay element. It draws each point from the committed plan with those columns changed, then with other spare columns and negotiations, and for a thin-oxide point that is not woken late from a searched plan when neither closes. It checks every drawn point with `signoff run build/sweep/sweep.toml --only drc,lvs` and extracts it with `signoff extract build/sweep/sweep.toml --to build/sweep/extracted`.
+
+Every point is measured at both corners with the characteriser, the wake bench (wake and entry peaks), the energy bench, the chain bench with the point as the first gate of both chains, X's `max_capacitance` at the slow corner from the full grid, and for a late-woken point the delay from SLEEP to its delayed copy. The run first sweeps the header and chooses among those points, then sweeps the output stage at the chosen header, chooses over every `sg13_lv_pmos` point, and draws `th22m_1` at both choices. It writes `docs/sweep/header.csv`, `header.md`, `stage.csv`, `stage.md`, `keeper.csv` and four SVG plots. Everything else stays in `build/sweep/`. The run reads `build/extracted/` and fails if any file there changes. It took 36.7 minutes on 8 cores.
 
 ## Central block
 
@@ -167,8 +171,8 @@ Three more benches measure what the study compares, on the extracted netlists at
 |---|---|
 | Own cells | 16, four of each central cell |
 | Kit buffers | 22 `sg13g2_buf_1`, 1 `sg13g2_buf_2` |
-| Fill cells | 265 `sg13g2_fill_2`, 23 `sg13g2_fill_1` |
-| Core | 40.8 by 37.8 um (10 rows), 35% taken by logic |
+| Fill cells | 288 `sg13g2_fill_2` and `sg13g2_fill_1` |
+| Core | 40.8 by 37.8 um (10 rows), 34% taken by logic |
 | Die | 50.4 by 45.36 um |
 
 The figures are those of `make central-block` and the `routed` check of `signoff run signoff/central.toml --only routed`. The platform's power grid rings the core on the top metals and needs a core of 100 um or more, so the block carries its own grid in `pdn.tcl`: Metal1 followpins and TopMetal1 straps, which are also its supply pins. The rows take fill cells only, because the kit's decap cells can break rule M1.b. Placement is not timing-driven, because that step removes buffers and the port buffers belong to the netlist.

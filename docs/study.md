@@ -7,7 +7,7 @@ We compare two ways of building NULL Convention Logic threshold gates in IHP SG1
 | `typ_1p20V_25C` | `mos_tt` | 1.20 V | 25 C |
 | `slow_1p08V_125C` | `mos_ss` | 1.08 V | 125 C |
 
-All figures in this section come from one run of `signoff run signoff/central.toml` on the cells of the commit that adds the section. Each bench prints its figures as `name = value`, and the run keeps them in `build/signoff/central/spec/table.md` and `values.csv`, with the corner of each. A bench is run alone with `signoff sim signoff/central.toml BENCH --corner CORNER`.
+The central pairs below are the cells as redrawn at the design that the output-stage sweep chose (a 0.50 um header, the 0.32 um output pull-up). All their figures come from one run of `signoff run signoff/central.toml` on the cells of the commit that redraws them, which ended in SIGNOFF PASS. Each bench prints its figures as `name = value`, and the run keeps them in `build/signoff/central/spec/table.md` and `values.csv`, with the corner of each. A bench is run alone with `signoff sim signoff/central.toml BENCH --corner CORNER`. The figures of the cells drawn with the 0.80 um header are the committed rows of the sweep tables below.
 
 ## Central pairs
 
@@ -24,22 +24,22 @@ VDD current in NULL (pA, supply route):
 
 | Pair | Corner | Static | Sleep-gated asleep | SLEEP source asleep | Sleep-gated awake | Static over asleep | Static over awake |
 |---|---|---|---|---|---|---|---|
-| TH22 | typ | 124.36 | 77.31 | 25.44 | 75.53 | 1.61 | 1.65 |
-| TH22 | slow | 506.98 | 428.67 | 4.95 | 216.06 | 1.18 | 2.35 |
-| TH23 | typ | 155.66 | 108.66 | 25.44 | 110.93 | 1.43 | 1.40 |
-| TH23 | slow | 514.59 | 438.71 | 4.95 | 257.05 | 1.17 | 2.00 |
+| TH22 | typ | 124.36 | 66.10 | 25.27 | 71.02 | 1.88 | 1.75 |
+| TH22 | slow | 506.98 | 305.80 | 4.88 | 214.62 | 1.66 | 2.36 |
+| TH23 | typ | 155.66 | 97.45 | 25.27 | 106.42 | 1.60 | 1.46 |
+| TH23 | slow | 514.59 | 315.84 | 4.88 | 255.61 | 1.63 | 2.01 |
 
-The ratios are those that the bench prints (`ratio_asleep_supply`, `ratio_awake_supply`), VDD current over VDD current. SLEEP is held at VDD while asleep, so the SLEEP driver supplies the gate current of the four devices on SLEEP from its own supply. Counted against the sleeping cell, it brings the static over asleep ratio to 1.21 (TH22) and 1.16 (TH23) at the typical corner, and to 1.17 and 1.16 at the slow corner. These totals agree with the committed Liberty, which counts every source: 124.36 pA at 1.2 V is the 149.2 pW of `th22_1`, and (77.31 + 25.44) pA at 1.2 V is the 123.3 pW of `th22m_1` asleep. The data inputs sit at 0 V in NULL, so the gate current that flows out into their sources (21 to 64 pA at the typical corner) costs no power.
+The ratios are those that the bench prints (`ratio_asleep_supply`, `ratio_awake_supply`), VDD current over VDD current. SLEEP is held at VDD while asleep, so the SLEEP driver supplies the gate current of the four devices on SLEEP from its own supply. Counted against the sleeping cell, it brings the static over asleep ratio to 1.36 (TH22) and 1.27 (TH23) at the typical corner, and to 1.63 and 1.60 at the slow corner. These totals agree with the committed Liberty, which counts every source: 124.36 pA at 1.2 V is the 149.2 pW of `th22_1`, and (66.10 + 25.27) pA at 1.2 V is the 109.6 pW of `th22m_1` asleep. The data inputs sit at 0 V in NULL, so the gate current that flows out into their sources costs no power.
 
 We read three things from the table:
 
-- Sleep saves 30 to 38% of the VDD current at 25 C and about 15% at 125 C.
-- At the slow corner the sleeping cell draws 1.7 (TH23) to 2.0 (TH22) times what it draws awake in NULL. Awake, the off current flows through series stacks of off devices. Asleep, the lone thin-oxide header holds the whole supply across it.
+- Sleep saves 37 to 47% of the VDD current at 25 C and 39 to 40% at 125 C. With the 0.80 um header it saved 30 to 38% and about 15%.
+- At the slow corner the sleeping cell still draws 1.24 (TH23) to 1.42 (TH22) times what it draws awake in NULL. Awake, the off current flows through series stacks of off devices. Asleep, the lone thin-oxide header holds the whole supply across it.
 - The paper's MTNCL multiplier leaks 150 times less than its NCL original ("Multi-Threshold Asynchronous Circuit Design for Ultra-Low Power", Section 5.4.2). That figure rests on a high-Vt header, which SG13G2 does not have, and it is quoted here only as context.
 
 ### Energy per DATA-NULL cycle
 
-The energy bench of each cell (`energy_CELL`) drives one DATA-NULL cycle with 0.0966 ns input edges and 5 fF on X, about one input of a central cell. The data inputs rise one at a time in port order and then fall in the same order. A sleep-gated cell wakes before its DATA and takes its NULL asleep: SLEEP falls, the inputs rise, SLEEP rises, and the inputs fall while the cell sleeps. Three cycles run from the start state's operating point, and the third is measured. The supply energy of the second cycle matches the third to four digits in every run.
+The energy bench of each cell (`energy_CELL`) drives one DATA-NULL cycle with 0.0966 ns input edges and 5 fF on X, about one input of a central cell. The data inputs rise one at a time in port order and then fall in the same order. A sleep-gated cell wakes before its DATA and takes its NULL asleep: SLEEP falls, the inputs rise, SLEEP rises, and the inputs fall while the cell sleeps. Three cycles run from the start state's operating point, and the third is measured.
 
 An ideal source gets back on a fall what it gave on the rise, so each input, SLEEP included, is charged with the charge it draws from the start of its rise to the start of its fall, times VDD. That is what a CMOS driver draws from its own supply. Leakage over the 18 to 24 ns cycle is a few aJ and stays in the supply figure.
 
@@ -48,43 +48,41 @@ Energy of one cycle (fJ):
 | Cell | Corner | Supply | Data inputs | SLEEP | Total |
 |---|---|---|---|---|---|
 | `th22_1` | typ | 30.16 | 13.27 | | 43.43 |
-| `th22m_1` | typ | 31.27 | 6.15 | 5.67 | 43.09 |
+| `th22m_1` | typ | 30.56 | 6.24 | 4.83 | 41.63 |
 | `th23_1` | typ | 39.74 | 16.51 | | 56.25 |
-| `th23m_1` | typ | 36.52 | 15.12 | 6.07 | 57.72 |
+| `th23m_1` | typ | 34.42 | 14.99 | 5.27 | 54.68 |
 | `th22_1` | slow | 24.61 | 10.37 | | 34.98 |
-| `th22m_1` | slow | 25.41 | 4.80 | 4.47 | 34.68 |
+| `th22m_1` | slow | 24.66 | 4.86 | 3.79 | 33.32 |
 | `th23_1` | slow | 32.17 | 12.87 | | 45.04 |
-| `th23m_1` | slow | 29.91 | 11.82 | 4.79 | 46.52 |
+| `th23m_1` | slow | 27.95 | 11.71 | 4.15 | 43.82 |
 
-At 5 fF the two topologies spend the same energy per cycle within 3.5%. The sleep-gated TH22 is 0.8% below its static twin at both corners, and the sleep-gated TH23 is 2.6% (typ) and 3.3% (slow) above its twin. SLEEP is 10 to 13% of the sleep-gated total. The paper's 1.8 times lower active energy for MTNCL (Section 5.4.2 of the same paper) is not seen in these cells.
+At 5 fF the sleep-gated cells now spend 2.7 to 4.7% less energy per cycle than their static twins: TH22 4.1% (typ) and 4.7% (slow) less, TH23 2.8% and 2.7% less. With the 0.80 um header TH23 spent 2.6 to 3.3% more. SLEEP is 10 to 12% of the sleep-gated total. The paper's 1.8 times lower active energy for MTNCL (Section 5.4.2 of the same paper) is not seen in these cells.
 
-The SLEEP charge is compared with a hand calculation in `tests/test_energy.py` at the typical corner. The capacitance on SLEEP of `th23m_1` comes to 4.34 fF (3.02 fF of gate on the two headers and two sleep NMOS, with the oxide thickness and effective lengths of the kit's PSP cards, and 1.32 fF of extracted wiring), which gives 5.21 fC at 1.2 V. The schematic run draws 4.51 fC, 0.87 of the estimate.
+The SLEEP charge is compared with a hand calculation in `tests/test_energy.py` at the typical corner. The capacitance on SLEEP of `th23m_1` comes to 3.76 fF (2.66 fF of gate on the two headers and two sleep NMOS, with the oxide thickness and effective lengths of the kit's PSP cards, and 1.10 fF of extracted wiring), which gives 4.51 fC at 1.2 V. The schematic run draws 4.08 fC, 0.90 of the estimate.
 
 ### Wake glitch
 
-In sleep the first-stage node `xb` is held low. When SLEEP falls the output stage, a NOR of `xb` and SLEEP, pulls X up until `xb` recovers, although the set function is false. The wake bench of each sleep-gated cell (`wake_th22m_1`, `wake_th23m_1`) starts asleep in every input state whose set function is false, lets SLEEP fall at each of the five slews of the characterisation grid, and takes the highest X. X is loaded by the smallest input capacitance in the library and no wire (pin B of `th22m_1`: 2.29 fF typ, 2.20 fF slow), because a lighter load gives a higher peak. A second figure loads X with pin A of `th22_1` and the median routed wire of the central block (0.82 fF over the 16 nets that our cells drive in its SPEF).
+In sleep the first-stage node `xb` is held low. When SLEEP falls the output stage, a NOR of `xb` and SLEEP, pulls X up until `xb` recovers, although the set function is false. The wake bench of each sleep-gated cell (`wake_th22m_1`, `wake_th23m_1`) starts asleep in every input state whose set function is false, lets SLEEP fall at each of the five slews of the characterisation grid, and takes the highest X. X is loaded by the smallest input capacitance in the library and no wire (2.22 fF typ, 2.13 fF slow), because a lighter load gives a higher peak. A second figure loads X with pin A of `th22_1` and the median routed wire of the central block. The same bench lets SLEEP rise at every slew in every state in which X is low awake and takes the highest X on entry to sleep.
 
 Peak of X over VDD:
 
-| Cell | Corner | Lightest load | Worst state | Wired load | Highest X asleep |
-|---|---|---|---|---|---|
-| `th22m_1` | typ | 0.104 | A high | 0.070 | 0.000 |
-| `th22m_1` | slow | 0.098 | A high | 0.064 | 0.000 |
-| `th23m_1` | typ | 0.144 | C high | 0.095 | 0.000 |
-| `th23m_1` | slow | 0.131 | C high | 0.088 | 0.000 |
+| Cell | Corner | Lightest load | Worst state | Wired load | Highest X asleep | Entry |
+|---|---|---|---|---|---|---|
+| `th22m_1` | typ | 0.179 | A high | 0.122 | 0.000 | 0.022 |
+| `th22m_1` | slow | 0.171 | A high | 0.119 | 0.000 | 0.032 |
+| `th23m_1` | typ | 0.214 | C high | 0.143 | 0.000 | 0.025 |
+| `th23m_1` | slow | 0.204 | C high | 0.142 | 0.000 | 0.035 |
 
-Every peak meets the 0.3 VDD limit (`wake_CELL_peak`). The worst SLEEP slew is 0.3294 ns in every state. An earlier schematic probe showed X between 0.13 and 0.57 V during sleep at the slow corner. The extracted cells do not, and X sits below 1 uV while asleep at both corners.
+Every peak meets the 0.3 VDD limit (`wake_CELL_peak`, `wake_CELL_entry_peak`). The worst SLEEP slew on wake is 0.3294 ns, except for `th23m_1` at the slow corner, where it is 1.263 ns. The entry peak is highest at the fastest slew (0.0186 ns) in every state, which is SLEEP coupling onto X through the gates of the output stage.
 
 The chain bench (`wake_chain`) wakes two chains of three sleep-gated gates, each driving an input of the next: `th23m_1` with C high, `th22m_1` with B high, then `th23m_1` with C high. Each gate is one input short of firing, so a glitch on the chained input pushes it towards the set function. Each chain ends in a `th22_1` register gate with its request held high, and a third `th22_1` is the completion gate on the ends of both chains. SLEEP reaches each gate through its own delay, with the skew between neighbours swept over eleven points from minus to plus one `sg13g2_buf_1` delay (149.2 ps typ, 217.9 ps slow, from the kit's Liberty at 0.0966 ns and 0.0234 pF). Every skew is run with SLEEP slews of 0.0966, 0.3294 and 1.263 ns.
 
 | Corner | Highest X in the chain | Where | Second gate | Third gate | Receiver flips |
 |---|---|---|---|---|---|
-| typ | 0.194 | first gate, 0.3294 ns, skew -29.8 ps | 0.106 | 0.077 | 0 |
-| slow | 0.182 | first gate, 0.3294 ns, skew -43.6 ps | 0.108 | 0.072 | 0 |
+| typ | 0.297 | first gate, 0.3294 ns, skew -59.7 ps | 0.167 | 0.112 | 0 |
+| slow | 0.283 | first gate, 0.3294 ns, skew -87.2 ps | 0.168 | 0.111 | 0 |
 
-The chain meets the 0.3 VDD limit, and no receiver's X rises past 0.002 VDD after the first SLEEP edge. The glitch does not grow along the chain. Each gate's peak is lower than the one before it, because the later gates see a glitch of 0.2 VDD at most on their chained input, and the third gate drives two receivers.
-
-The first gate of the chain peaks higher than the same gate alone on a capacitor. With 0.3294 ns edges the chain gives 0.194 VDD (typ) and 0.182 VDD (slow) against 0.144 and 0.131 VDD on 2.29 fF, and with 0.0966 ns edges 0.1765 VDD against 0.1217 VDD at the typical corner. The first gate's load is the input of the second, which wakes at nearly the same time, and its peak moves with the skew between them. The wake bench's lightest load is therefore not the worst load, and the chain bench, which sweeps the slew and the skew, is the bench that bounds the glitch. The chain is three gates deep and the skew reaches one buffer delay until the demonstrator gives its longest sleep-gated path and its SLEEP skew, and both stand in `signoff/pending`.
+The chain meets the 0.3 VDD limit, at the typical corner by 0.003 VDD, and no receiver's X rises past 0.002 VDD after the first SLEEP edge. The glitch does not grow along the chain. The first gate peaks higher in the chain than alone on a capacitor (0.297 against 0.214 VDD, typ), because its load is the input of the second gate, which wakes at nearly the same time. The chain bench is therefore the bench that bounds the glitch, and it is the limit that the choice of the header ran into (below). The chain is three gates deep and the skew reaches one buffer delay until the demonstrator gives its longest sleep-gated path and its SLEEP skew, and both stand in `signoff/pending`.
 
 ## Header sweep
 
@@ -93,7 +91,7 @@ The first stage of each sleep-gated cell is cut from VDD in sleep by one `sg13_l
 | Point | Header |
 |---|---|
 | `th23m_1` | committed, 0.80 by 0.13 um |
-| `th23m_1_w0p50`, `_w1p20`, `_w1p60` | width 0.50, 1.20 and 1.60 um; above 1.12 um, the deepest PMOS diffusion of the row, as two fingers in parallel |
+| `th23m_1_w0p32`, `_w0p40`, `_w0p50`, `_w1p20`, `_w1p60` | width 0.32, 0.40, 0.50, 1.20 and 1.60 um; above 1.12 um, the deepest PMOS diffusion of the row, as two fingers in parallel; 0.32 um is the narrowest PMOS whose diffusion takes a contact on the row grid |
 | `th23m_1_l0p25`, `_l0p50` | length 0.25 and 0.50 um at 0.80 um |
 | `th23m_1_st2` | two 0.80 by 0.13 um headers in series |
 | `th23m_1_hv` | `sg13_hv_pmos`, 0.80 by 0.40 um (the kit's least hv length) |
@@ -106,27 +104,36 @@ Each point is measured at both corners on its extracted netlist with the central
 - A to X rise and fall, and SLEEP to X (SLEEP falling with the set function true, and rising), at 0.0966 ns input slew and 23.4 fF, from the characteriser's grid;
 - energy of one DATA-NULL cycle at 5 fF from the energy bench, with the SLEEP part;
 - VDD current in NULL asleep and awake, from the characteriser's leakage states;
-- the wake peak from the wake bench at the lightest load, over every state whose set function is false and every slew of the grid.
+- the wake peak from the wake bench at the lightest load, over every state whose set function is false and every slew of the grid;
+- the entry peak from the same bench, SLEEP rising in every state in which X is low awake;
+- the chain bench's worst peak and receiver flips, with the point as the first gate of both chains and the committed cells after it;
+- X's `max_capacitance` at the slow corner, from the characteriser's full grid, as the Liberty derives it.
 
 ### How a point is chosen
 
 The rule was written before any figure of the sweep was read:
 
-1. A point takes part if it passed `drc` and `lvs` and its wake peak is at most 0.3 VDD at both corners.
+1. A point takes part if it has an `sg13_lv_pmos` header, passed `drc` and `lvs`, and at both corners its wake peak, its entry peak and the chain's worst peak are at most 0.3 VDD and no receiver of the chain flips.
 2. Of those, the chosen point has the least energy-delay product at the typical corner: the total energy of one DATA-NULL cycle (supply, data inputs and SLEEP) times the sum of the A to X rise and fall delays.
 3. Products within 1% of the least count as equal, and among equal products the point with the least VDD current asleep in NULL at the slow corner is chosen.
 4. The least-standby point is the point that takes part with the least VDD current asleep in NULL at the slow corner.
+
+The first header sweep held only the wake peak in rule 1. The entry and chain limits and the refusal of a thick-oxide header were added from the statement of the output-stage sweep's work item, after seven points of its exploratory run had been read (the narrow headers, three late-woken points and one wider pull-up) and before its full run. They leave out one point that the first run took part with, `th23m_1_l0p25` (chain peak 0.306 VDD), and they do not move the choice.
 
 An energy-delay product never pays delay for leakage, and a longer or stacked header always costs delay, so rule 2 alone could never pick a leakage knob. The study therefore gives the sleep-gated topology at both points, each with its delay, energy and leakage. A point with a figure missing or unreadable stops the choice, rather than dropping out of it.
 
 ### Sweep figures
 
-Every figure below comes from one run of `make sweep`, whose table is `docs/sweep/header.csv` (5.6 minutes on 8 cores that a CI run shared, on the tree of the commit that adds this section). Every drawn point passed `drc` and `lvs`. The committed rows are read from `build/extracted/`, and they agree with the central benches: 108.66 pA asleep, 57.72 fJ and 0.144 VDD for `th23m_1` at the typical corner. `th23m_1_w0p80` is the committed header written, drawn and extracted again by the sweep under its own name, and it gives every figure of `th23m_1` to the printed digit, so it is left out of the table below.
+Every figure below comes from one run of `make sweep` on commit d4666b4, before the central cells were redrawn (36.7 minutes on 8 cores; tables `docs/sweep/header.csv` and `stage.csv`). Every drawn point passed `drc` and `lvs`. Every figure of the points that the first header sweep also drew is the same to the printed digit in both runs. The committed rows are read from `build/extracted/` of that commit, the cells drawn with the 0.80 um header. `th23m_1_w0p80` is the committed header written, drawn and extracted again by the sweep under its own name, and it gives every figure of `th23m_1` to the printed digit, so it is left out of the table below. The entry peak, the chain and the load limit are in `docs/sweep/header.md`.
 
 | Point | Area (um2) | Corner | Rise (ps) | Fall (ps) | SLEEP to X fall, rise (ps) | Energy (fJ) | SLEEP part (fJ) | Asleep (pA) | Awake (pA) | Wake peak (VDD) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | `th23m_1` | 29.03 | typ | 725 | 289 | 105, 630 | 57.72 | 6.07 | 108.66 | 110.93 | 0.144 |
 | | | slow | 1177 | 450 | 148, 1020 | 46.52 | 4.79 | 438.71 | 257.05 | 0.131 |
+| `th23m_1_w0p32` | 29.03 | typ | 689 | 336 | 105, 613 | 53.46 | 5.51 | 88.57 | 103.69 | 0.281 |
+| | | slow | 1110 | 529 | 148, 986 | 42.66 | 4.35 | 234.92 | 254.75 | 0.295 |
+| `th23m_1_w0p40` | 29.03 | typ | 692 | 317 | 105, 611 | 53.21 | 5.18 | 92.91 | 104.91 | 0.243 |
+| | | slow | 1116 | 496 | 146, 984 | 42.52 | 4.08 | 271.94 | 255.13 | 0.242 |
 | `th23m_1_w0p50` | 29.03 | typ | 708 | 312 | 105, 619 | 55.86 | 5.58 | 97.45 | 106.42 | 0.214 |
 | | | slow | 1146 | 487 | 147, 999 | 44.80 | 4.40 | 315.84 | 255.61 | 0.205 |
 | `th23m_1_w1p20` | 29.03 | typ | 747 | 290 | 104, 626 | 59.61 | 5.66 | 128.67 | 115.37 | 0.137 |
@@ -163,13 +170,15 @@ We read the sweep as follows:
 | Least product | `th23m_1_w0p50` | 57.02 | 708, 312 | 55.86 | 315.84 | 255.61 |
 | Least standby | `th23m_1_w0p50` | 57.02 | 708, 312 | 55.86 | 315.84 | 255.61 |
 
-Six drawn points take part: the committed cell, its copy `th23m_1_w0p80`, the 0.50, 1.20 and 1.60 um widths and the 0.25 um length. The other three fail the wake limit. The 0.50 um header has the least product, 2.5% under the committed cell's, and it also sleeps with the least current at the slow corner of the points that take part, so both points of the rule are the same cell. The points that sleep lower still, two headers in series (286 pA) and a 0.50 um length (304 pA), fail the wake limit with today's output stage, which the output-stage sweep takes up next.
+Five drawn points take part: the committed cell, its copy `th23m_1_w0p80`, and the 0.50, 1.20 and 1.60 um widths. The 0.50 um header has the least product, 2.5% under the committed cell's, and it also sleeps with the least current at the slow corner of the points that take part, so both points of the rule are the same cell.
 
-`th22m_1` drawn at the same header confirms the choice: its product falls from 37.38 to 36.71 fJ ns, its sleeping current at the slow corner from 428.67 to 305.80 pA, and its wake peak rises to 0.176 VDD. The committed order does not close with the narrower header, so the cell was drawn from a searched order, which came out one site narrower (9 sites, 16.33 um2).
+The narrower headers have lower products still, 53.69 fJ ns at 0.40 um and 54.80 fJ ns at 0.32 um, and at 0.32 um the cell sleeps below its awake figure at 125 C (234.92 against 254.75 pA), the first thin-oxide point to do so. Both fail the chain. The first gate of the chain peaks at 0.305 VDD (0.40 um, typ) and 0.344 to 0.354 VDD (0.32 um), although each meets the wake limit alone (0.243 and 0.295 VDD). The 0.25 um length fails the chain in the same way (0.306 VDD), and two headers in series (286 pA) and a 0.50 um length (304 pA) fail the wake limit itself. So 0.50 um is not the edge of the swept range but the narrowest header that the chain allows, and the narrower and longer headers are left to the output-stage sweep, which tries to buy the wake margin back.
+
+`th22m_1` drawn at the same header confirms the choice: its product falls from 37.38 to 36.71 fJ ns, its sleeping current at the slow corner from 428.67 to 305.80 pA, and its wake peak rises to 0.176 VDD. The committed order does not close with the narrower header, so the cell was drawn from a searched order, which came out one site narrower (9 sites, 16.33 um2). Its chain peaks at 0.196 VDD.
 
 At the chosen header the static cell leaks 1.60 (TH23) and 1.88 (TH22) times the sleeping twin at the typical corner, and 1.63 and 1.66 times at the slow corner, against 1.43, 1.61, 1.17 and 1.18 with the committed header.
 
-No thin-oxide point makes sleep lower the VDD current below the awake figure at 125 C. The best is two headers in series, which sleeps at 1.10 times its awake current (286.15 against 260.40 pA), and the chosen header sleeps at 1.24 times (315.84 against 255.61 pA). With one thin-oxide threshold, sleep remains no standby mode at 125 C.
+Among the thin-oxide points only the 0.32 um header, which fails the chain, makes sleep lower the VDD current below the awake figure at 125 C. The chosen header sleeps at 1.24 times its awake current (315.84 against 255.61 pA). With one thin-oxide threshold, sleep remains no standby mode at 125 C.
 
 The thick-oxide header is the exception. Drawn as two 0.40 by 0.40 um `sg13_hv_pmos` fingers, it sleeps at 142 pA at the slow corner, 3.1 times below the committed cell, 3.6 times below the static `th23_1` and below its own awake figure. It cannot be used with today's output stage, because X rises to 0.99 VDD on wake: the thick header recovers `xb` so slowly (A to X fall 727 ps typ) that the output stage flips. A single 0.80 um finger does not fit the row, because NW.c1 (0.62 um of NWell around thick P+ diffusion), TGO.b (0.27 um from the ThickGateOx box to the VDD tie) and TGO.a (0.27 um of box past the diffusion) leave a band of 0.72 um at most between the NWell's lower edge and the tie.
 
@@ -190,3 +199,78 @@ A PMOS gated by X (`MP2` of `th22m_1`, `MP5` of `th23m_1`, 0.40 um) parallels th
 Asleep in DATA the pull-up network is off. Without the keeper `ns` settles 27 to 47 mV below VDD, where the off pull-up and the off header leak equally, and the header then leaks less. With the keeper the full supply stands across the header, and the cell draws 1.4 to 2.2 times more. When the cell wakes in DATA, X is still low, so the keeper feeds VDD through the header into `xb` against the pull-down until X rises, which slows that wake by 14 to 39 ps. In NULL the pull-up network holds `ns` at VDD anyway, and the keeper changes the current by 6% at most.
 
 What the keeper buys is margin on the wake glitch. When a cell wakes with its set function false, `xb` must recover through the header, and the keeper adds its drive to the pull-up's at `ns`: the worst peak of `th23m_1` is 0.144 VDD with it and 0.219 VDD without, and that of the chosen `th23m_1_w0p50` 0.214 and 0.287 VDD. No limit is crossed by its removal, so no spec row can fail without it, and the fault stays a listed miss in `signoff/pending`. The device stays because the wake peak is the figure that limits the header, and without it the chosen header would be 0.013 VDD from the limit.
+
+## Output-stage sweep
+
+The wake limit forced the output pull-up down to 0.32 um, so the sleep-gated cells rise 2.3 to 3.4 times slower than their static twins, and the header sweep stopped at 0.50 um because the chain's glitch grows as the header narrows. The output-stage sweep tries to buy that margin back at the chosen header: a wider output pull-up, and an output stage that is woken after the first stage has recovered `xb`. Every point is drawn on `th23m_1` and measured as the header points, and the choice is made by the same rule over every `sg13_lv_pmos` point of both sweeps.
+
+### The late-woken stage
+
+The late-woken stage holds X low while SLEEP or a delayed copy of it (`sd`) is high. X is the NOR of `xb`, SLEEP and `sd`, so only the fall of SLEEP reaches the stage late, and on entry to sleep SLEEP itself turns the stage off before `xb` falls. The pull-up is three PMOS in series with the `xb` device next to X, so the two inner nodes charge through the SLEEP and `sd` devices while `xb` recovers and have no path into X once `xb` is high. An NMOS on `sd` (0.30 um) joins the pull-down.
+
+The delay is made inside the cell from its own devices, so that no timing between pins is assumed. `sn` is SLEEP inverted and `sd` is `sn` inverted. The devices that move on the wake edge, the PMOS that lift `sn` and the NMOS that drop `sd`, are stacks of two. Asleep each stack is off with the whole supply across it, and two devices in series leak less than one. The stacks also lengthen the wake delay. The devices of the entry edge are single, because SLEEP covers that edge. Every device of the delay element is the row's least contacted width (PMOS 0.32 um, NMOS 0.30 um). The stage and its delay add eight transistors (25 in `th23m_1`). The sweep writes the CDL with these reasons in it, and refuses a late-woken point whose CDL lacks the delay element.
+
+| Point | Design |
+|---|---|
+| `th23m_1_w0p50_o0p50`, `_o0p80` | chosen header, output pull-up 0.50 and 0.80 um |
+| `th23m_1_w0p50_o0p50_late`, `_o0p80_late` | chosen header, stage woken late, pull-up 0.50 and 0.80 um |
+| `th23m_1_st2_o0p50_late`, `_o0p80_late` | two 0.80 um headers in series, the thin-oxide header that sleeps lowest, woken late |
+| `th23m_1_hv_o0p50_late`, `_o0p80_late` | the two-finger `sg13_hv_pmos` header, woken late; a study point beyond the brief, not offered to the choice |
+
+The committed order closes every point with the delay element placed to the left of the output stage and Metal2 jumpers allowed. `th23m_1_st2_o0p50_late` closed only with no spare columns and three negotiations, the first setting of the sweep's fallback list. The late-woken cells are 21 sites wide (38.10 um2), `th23m_1_st2_o0p50_late` 20 sites, and the thick-oxide ones 26 sites (47.17 um2), against 16 sites for the header points.
+
+### Figures
+
+From the same run of `make sweep` on commit d4666b4 (`docs/sweep/stage.md`). Rise and fall are A to X at 0.0966 ns and 23.4 fF, energy is one DATA-NULL cycle at 5 fF with SLEEP counted, and the currents are from VDD in NULL. The chain is the committed chain with the point as the first gate of both chains. The delay is SLEEP at half VDD to `sd` at half VDD on a wake in NULL, and the load limit is X's `max_capacitance` at the slow corner.
+
+| Point | Corner | Rise (ps) | Fall (ps) | SLEEP to X rise (ps) | Energy (fJ) | Asleep (pA) | Awake (pA) | Wake | Entry | Chain | Delay (ps) | Load limit (pF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `th23m_1_w0p50` | typ | 708 | 312 | 619 | 55.86 | 97.45 | 106.42 | 0.214 | 0.027 | 0.272 | | |
+| | slow | 1146 | 487 | 999 | 44.80 | 315.84 | 255.61 | 0.205 | 0.038 | 0.256 | | 0.0530 |
+| `th23m_1_w0p50_o0p50` | typ | 511 | 320 | 418 | 55.02 | 109.05 | 113.91 | 0.345 | 0.028 | 0.410 | | |
+| | slow | 807 | 500 | 655 | 44.02 | 397.62 | 358.64 | 0.344 | 0.039 | 0.401 | | 0.0834 |
+| `th23m_1_w0p50_o0p80` | typ | 373 | 327 | 275 | (X flips) | 124.78 | 123.34 | 0.602 | 0.027 | 0.668 | | |
+| | slow | 584 | 510 | 422 | (X flips) | 521.94 | 519.54 | 0.603 | 0.039 | 0.661 | | |
+| `th23m_1_w0p50_o0p50_late` | typ | 763 | 360 | 855 | 73.47 | 99.61 | 165.54 | 0.029 | 0.019 | 0.106 | 211 | |
+| | slow | 1208 | 563 | 1356 | 59.04 | 453.15 | 447.85 | 0.029 | 0.028 | 0.108 | 325 | 0.0547 |
+| `th23m_1_w0p50_o0p80_late` | typ | 529 | 354 | 639 | 72.06 | 102.25 | 185.95 | 0.025 | 0.022 | 0.106 | 204 | |
+| | slow | 828 | 554 | 1006 | 57.94 | 565.34 | 573.67 | 0.024 | 0.031 | 0.108 | 313 | 0.0891 |
+| `th23m_1_st2_o0p50_late` | typ | 735 | 374 | 833 | 70.63 | 85.42 | 180.50 | 0.026 | 0.023 | 0.106 | 202 | |
+| | slow | 1162 | 585 | 1320 | 56.78 | 423.46 | 452.63 | 0.026 | 0.032 | 0.108 | 309 | 0.0549 |
+| `th23m_1_st2_o0p80_late` | typ | 529 | 395 | 636 | 72.60 | 88.06 | 200.92 | 0.028 | 0.028 | 0.106 | 216 | |
+| | slow | 828 | 617 | 1002 | 58.40 | 535.65 | 578.46 | 0.027 | 0.039 | 0.108 | 333 | 0.0887 |
+| `th23m_1_hv_o0p50_late` | typ | 666 | 782 | 794 | 66.37 | 76.48 | 159.60 | 0.817 | 0.020 | 0.589 | 202 | |
+| | slow | 1046 | 1310 | 1258 | 53.28 | 279.53 | 445.94 | 0.581 | 0.029 | 0.377 | 309 | (not read) |
+| `th23m_1_hv_o0p80_late` | typ | 479 | 841 | 593 | 68.38 | 79.12 | 180.02 | 0.883 | 0.027 | 0.689 | 202 | |
+| | slow | 743 | 1409 | 931 | 54.93 | 391.72 | 571.77 | 0.692 | 0.037 | 0.484 | 308 | (not read) |
+
+Receivers never flipped in any chain. The load limit of the thick-oxide points was not read, because the characteriser's run of an A fall did not settle, and the energy of `th23m_1_w0p50_o0p80` is missing because X moves by 0.27 to 0.33 V when SLEEP falls.
+
+### The choice
+
+The rule chooses `th23m_1_w0p50` again, at 57.02 fJ ns, and it is also the least-standby point. The wider pull-ups fail the wake limit alone (0.345 and 0.602 VDD), although the 0.50 um pull-up has the least product of all (45.69 fJ ns). Every late-woken thin-oxide point meets every limit with a wide margin (wake 0.029 VDD at most, chain 0.108 VDD), but none comes near the product of the chosen point:
+
+| Point | Product, typ (fJ ns) | Energy over the chosen | Rise over the chosen | Asleep slow (pA) |
+|---|---|---|---|---|
+| `th23m_1_w0p50` | 57.02 | 1.00 | 1.00 | 315.84 |
+| `th23m_1_w0p50_o0p80_late` | 63.67 | 1.29 | 0.75 | 565.34 |
+| `th23m_1_st2_o0p80_late` | 67.07 | 1.30 | 0.75 | 535.65 |
+| `th23m_1_st2_o0p50_late` | 78.39 | 1.26 | 1.04 | 423.46 |
+| `th23m_1_w0p50_o0p50_late` | 82.49 | 1.32 | 1.08 | 453.15 |
+
+We read the late-woken stage as follows:
+
+- It does what it was built for. The glitch falls from 0.214 to 0.029 VDD at most, in the chain from 0.272 to 0.108 VDD, and a 0.80 um pull-up rises 25% faster (529 against 708 ps, typ).
+- It costs 26 to 32% more energy per cycle. SLEEP toggles every cycle, so the delay element and the three-device pull-up switch every cycle, and the stacked inverters pass their slow edges on to each other with both devices conducting. The SLEEP part alone rises from 5.58 to 7.81 to 9.68 fJ.
+- It sleeps higher at 125 C, 423 to 565 pA against 316 pA, and awake it draws 448 to 578 pA against 256 pA. The stacks keep the delay element's off devices in series asleep, but the element's single devices and the wider pull-up add their off current, and the sweep did not split the parts. Two headers in series, which the late stage brings within every limit, sleep at 423 pA with the 0.50 um pull-up, more than the chosen cell.
+- It takes eight more transistors and 31% more area (38.10 against 29.03 um2 at the same plan).
+
+The committed output stage therefore stays, and `th22m_1` and `th23m_1` are redrawn at the 0.50 um header with new plans from the order search: `th23m_1` in its committed order with no spare columns (15 sites, 27.22 um2), `th22m_1` in the order that the header sweep found (9 sites, 16.33 um2). The central pair figures above are those of the redrawn cells. Drawn with the other redrawn cells after it, the first gate of the chain peaks at 0.297 VDD at the typical corner, against 0.272 VDD with the 0.80 um cells after it in the sweep, so the chain holds the chosen header 0.003 VDD from its limit. A narrower header or a weaker keeper would take the chain past the limit.
+
+### The thick-oxide point
+
+With the late-woken stage the thick-oxide header still fails the wake limit (0.58 to 0.88 VDD). The delay element wakes the stage 200 to 330 ps after SLEEP falls, while the thick header recovers `xb` in 780 to 1410 ps (the A to X fall). It sleeps at 280 pA at the slow corner with the 0.50 um pull-up, against 142 pA with the committed stage, because the delay element and the wider pull-up add their own off current, and 392 pA with the 0.80 um pull-up. What the paper's high-Vt header would be worth in this kit is therefore at most 1.13 times less sleeping current than the chosen thin-oxide cell at 125 C with this stage, and only with a delay about four times longer, which was not drawn. With the committed stage it would be 2.2 times less, but X flips on wake.
+
+### Hand check of the delay
+
+`tests/test_delay.py` compares the delay element of `th23m_1_w0p50_o0p80_late`, as its schematic, with C x VDD / I for each inverter: the node's gates and junctions as C, and the on current of the stack that pulls it, with half VDD across it, as I. The estimate is 65.5 + 36.7 ps at the typical corner and 105.9 + 63.1 ps at the slow corner, and the schematic gives 132.1 and 190.9 ps, 1.30 and 1.13 times the estimate. A step would move each node halfway in half that time, but the input of each stage ramps, so the stacks reach their full current late. The extracted cell gives 204 and 313 ps, because its wiring adds to both nodes.
