@@ -319,9 +319,9 @@ def test_hand_check_th22m_1_slow(tmp_path):
     """th22m_1 from its CDL, slow corner, 0.3294 ns slew, 2.197 fF on X.
 
     The schematic gave 0.1526 VDD with A high and 0.1149 VDD with B high, and 1.5e-7 VDD asleep. The
-    extracted cell in the bench gave 0.1712 and 0.1482 VDD in the same states and slew.
-    The cell drawn with the 0.80 um header gave 0.1153 and 0.0889 VDD on its schematic. The bounds hold each
-    within 0.015 VDD and keep the order of the two states.
+    extracted cell in the bench gave 0.1712 and 0.1482 VDD in the same states and slew, and the cell
+    drawn with the 0.80 um header 0.1153 and 0.0889 VDD on its schematic. The bounds hold each within
+    0.015 VDD and keep the order of the two states.
     """
     th22m = function("th22m_1")
     cells = tmp_path / "th22m_1.spice"
@@ -338,8 +338,9 @@ def test_hand_check_th22m_1_slow(tmp_path):
 def test_hand_check_th22m_1_slow_entry(tmp_path):
     """th22m_1 from its CDL, slow corner, A high, 2.197 fF on X, SLEEP rising.
 
-    The schematic gave 0.0230 VDD at 0.0186 ns slew and 0.0005 VDD at 2.5074 ns, against 0.0400 VDD
-    at the fastest slew for the extracted cell in the bench. The bump is SLEEP coupling onto X through
+    The schematic gave 0.0227 VDD at 0.0186 ns slew and 0.0006 VDD at 2.5074 ns, against 0.0315 VDD
+    at the fastest slew for the extracted cell in the bench (0.0230, 0.0005 and 0.0400 VDD for the
+    cell drawn with the 0.80 um header). The bump is SLEEP coupling onto X through
     the gates of the output stage, so it shrinks as the edge slows.
     """
     th22m = function("th22m_1")

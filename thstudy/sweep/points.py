@@ -461,9 +461,7 @@ def segment(point: Point, old: cdl.Device, new: list[cdl.Device], left: str, rig
     raise PointError(f"{point.name}: the {point.knob} knob has no drawn plan")
 
 
-def derived_plan(text: str, point: Point, old: cdl.Device, new: list[cdl.Device]) -> str:
-    """The committed plan with the header's column replaced, new columns taken from free ones where they exist."""
-    lines = []
+def plan_rows(text: str, point: Point) -> dict:
     rows = {}
     for line in text.splitlines():
         match = re.match(r'^(pmos|nmos)\s*=\s*"(.*)"\s*$', line)
@@ -471,6 +469,13 @@ def derived_plan(text: str, point: Point, old: cdl.Device, new: list[cdl.Device]
             rows[match.group(1)] = row_tokens(match.group(2))
     if set(rows) != {"pmos", "nmos"}:
         raise PointError(f"{point.base}: the plan has no pmos or nmos row")
+    return rows
+
+
+def derived_plan(text: str, point: Point, old: cdl.Device, new: list[cdl.Device]) -> str:
+    """The committed plan with the header's column replaced, new columns taken from free ones where they exist."""
+    lines = []
+    rows = plan_rows(text, point)
     slots, gates = rows["pmos"]
     if gates.count(old.name) != 1:
         raise PointError(f"{point.base}: the header {old.name} stands {gates.count(old.name)} times in the pmos row")
@@ -524,13 +529,7 @@ def late_plan(text: str, point: Point, stage: Stage, names: dict, sleep: str, ou
 
     Metal2 jumpers are allowed, because the delay element's SLEEP and sn cross the stage's nets.
     """
-    rows = {}
-    for line in text.splitlines():
-        match = re.match(r'^(pmos|nmos)\s*=\s*"(.*)"\s*$', line)
-        if match:
-            rows[match.group(1)] = row_tokens(match.group(2))
-    if set(rows) != {"pmos", "nmos"}:
-        raise PointError(f"{point.base}: the plan has no pmos or nmos row")
+    rows = plan_rows(text, point)
     (p_slots, p_gates), (n_slots, n_gates) = rows["pmos"], rows["nmos"]
     pull = {d.name for d in stage.pullup}
     down = {d.name for d in stage.pulldown}
