@@ -68,8 +68,9 @@ def write_point(point: Point) -> dict:
         points.delay_element(points.cdl_from_text(text, point.name, str(folder)), function.sleep, function.output)
         stage = points.output_stage(committed, function.sleep, function.output)
         plan = points.late_plan(plan, point, stage, points.late_names(committed), function.sleep, function.output)
-    plan = "\n".join(f'cell = "{point.name}"' if line.startswith("cell") else line for line in plan.splitlines())
-    (folder / f"{point.name}.plan.toml").write_text(plan + "\n")
+    if point.knob is None and not point.late:
+        plan = points.rewritten(plan, point)
+    (folder / f"{point.name}.plan.toml").write_text(plan)
     return {"header_model": new[0].model, "devices": len(points.cdl_from_text(text, point.name, "point").devices)}
 
 

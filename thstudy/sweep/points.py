@@ -298,6 +298,14 @@ def output_stage(subckt: cdl.Subckt, sleep: str, output: str) -> Stage:
     return Stage(tuple(chain), pulldown, gates.pop())
 
 
+def stage_middle(stage: Stage, output: str) -> str:
+    """The net between the committed pull-up's two devices, which the late-woken stage keeps next to X."""
+    found = {net for d in stage.pullup for net in (d.drain, d.source)} - {output, "VDD"}
+    if len(found) != 1:
+        raise PointError(f"the output pull-up has inner nets {', '.join(sorted(found)) or 'none'}, not one")
+    return found.pop()
+
+
 def check_output(point: Point, stage: Stage, minimums: dict) -> None:
     if point.output is None:
         return
@@ -345,7 +353,7 @@ def new_stage(point: Point, subckt: cdl.Subckt, stage: Stage, sleep: str, output
         raise PointError(f"{point.name}: the late-woken stage is written from a pull-up of two devices")
     on_storage = next(d for d in stage.pullup if d.gate == stage.storage)
     on_sleep = next(d for d in stage.pullup if d.gate == sleep)
-    middle = next(net for net in (on_storage.drain, on_storage.source) if net not in (output, "VDD"))
+    middle = stage_middle(stage, output)
     names = late_names(subckt)
     bulk, model = on_storage.bulk, on_storage.model
     nmos = next(d for d in subckt.devices if d.kind == "n")
@@ -474,7 +482,6 @@ def plan_rows(text: str, point: Point) -> dict:
 
 def derived_plan(text: str, point: Point, old: cdl.Device, new: list[cdl.Device]) -> str:
     """The committed plan with the header's column replaced, new columns taken from free ones where they exist."""
-    lines = []
     rows = plan_rows(text, point)
     slots, gates = rows["pmos"]
     if gates.count(old.name) != 1:
@@ -511,16 +518,22 @@ def derived_plan(text: str, point: Point, old: cdl.Device, new: list[cdl.Device]
     if len(n_gates) != len(pmos_gates):
         raise PointError(f"{point.name}: the rows of the derived plan differ in length")
 
+    return rewritten(text, point, pmos=row_text(pmos_slots, pmos_gates), nmos=row_text(n_slots, n_gates))
+
+
+def rewritten(text: str, point: Point, **values) -> str:
+    """The plan under the point's name, marked as derived, with the given keys set."""
+    values = dict(values, cell=point.name, search=f"derived by python3 -m thstudy.sweep from the plan of {point.base}")
+    lines, seen = [], set()
     for line in text.splitlines():
-        if line.startswith("cell"):
-            line = f'cell = "{point.name}"'
-        elif line.startswith("pmos"):
-            line = f'pmos = "{row_text(pmos_slots, pmos_gates)}"'
-        elif line.startswith("nmos"):
-            line = f'nmos = "{row_text(n_slots, n_gates)}"'
-        elif line.startswith("search"):
-            line = f'search = "derived by python3 -m thstudy.sweep from the plan of {point.base}"'
+        key = line.split("=")[0].strip()
+        if key in values:
+            value = values[key]
+            line = f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {str(value).lower()}"
+            seen.add(key)
         lines.append(line)
+    lines += [f"{key} = {str(value).lower()}" for key, value in values.items()
+              if key not in seen and not isinstance(value, str)]
     return "\n".join(lines) + "\n"
 
 
@@ -544,25 +557,12 @@ def late_plan(text: str, point: Point, stage: Stage, names: dict, sleep: str, ou
         return next(d.name for d in devices if d.gate == gate)
 
     p_new = ["sd", names["delayed_up"], "VDD", names["lift_outer"], "snp", names["lift_inner"], "sn", ".",
-             output, by_gate(stage.pullup, stage.storage), "nv", by_gate(stage.pullup, sleep), "nd",
-             names["pull_delayed"], "VDD"]
+             output, by_gate(stage.pullup, stage.storage), stage_middle(stage, output),
+             by_gate(stage.pullup, sleep), "nd", names["pull_delayed"], "VDD"]
     n_new = ["sd", names["drop_outer"], "sdn", names["drop_inner"], "VSS", names["sink_inverted"], "sn", ".",
              output, by_gate(stage.pulldown, stage.storage), "VSS", by_gate(stage.pulldown, sleep), output,
              names["hold_delayed"], "VSS"]
     pmos = " ".join(p_new) + " " + row_text(p_slots[2:], p_gates[2:]).split(" ", 1)[1]
     nmos = " ".join(n_new) + " " + row_text(n_slots[2:], n_gates[2:]).split(" ", 1)[1]
 
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("pmos"):
-            line = f'pmos = "{pmos}"'
-        elif line.startswith("nmos"):
-            line = f'nmos = "{nmos}"'
-        elif line.startswith("metal2"):
-            line = "metal2 = true"
-        elif line.startswith("cell"):
-            line = f'cell = "{point.name}"'
-        lines.append(line)
-    if not any(line.startswith("metal2") for line in lines):
-        lines.append("metal2 = true")
-    return "\n".join(lines) + "\n"
+    return rewritten(text, point, pmos=pmos, nmos=nmos, metal2=True)
