@@ -99,8 +99,13 @@ def slowest_ps(runs: list[list[dict]], what: str) -> float:
 
 # BENCHES
 
+def lightest_pf(corner: corners.Corner) -> float:
+    """The wake bench's load: the smallest input of the committed library at the same corner."""
+    return wake.lightest_load_pf(ROOT / "views" / "lib" / f"thstudy_{corner.name}.lib")
+
+
 def wake_peak(function: logic.Function, corner: corners.Corner, netlist: Path, folder: Path) -> dict:
-    lightest = wake.lightest_load_pf(ROOT / "views" / "lib" / f"thstudy_{corner.name}.lib")
+    lightest = lightest_pf(corner)
     bench = setting.standalone(corner, netlist, folder)
     readings = wake.run_load(folder / "lightest", function, bench, lightest, wake.points(function))
     peak, point = wake.worst(function, readings)
@@ -109,7 +114,7 @@ def wake_peak(function: logic.Function, corner: corners.Corner, netlist: Path, f
 
 
 def entry_peak(function: logic.Function, corner: corners.Corner, netlist: Path, folder: Path) -> dict:
-    lightest = wake.lightest_load_pf(ROOT / "views" / "lib" / f"thstudy_{corner.name}.lib")
+    lightest = lightest_pf(corner)
     bench = setting.standalone(corner, netlist, folder)
     readings = wake.run_entry(folder / "lightest", function, bench, lightest, wake.entry_points(function))
     peak, point = wake.worst_entry(function, readings)
@@ -158,8 +163,8 @@ def load_limit(function: logic.Function, netlist: Path, workers: int | None = No
 
 def element_delay(function: logic.Function, corner: corners.Corner, netlist: Path, folder: Path) -> dict:
     """SLEEP falling to the delayed copy that wakes the output stage, in NULL at the lightest load."""
-    lightest = wake.lightest_load_pf(ROOT / "views" / "lib" / f"thstudy_{corner.name}.lib")
-    found = delay.measure_delays(function, setting.standalone(corner, netlist, folder), ("sn", "sd"), lightest)
+    found = delay.measure_delays(function, setting.standalone(corner, netlist, folder), ("sn", "sd"),
+                                 lightest_pf(corner))
     return {"inverted_ps": found.inverted_ps, "delay_ps": found.delayed_ps}
 
 
@@ -185,7 +190,7 @@ def read(errors: dict, figures: dict, key: str, value) -> None:
 
 
 def measure(targets: list[Target], corner_names=tuple(corners.CORNERS), workers: int | None = None,
-            progress=print, chained: bool = True, limits: bool = True) -> dict:
+            progress=print) -> dict:
     """Every figure of every target at every corner, on one pool of single-thread ngspice runs."""
     point = run.Point(SLEW_NS, LOAD_PF)
     records, jobs = {}, {}
@@ -208,12 +213,11 @@ def measure(targets: list[Target], corner_names=tuple(corners.CORNERS), workers:
                 if late(target):
                     jobs[target.name, name, "delay"] = pool.submit(element_delay, function, corner, netlist,
                                                                    base / "delay")
-                if chained:
-                    netlist_of_chain = chain_netlist(target, name, base / "chain" / "cells.spice")
-                    jobs[target.name, name, "chain"] = [
-                        pool.submit(chain_slew, function, target.name, corner, netlist_of_chain,
-                                    base / "chain" / f"slew{index}", slew)
-                        for index, slew in enumerate(chain.SLEEP_SLEWS_NS)]
+                netlist_of_chain = chain_netlist(target, name, base / "chain" / "cells.spice")
+                jobs[target.name, name, "chain"] = [
+                    pool.submit(chain_slew, function, target.name, corner, netlist_of_chain,
+                                base / "chain" / f"slew{index}", slew)
+                    for index, slew in enumerate(chain.SLEEP_SLEWS_NS)]
 
         for target in targets:
             record = {"base": target.base, "drawn": target.drawn, "corners": {}, "errors": {}}
@@ -229,11 +233,10 @@ def measure(targets: list[Target], corner_names=tuple(corners.CORNERS), workers:
                         figures.update(jobs[target.name, name, bench].result())
                     except FAILURES as error:
                         errors[bench] = str(error)
-                if chained:
-                    try:
-                        figures.update(chain_figures([job.result() for job in jobs[target.name, name, "chain"]]))
-                    except FAILURES as error:
-                        errors["chain"] = str(error)
+                try:
+                    figures.update(chain_figures([job.result() for job in jobs[target.name, name, "chain"]]))
+                except FAILURES as error:
+                    errors["chain"] = str(error)
                 record["corners"][name] = figures
                 if errors:
                     record["errors"][name] = errors
@@ -243,16 +246,15 @@ def measure(targets: list[Target], corner_names=tuple(corners.CORNERS), workers:
             records[target.name] = record
 
         # the load limit runs the whole slow grid, so it waits for the pool's other runs
-        if limits:
-            for target in targets:
-                if not target.drawn or SLOW not in target.netlists:
-                    continue
-                try:
-                    records[target.name]["corners"].setdefault(SLOW, {})["max_capacitance_pf"] = \
-                        load_limit(function_of(target), Path(target.netlists[SLOW]), workers)
-                except FAILURES as error:
-                    records[target.name]["errors"].setdefault(SLOW, {})["max_capacitance_pf"] = str(error)
-                    progress(f"sweep: {target.name}: no load limit: {error}")
+        for target in targets:
+            if not target.drawn or SLOW not in target.netlists:
+                continue
+            try:
+                records[target.name]["corners"].setdefault(SLOW, {})["max_capacitance_pf"] = \
+                    load_limit(function_of(target), Path(target.netlists[SLOW]), workers)
+            except FAILURES as error:
+                records[target.name]["errors"].setdefault(SLOW, {})["max_capacitance_pf"] = str(error)
+                progress(f"sweep: {target.name}: no load limit: {error}")
             typical = record["corners"][corner_names[0]]
             progress(f"sweep: {target.name} measured, {corner_names[0]} rise {typical.get('rise_ps', math.nan):.0f} ps, "
                      f"asleep {typical.get('asleep_pa', math.nan):.1f} pA, "
