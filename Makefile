@@ -1,11 +1,16 @@
 CENTRAL_CELLS := th22_1 th23_1 th22m_1 th23m_1
-CELLS := $(CENTRAL_CELLS)
+CELLS := $(CENTRAL_CELLS) th44_1 th44m_1
+# test cases of the generator, drawn before their own step: GDS and LEF only, no models or views
+DRAWN_CELLS := th24comp_1 thand0_1 thxor0_1 thand0m_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 CONFIG := signoff/central.toml
+LIBRARY_CONFIG := signoff/library.toml
+DRAWN_CONFIG := signoff/drawn.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+DRAWN := $(DRAWN_CELLS:%=build/gds/%.gds) $(DRAWN_CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/characterise/$(corner)/%.json))
 LIMIT_CORNER := slow_1p08V_125C
@@ -33,12 +38,13 @@ $(ENVIRONMENT): pyproject.toml setup.cfg
 
 environment: $(ENVIRONMENT)
 
-.PHONY: all environment gds lef extracted characterise models views unit signoff central-block sweep test pending clean
+.PHONY: all environment gds lef drawn extracted characterise models views unit signoff central-block library-block sweep test junctions pending clean
 
-all: gds lef
+all: gds lef drawn
 
 gds: $(GDS)
 lef: $(LEF)
+drawn: $(DRAWN)
 
 build/gds/%.gds: cells/%/*.plan.toml cells/%/*.cdl template/sg13g2_row.toml thstudy/layout/*.py thstudy/pcells/*.py | $(ENVIRONMENT)
 	$(PYTHON) -m thstudy.cli gds $*
@@ -47,12 +53,13 @@ build/lef/%.lef: build/gds/%.gds thstudy/lef.py | $(ENVIRONMENT)
 	$(PYTHON) -m thstudy.cli lef $*
 
 # CHARACTERISATION
-# extracted netlists come from signoff, so that the Liberty describes the netlist that arcs simulates
+# extracted netlists come from signoff, so that the Liberty describes the netlist that arcs simulates;
+# each cell is extracted under the configuration that signs it off
 
 extracted: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds cells/%/*.cdl | $(ENVIRONMENT)
-	signoff extract $(CONFIG) $*
+	signoff extract $(if $(filter $*,$(CENTRAL_CELLS)),$(CONFIG),$(LIBRARY_CONFIG)) $*
 
 # every cell and corner on one pool of nproc ngspice runs
 characterise: $(EXTRACTED) $(CHARACTERISER) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).logic.toml) | $(ENVIRONMENT)
@@ -105,6 +112,22 @@ central-block: $(GDS) $(LEF) $(LIB)
 	cp $(CENTRAL_RESULTS)/6_final.odb $(CENTRAL_RESULTS)/6_final.gds $(CENTRAL_RESULTS)/6_final.spef \
 	  $(CENTRAL_RESULTS)/6_final.v $(CENTRAL)/
 
+# LIBRARY BLOCK
+# the central block's flow on every cell, with the library configuration's Liberty
+
+LIBRARY := build/blocks/library
+LIBRARY_RESULTS := $(LIBRARY)/flow/results/ihp-sg13g2/library/base
+
+library-block: $(GDS) $(LEF) $(CORNERS:%=build/lib/thstudy_%.lib)
+	@rm -rf $(LIBRARY) && mkdir -p $(LIBRARY)
+	@echo "library block: ORFS on $(NUM_CORES) cores, log in $(LIBRARY)/flow.log"
+	@TMPDIR=/tmp OMP_WAIT_POLICY=PASSIVE $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/blocks/library/config.mk WORK_HOME=$(CURDIR)/$(LIBRARY)/flow \
+	  NUM_CORES=$(NUM_CORES) > $(LIBRARY)/flow.log 2>&1 \
+	  || { tail -n 30 $(LIBRARY)/flow.log; echo "library block: the flow failed"; exit 1; }
+	cp $(LIBRARY_RESULTS)/6_final.odb $(LIBRARY_RESULTS)/6_final.gds $(LIBRARY_RESULTS)/6_final.spef \
+	  $(LIBRARY_RESULTS)/6_final.v $(LIBRARY)/
+
 # HEADER SWEEP
 # not part of CI, which runs its unit tests; the signed-off netlists in build/extracted are only read
 
@@ -129,7 +152,19 @@ test:
 	  echo "step central block through ORFS: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run $(CONFIG) || exit 1; \
 	  echo "step central sign-off: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory library-block || exit 1; \
+	  echo "step library block through ORFS: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); signoff run $(LIBRARY_CONFIG) || exit 1; \
+	  echo "step library sign-off: $$(( $$(date +%s) - start )) s"
+	@$(MAKE) --no-print-directory junctions
+	@start=$$(date +%s); signoff run $(DRAWN_CONFIG) --only drc,lvs || exit 1; \
+	  echo "step drawn test cases, drc and lvs: $$(( $$(date +%s) - start )) s"
 	@$(MAKE) --no-print-directory pending
+
+# abutment junctions that the library sign-off laid
+junctions:
+	@$(PYTHON) -c 'import json, sys; items = json.load(open("build/signoff/library/report.json"))["checks"]["abutment"]["items"]; \
+	  [print("library abutment:", item["name"], item["text"]) for item in items] or sys.exit("library abutment: no items in the report")'
 
 pending:
 	@echo "signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending

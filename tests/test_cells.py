@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from thstudy.layout import build, plan as plans, rules
+from thstudy.layout import build, plan as plans, rules, search
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(path.parent.name for path in ROOT.glob("cells/*/*.plan.toml"))
@@ -127,3 +127,41 @@ def test_mend_keeps_poly_off_diffusion():
     with pytest.raises(build.MendError, match="nearing diffusion|gaps remain") as caught:
         build.mend(region, 130, 180, db.Region(), activ, 70)
     assert not build.touches(caught.value.fill, activ, 70)
+
+
+# THAND0 WITH A AND B EXCHANGED
+# The layout fault of thand0_1 draws the committed plan from a CDL with the gates of A and B
+# exchanged, and the router orders nets by name, so that plan must close both ways.
+
+@pytest.mark.parametrize("exchange", [False, True], ids=["committed", "exchanged"])
+def test_thand0_plan_closes_with_a_and_b_exchanged(tmp_path, exchange):
+    folder = ROOT / "cells" / "thand0_1"
+    text = (folder / "thand0_1.cdl").read_text()
+    (tmp_path / "thand0_1.cdl").write_text(search.exchanged(text, "A", "B") if exchange else text)
+    (tmp_path / "thand0_1.plan.toml").write_text((folder / "thand0_1.plan.toml").read_text())
+    gates = {device.name: device.gate for device in plans.load(tmp_path / "thand0_1.plan.toml").subckt.devices}
+    assert (gates["MN0"], gates["MN4"]) == (("B", "A") if exchange else ("A", "B"))
+    layout = build.build(tmp_path / "thand0_1.plan.toml")
+    assert layout.top_cell().name == "thand0_1"
+
+
+# VIA1 CUTS OF ONE NET
+
+@pytest.mark.parametrize("offset, fails", [((4, 0), False), ((0, 5), False), ((3, 0), True), ((0, 4), True),
+                                           ((2, 2), True)],
+                         ids=["0.33-across", "0.235-up", "0.20-across", "0.15-up", "diagonal"])
+def test_via1_cuts_of_one_net_keep_v1b(offset, fails):
+    # nodes are 0.13 um across and 0.085 um up, cuts are 0.19 um and V1.b is 0.22 um; the ids give the gap
+    from types import SimpleNamespace
+    from thstudy.layout.router import Tree
+
+    values = rules.load()
+    assert (values["V1_a"], values["V1_b"]) == (190, 220)
+    geometry = SimpleNamespace(rules=values, step_x=130, y=lambda j: 460 + 85 * j, plan=SimpleNamespace(cell="cuts"))
+    di, dj = offset
+    trees = {"X": Tree(cuts={(build.M1, 10, 5), (build.M1, 10 + di, 5 + dj)}), "Y": Tree(cuts={(build.POLY, 11, 5)})}
+    if fails:
+        with pytest.raises(build.MendError, match="closer than V1.b"):
+            build.via_spacing(geometry, trees)
+    else:
+        build.via_spacing(geometry, trees)

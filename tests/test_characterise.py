@@ -546,3 +546,35 @@ def test_quiet_states_are_those_whose_set_function_is_false():
     function = logic.load(ROOT / "cells" / "th23m_1")
     states = characterise.quiet_states(function)
     assert [characterise.level_label(state) for state in states] == ["!A&!B&!C", "!A&!B&C", "!A&B&!C", "A&!B&!C"]
+
+
+# TAILS OF SLOW OUTPUTS
+
+def test_a_longer_point_has_a_longer_tail():
+    point = run.Point(0.0966, 0.0234)
+    assert run.Point(0.0966, 0.0234, longer=2).tail_s == pytest.approx(2 * point.tail_s)
+    assert run.schedule(run.Point(0.0966, 0.0234, longer=2), 3).stop > run.schedule(point, 3).stop
+
+
+def test_an_unsettled_arc_runs_again_with_longer_tails(monkeypatch):
+    calls = []
+
+    def measure_points(job, arc, side, points, label):
+        calls.append([point.longer for point in points])
+        if points[0].longer < 4:
+            raise characterise.Unsettled("X has not settled")
+        return ["measured"]
+
+    monkeypatch.setattr(characterise, "measure_points", measure_points)
+    points = [run.Point(0.0186, 0.001), run.Point(2.5074, 0.3)]
+    assert characterise.measure_arc(None, None, (), points, "grid") == ["measured"]
+    assert calls == [[1, 1], [2, 2], [4, 4]]
+
+
+def test_an_arc_that_never_settles_fails(monkeypatch):
+    def measure_points(job, arc, side, points, label):
+        raise characterise.Unsettled("X has not settled")
+
+    monkeypatch.setattr(characterise, "measure_points", measure_points)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        characterise.measure_arc(None, None, (), [run.Point(0.0186, 0.001)], "grid")

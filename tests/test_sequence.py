@@ -1,6 +1,7 @@
 import itertools
 import random
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -11,12 +12,17 @@ from thstudy.characterise import logic
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sequence"
+WALKS = ROOT / "tests" / "cases" / "walk"
 CELLS = ("th22_1", "th23_1", "th22m_1", "th23m_1")
 LENGTHS = {"th22_1": 21, "th23_1": 271, "th22m_1": 77, "th23m_1": 847}
 
 
 def function(cell):
     return logic.load(ROOT / "cells" / cell)
+
+
+def walk_function(cell):
+    return logic.load(WALKS / "cells" / cell)
 
 
 # SEQUENCE
@@ -71,6 +77,134 @@ def test_sleep_gated_storage_is_low_asleep():
             assert level == 0
         else:
             assert level == 1 - (step.levels["A"] & step.levels["B"])
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_full_sequence_takes_every_reachable_step(cell):
+    th = function(cell)
+    sequence.check_complete(th, sequence.wavefronts(th))
+
+
+# COVERING WALK
+
+WALK_LENGTHS = {"th44_1": 169, "th44m_1": 193, "thand0_1": 105, "thxor0_1": 113, "th24comp_1": 97}
+
+
+@pytest.mark.parametrize("cell", WALK_LENGTHS)
+def test_four_input_walk_is_complete_and_repeatable(cell):
+    th = walk_function(cell)
+    steps = sequence.wavefronts(th)
+    sequence.check_complete(th, steps)
+    assert len(steps) == WALK_LENGTHS[cell]
+    assert steps == sequence.wavefronts(th)
+    for before, after in zip(steps, steps[1:]):
+        changed = [name for name in after.levels if after.levels[name] != before.levels[name]]
+        assert len(changed) == 1, after.label
+
+
+def test_static_th44_walk_against_the_hand_count():
+    """Triples of TH44 (A&B&C&D, static), counted by enumerating the input states.
+
+    X rises only at ABCD and falls only at NULL.
+    - X low: the 15 input states other than ABCD. Each is reached inside a DATA wavefront, so
+      every low input may rise and every high input may fall: 15 x 4 = 60 steps.
+    - X high: the 15 input states other than NULL. Only a NULL wavefront reaches them (ABCD
+      leaves nothing to rise), so only the high inputs may fall: 4x1 + 6x2 + 4x3 + 1x4 = 32.
+    That is 30 pairs of input state and stored X and 60 + 32 = 92 triples.
+
+    The walk is 168 changes after the start sample, 169 samples. No walk is shorter: a cycle
+    falls from a three-high state once at most, each of the 12 such falls with X high needs a
+    cycle through ABCD (8 changes) and each of the 12 with X low a cycle that peaks at that
+    state (6 changes), and 12 x 8 + 12 x 6 = 168.
+    """
+    th = walk_function("th44_1")
+    steps = sequence.wavefronts(th)
+    pairs = {(levels, stored) for levels, stored, _, _ in sequence.reachable_triples(th)}
+    assert len(pairs) == 15 + 15
+    assert len(sequence.triples_taken(th, steps)) == 60 + 32
+    assert len(sequence.reachable_triples(th)) == 92
+    assert len(steps) - 1 == 12 * 8 + 12 * 6
+
+
+def test_sleep_gated_th44_walk_against_the_hand_count():
+    """Triples of TH44 with SLEEP (A&B&C&D, sleep-gated), counted by enumerating the input states.
+
+    X is the set function awake and low asleep, so the level of SLEEP takes the place of stored
+    X: 16 input states x 2 = 32 pairs. Every input state is reached inside a DATA wavefront at
+    either level of SLEEP, so every low input may rise and every high input may fall, 4 steps
+    from each pair (128), and SLEEP changes once from each pair (32). That is 160 triples.
+
+    The walk is 192 changes after the start sample, 193 samples. No walk is shorter: the 24
+    falls from three-high states (12 at each level of SLEEP) need a cycle each, the 8 falls
+    from ABCD need 8 of them to pass ABCD (8 changes) and the other 16 take 6 changes at least,
+    and the 32 changes of SLEEP come on top: 8 x 8 + 16 x 6 + 32 = 192.
+    """
+    th = walk_function("th44m_1")
+    steps = sequence.wavefronts(th)
+    taken = sequence.triples_taken(th, steps)
+    sleep = th.pins.index("SLEEP")
+    assert len({(levels, stored) for levels, stored, _, _ in taken}) == 16 * 2
+    assert len(taken) == 128 + 32
+    assert len([triple for triple in taken if triple[2] == "SLEEP"]) == 32
+    assert {triple[0][sleep] for triple in taken if triple[2] != "SLEEP"} == {0, 1}
+    assert len(steps) - 1 == 8 * 8 + 16 * 6 + 32
+
+
+def test_walk_without_its_last_step_is_incomplete(monkeypatch, capsys):
+    th = walk_function("th24comp_1")
+    steps = sequence.wavefronts(th)
+    assert len(sequence.triples_taken(th, steps[:-1])) == 72 - 1, "the last step is taken earlier too"
+
+    with pytest.raises(sequence.BenchError, match="misses 1 of 72 reachable steps"):
+        sequence.check_complete(th, steps[:-1])
+
+    monkeypatch.chdir(WALKS)
+    monkeypatch.setattr(sequence.setting, "from_signoff", lambda: SimpleNamespace(folder=Path(".")))
+    monkeypatch.setattr(sequence, "wavefronts", lambda th: steps[:-1])
+    assert sequence.main(["th24comp_1"]) == 1
+    assert "misses 1 of 72" in capsys.readouterr().err
+
+
+def test_walk_with_a_middle_step_removed_fails():
+    th = walk_function("th44_1")
+    steps = sequence.wavefronts(th)
+    with pytest.raises(sequence.BenchError, match="step 40 .* is no single legal change"):
+        sequence.check_complete(th, steps[:40] + steps[41:])
+
+
+def test_rise_inside_a_null_wavefront_fails():
+    th = walk_function("th44_1")
+    low = dict.fromkeys(th.inputs, 0)
+    steps = [sequence.Step(dict(low, **levels), "") for levels in
+             ({}, {"A": 1}, {"A": 1, "B": 1}, {"B": 1}, {"B": 1, "C": 1})]
+    with pytest.raises(sequence.BenchError, match="step 4 .* is no single legal change"):
+        sequence.triples_taken(th, steps)
+
+
+def test_fifth_input_is_refused(monkeypatch, capsys):
+    th = walk_function("th55_1")
+    with pytest.raises(sequence.BenchError, match="th55_1 has 5 inputs"):
+        sequence.wavefronts(th)
+
+    monkeypatch.chdir(WALKS)
+    monkeypatch.setattr(sequence.setting, "from_signoff", lambda: SimpleNamespace(folder=Path(".")))
+    assert sequence.main(["th55_1"]) == 1
+    assert "4 at most" in capsys.readouterr().err
+
+
+def test_set_function_on_an_absent_input_is_refused(monkeypatch, capsys):
+    with pytest.raises(logic.LogicError, match="names"):
+        walk_function("th44stray_1")
+
+    monkeypatch.chdir(WALKS)
+    monkeypatch.setattr(sequence.setting, "from_signoff", lambda: SimpleNamespace(folder=Path(".")))
+    assert sequence.main(["th44stray_1"]) == 1
+    assert "the set function names" in capsys.readouterr().err
+
+    th = walk_function("th44_1")
+    stray = logic.Function(th.cell, th.inputs, th.output, th.ports, logic.parse("A&B&C&E"))
+    with pytest.raises(sequence.BenchError, match="names E, which is no input"):
+        sequence.wavefronts(stray)
 
 
 # STORAGE NET

@@ -2,11 +2,24 @@ import argparse
 import sys
 from pathlib import Path
 
-from thstudy import lef
+import klayout.db as db
+
+from thstudy import lef, template
 from thstudy.characterise import characterise, corners, liberty, logic, measure, run, verilog
 from thstudy.layout import build, plan as plans, search
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+def drawn_summary(layout) -> str:
+    """Sites, area and the Metal2 that a cell takes from the block's router."""
+    row = template.load()
+    top = layout.top_cell()
+    width = db.Region(top.begin_shapes_rec(layout.layer(*row.layers["prBoundary"]))).bbox().width() * layout.dbu
+    sites = round(width / row.site.width_um)
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(*row.layers["Metal2"]))).merged().area()
+    return (f"{top.name}: {sites} sites, {sites * row.site.width_um * row.site.height_um:.2f} um2, "
+            f"Metal2 {metal2 * layout.dbu ** 2:.4f} um2")
 
 
 def main(argv=None) -> int:
@@ -26,9 +39,11 @@ def main(argv=None) -> int:
     finder.add_argument("--workers", type=int, default=None,
                         help="plans routed at once (default: the cores this process may use, less one)")
     finder.add_argument("--retries", type=int, default=0, help="fresh negotiations after one ends in clashes")
+    finder.add_argument("--exchange", nargs=2, metavar=("PIN", "PIN"), default=None,
+                        help="keep only orders that also close with the gates of two inputs exchanged")
     finder.add_argument("--out", type=Path, default=None, help="plan to write (default: the cell's own)")
-    finder.add_argument("--method", choices=("align", "columns"), default="align",
-                        help="rows drawn apart and aligned, or built column by column")
+    finder.add_argument("--method", choices=("align", "columns", "paired"), default="align",
+                        help="rows drawn apart and aligned, built column by column, or paired gate by gate")
     measuring = commands.add_parser("characterise", help="simulate extracted cells into build/characterise")
     measuring.add_argument("cells", nargs="+")
     measuring.add_argument("--corner", action="append", choices=sorted(corners.CORNERS),
@@ -52,10 +67,11 @@ def main(argv=None) -> int:
     folder = ROOT / "cells" / args.cell
     if args.command == "gds":
         try:
-            build.build(folder / f"{args.cell}.plan.toml", ROOT / "build" / "gds" / f"{args.cell}.gds")
+            layout = build.build(folder / f"{args.cell}.plan.toml", ROOT / "build" / "gds" / f"{args.cell}.gds")
         except (build.LayoutError, plans.PlanError) as error:
             print(f"thstudy gds: {error}", file=sys.stderr)
             return 1
+        print(drawn_summary(layout))
         return 0
 
     if args.command == "lef":
@@ -71,7 +87,7 @@ def main(argv=None) -> int:
     options = {"no": (False,), "last": (False, True), "only": (True,)}[args.metal2]
     results = search.search(args.cell, folder, args.seed, args.tries, limit=args.limit, progress=progress,
                             metal2_options=options, workers=args.workers, method=args.method,
-                            retries=args.retries)
+                            retries=args.retries, exchange=args.exchange)
     closed = [text for text, width, _ in results if width is not None]
     if not closed:
         print(f"thstudy search: no order of {args.cell} closed in {len(results)} attempts", file=sys.stderr)

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -43,7 +44,25 @@ class Step:
 
 # SEQUENCE
 
+MOST_INPUTS = 4
+FULL_INPUTS = 3          # up to this many inputs the sequence takes every order
+
+
 def wavefronts(function: logic.Function) -> list[Step]:
+    """The sequence of the bench: every order up to three inputs, a covering walk at four."""
+    extra = sorted(logic.names(function.set_tree) - set(function.inputs))
+    if extra:
+        raise BenchError(f"the set function of {function.cell} names {', '.join(extra)}, "
+                         f"which {'is no input' if len(extra) == 1 else 'are no inputs'} of the cell")
+    if len(function.inputs) > MOST_INPUTS:
+        raise BenchError(f"{function.cell} has {len(function.inputs)} inputs, and the sequence bench takes "
+                         f"{MOST_INPUTS} at most")
+    if len(function.inputs) <= FULL_INPUTS:
+        return every_order(function)
+    return covering_walk(function)
+
+
+def every_order(function: logic.Function) -> list[Step]:
     """Every subset of the inputs rising in every order and falling in every order.
 
     A sleep-gated cell takes each wavefront twice: once changing asleep with SLEEP released and
@@ -84,6 +103,195 @@ def wavefronts(function: logic.Function) -> list[Step]:
                         change(name, 0, f"{name} falls awake")
                     change(sleep, 1, "sleep")
     return steps
+
+
+# WAVEFRONT RULES
+
+@dataclass(frozen=True)
+class State:
+    levels: tuple         # every pin, in the order of function.pins
+    stored: int           # X
+    rising: bool          # at NULL or inside a DATA wavefront, so inputs may still rise
+
+
+def start_state(function: logic.Function) -> State:
+    levels = tuple(1 if name == function.sleep else 0 for name in function.pins)
+    return State(levels, function.settled(dict(zip(function.pins, levels)), 0), True)
+
+
+def moves(function: logic.Function, state: State) -> list[tuple[tuple, State]]:
+    """Every legal change of one pin, as (triple, next state), in pin order.
+
+    The inputs follow the NCL wavefronts. A DATA wavefront starts at NULL (every input low) and
+    raises inputs one at a time. It may end at any input state other than NULL, whether or not
+    X has risen, because a gate inside a block can see a partial DATA set. The NULL wavefront
+    then lowers the high inputs one at a time, and no input rises again until every input is low.
+    SLEEP may change at any input state, and its changes leave the wavefront where it was.
+
+    A triple is what the cell itself sees: the pin levels before the change, X before the
+    change, and the change (pin and new level).
+    """
+    found = []
+    for index, name in enumerate(function.pins):
+        level = 1 - state.levels[index]
+        if name != function.sleep and level and not state.rising:
+            continue
+        levels = state.levels[:index] + (level,) + state.levels[index + 1:]
+        if name == function.sleep:
+            rising = state.rising
+        else:
+            rising = bool(level) or not any(levels[function.pins.index(pin)] for pin in function.inputs)
+        stored = function.settled(dict(zip(function.pins, levels)), state.stored)
+        found.append(((state.levels, state.stored, name, level), State(levels, stored, rising)))
+    return found
+
+
+def reachable_triples(function: logic.Function) -> set[tuple]:
+    start = start_state(function)
+    seen, queue, triples = {start}, [start], set()
+    for state in queue:
+        for triple, after in moves(function, state):
+            triples.add(triple)
+            if after not in seen:
+                seen.add(after)
+                queue.append(after)
+    return triples
+
+
+def label(function: logic.Function, triple: tuple) -> str:
+    levels, _, name, level = triple
+    if name == function.sleep:
+        return "sleep" if level else "wake"
+    text = f"{name} {'rises' if level else 'falls'}"
+    if function.sleep:
+        text += " asleep" if levels[function.pins.index(function.sleep)] else " awake"
+    return text
+
+
+def describe(function: logic.Function, triple: tuple) -> str:
+    levels, stored, _, _ = triple
+    pins = " ".join(f"{name}={level}" for name, level in zip(function.pins, levels))
+    return f"{label(function, triple)} from {pins} X={stored}"
+
+
+def change(function: logic.Function, state: State, name: str, level: int) -> tuple[tuple, State]:
+    for triple, after in moves(function, state):
+        if triple[2:] == (name, level):
+            return triple, after
+    where = describe(function, (state.levels, state.stored, name, level))
+    raise BenchError(f"{where} breaks the wavefront rules")
+
+
+def cycles(function: logic.Function) -> list[list[tuple[str, int]]]:
+    """Every DATA wavefront followed by its NULL wavefront, as the changes of the inputs."""
+    found = []
+    for size in range(1, len(function.inputs) + 1):
+        for subset in itertools.combinations(function.inputs, size):
+            for arrival in itertools.permutations(subset):
+                for departure in itertools.permutations(subset):
+                    found.append([(name, 1) for name in arrival] + [(name, 0) for name in departure])
+    return found
+
+
+def cover(function: logic.Function, state: State) -> list[list[tuple[str, int]]]:
+    """DATA-NULL cycles from NULL that take every input change reachable from it, greedily.
+
+    Every cycle starts and ends at NULL with X low, so the cycles are independent and the
+    choice is a set cover. Each round takes the cycle with the most new triples per step, then
+    the most new triples, then the first in enumeration order.
+    """
+    candidates = []
+    for changes in cycles(function):
+        here, taken = state, set()
+        for name, level in changes:
+            triple, here = change(function, here, name, level)
+            taken.add(triple)
+        candidates.append((changes, taken))
+
+    wanted = set().union(*(taken for _, taken in candidates))
+    chosen = []
+    while wanted:
+        def merit(index):
+            changes, taken = candidates[index]
+            new = len(taken & wanted)
+            return Fraction(new, len(changes)), new, -index
+
+        changes, taken = candidates[max(range(len(candidates)), key=merit)]
+        chosen.append(changes)
+        wanted -= taken
+    return chosen
+
+
+def covering_walk(function: logic.Function) -> list[Step]:
+    """DATA-NULL cycles that together take every reachable triple.
+
+    A static cell goes through the cycles once. A sleep-gated cell stores nothing while awake,
+    so its triples hold the level of SLEEP where a static cell holds stored X. It wakes at NULL
+    and goes through the cycles awake, with SLEEP asserted and released at each input state the
+    first time the walk reaches it, then sleeps at NULL and goes through the same cycles asleep.
+    Every input change is thereby made asleep and awake, and every input state is slept in and
+    woken from, as in the full sequence of the three-input cells. For TH44 the static walk is
+    168 changes and the sleep-gated walk 192, the least that the wavefront rules allow.
+    """
+    state = start_state(function)
+    steps = [Step(dict(zip(function.pins, state.levels)), "start")]
+
+    def take(name, level):
+        nonlocal state
+        triple, state = change(function, state, name, level)
+        steps.append(Step(dict(zip(function.pins, state.levels)), label(function, triple)))
+
+    if not function.sleep:
+        for changes in cover(function, state):
+            for name, level in changes:
+                take(name, level)
+        return steps
+
+    # AWAKE, SLEEPING ONCE AT EVERY INPUT STATE
+    take(function.sleep, 0)
+    chosen = cover(function, state)
+    visited = {state.levels}
+    for changes in chosen:
+        for name, level in changes:
+            take(name, level)
+            if state.levels not in visited:
+                visited.add(state.levels)
+                take(function.sleep, 1)
+                take(function.sleep, 0)
+    take(function.sleep, 1)
+
+    # ASLEEP
+    for changes in chosen:
+        for name, level in changes:
+            take(name, level)
+    return steps
+
+
+def triples_taken(function: logic.Function, steps: list[Step]) -> set[tuple]:
+    """Replays a sequence under the wavefront rules. A step they do not allow fails."""
+    state = start_state(function)
+    if not steps or tuple(steps[0].levels[name] for name in function.pins) != state.levels:
+        raise BenchError(f"the sequence of {function.cell} does not start at NULL"
+                         + (" asleep" if function.sleep else ""))
+    taken = set()
+    for k, step in enumerate(steps[1:], 1):
+        levels = tuple(step.levels[name] for name in function.pins)
+        allowed = {after.levels: (triple, after) for triple, after in moves(function, state)}
+        if levels not in allowed:
+            raise BenchError(f"step {k} ({step.label}) of the sequence of {function.cell} "
+                             "is no single legal change")
+        triple, state = allowed[levels]
+        taken.add(triple)
+    return taken
+
+
+def check_complete(function: logic.Function, steps: list[Step]) -> None:
+    wanted = reachable_triples(function)
+    missing = sorted(wanted - triples_taken(function, steps))
+    if missing:
+        shown = "; ".join(describe(function, triple) for triple in missing[:3])
+        raise BenchError(f"the sequence of {function.cell} misses {len(missing)} of {len(wanted)} "
+                         f"reachable steps ({shown}{'; ...' if len(missing) > 3 else ''})")
 
 
 def expected_outputs(function: logic.Function, steps: list[Step]) -> list[int]:
@@ -284,6 +492,7 @@ def main(argv=None) -> int:
         bench = setting.from_signoff()
         function = logic.load(Path("cells") / args.cell)
         steps = wavefronts(function)
+        check_complete(function, steps)
         verilog = args.verilog or Path("views/verilog") / f"{args.cell}.v"
 
         digital = run_icarus(bench.folder, function, verilog, steps)

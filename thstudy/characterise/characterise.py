@@ -1,3 +1,4 @@
+import dataclasses
 import json
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +13,8 @@ LEAKAGE_TAIL = 0.05
 # X must end this close to its rail, because any charging current left in the tail would be
 # taken for leakage and subtracted over the whole window
 SETTLED = 0.002
+TAIL_ATTEMPTS = 3
+TAIL_GROWTH = 2
 
 
 @dataclass(frozen=True)
@@ -59,7 +62,22 @@ def supply_energy(time, current, plan: run.Schedule, vdd: float) -> float:
     return supply - leakage * vdd * window
 
 
+class Unsettled(measure.MeasureError):
+    pass
+
+
 def measure_arc(job: Job, arc: arc_list.Arc, side: tuple, points: list[run.Point], label: str) -> list[dict]:
+    """One arc over its points; a run whose X has not settled is run again with tails TAIL_GROWTH times longer."""
+    for attempt in range(TAIL_ATTEMPTS):
+        try:
+            return measure_points(job, arc, side, points, label)
+        except Unsettled:
+            if attempt == TAIL_ATTEMPTS - 1:
+                raise
+            points = [dataclasses.replace(point, longer=point.longer * TAIL_GROWTH) for point in points]
+
+
+def measure_points(job: Job, arc: arc_list.Arc, side: tuple, points: list[run.Point], label: str) -> list[dict]:
     function, corner = job.function, job.corner
     arc_list.check(function, arc, side)
     steps = arc_list.preamble(function, arc, side)
@@ -82,7 +100,7 @@ def measure_arc(job: Job, arc: arc_list.Arc, side: tuple, points: list[run.Point
         if abs(np.interp(plan.edge, time, volts_out) - start_level) > 0.02 * vdd:
             raise measure.MeasureError(f"{folder}/point{index}.txt: X is not at its starting rail when {pin} moves")
         if not measure.settled(volts_out, vdd - start_level, vdd, SETTLED):
-            raise measure.MeasureError(f"{folder}/point{index}.txt: X has not settled by the end of the run")
+            raise Unsettled(f"{folder}/point{index}.txt: X has not settled by the end of the run")
 
         delay = measure.delay(time, volts_in, volts_out, vdd, rising_in, rising_out, plan.edge, grid.DELAY_THRESHOLD)
         slew = measure.slew(time, volts_out, vdd, rising_out, plan.edge, grid.SLEW_LOWER, grid.SLEW_UPPER)

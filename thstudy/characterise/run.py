@@ -111,6 +111,7 @@ def ngspice(folder: Path, deck: str, name: str = "deck") -> str:
 class Point:
     slew_ns: float
     load_pf: float
+    longer: int = 1          # tail multiplier, raised for an output that settles slower than the estimate
 
     @property
     def ramp_s(self) -> float:
@@ -118,7 +119,7 @@ class Point:
 
     @property
     def tail_s(self) -> float:
-        return SETTLE_S + self.load_pf * 1e-12 * SETTLE_OHMS
+        return self.longer * (SETTLE_S + self.load_pf * 1e-12 * SETTLE_OHMS)
 
 
 @dataclass(frozen=True)

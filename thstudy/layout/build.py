@@ -399,8 +399,27 @@ def mend(region: db.Region, width: int, space: int, others: db.Region, keep_out:
     raise MendError(f"same-net gaps remain after {MEND_ROUNDS} fills", fill)
 
 
+def via_spacing(geometry: Geometry, trees) -> None:
+    """Via1 cuts of one net keep V1.b to each other; the router spaces only the landings of different nets."""
+    rules = geometry.rules
+    half = rules["V1_a"] // 2
+    for name, tree in sorted(trees.items()):
+        cuts = sorted((i * geometry.step_x, geometry.y(j)) for level, i, j in tree.cuts if level == M1)
+        for index, (x, y) in enumerate(cuts):
+            for other_x, other_y in cuts[index + 1:]:
+                box = db.Box(x - half, y - half, x + half, y + half)
+                other = db.Box(other_x - half, other_y - half, other_x + half, other_y + half)
+                if box_distance(box, other) < rules["V1_b"]:
+                    error = MendError(f"{geometry.plan.cell}: {name} on Via1: two cuts at ({x / 1000:g}, "
+                                      f"{y / 1000:g}) and ({other_x / 1000:g}, {other_y / 1000:g}) um are closer "
+                                      f"than V1.b {rules['V1_b'] / 1000:g} um", db.Region(box) + db.Region(other))
+                    error.net, error.level = name, M2
+                    raise error
+
+
 def draw(geometry: Geometry, shapes: Shapes, nets, trees) -> db.Layout:
     row, plan, rules = geometry.row, geometry.plan, geometry.rules
+    via_spacing(geometry, trees)
     pcells.register()
     layout = db.Layout()
     layout.dbu = row.dbu_um

@@ -9,6 +9,7 @@ from thstudy import cdl, template
 from thstudy.layout import build, plan as plans
 
 MATCH, SPLIT, GAP = 4, 0, -2      # alignment scores: a shared gate, two gates of different nets, an empty gate
+PAIR_BUDGET = 20000               # states of the NMOS row search for one PMOS walk
 LONG = plans.LONG                 # a long device is two row items that meet at this slot: (name, near, LONG, gate)
                                   # and (name, LONG, far, gate), which nothing may part
 
@@ -119,8 +120,8 @@ def row_text(items):
 def candidate(subckt, rng, method="align", long=None):
     if long is None:
         long = long_devices(subckt)
-    if method == "columns":
-        columns = columns_greedy(subckt, rng, long)
+    if method in ("columns", "paired"):
+        columns = (columns_greedy if method == "columns" else columns_paired)(subckt, rng, long)
         if columns is None:
             return None
     else:
@@ -220,6 +221,102 @@ def columns_greedy(subckt, rng, long=frozenset()):
     return columns
 
 
+def walk(devices, rng):
+    """Devices of one kind as (name, near, far, gate) in a random walk that breaks only where no unused
+    device continues it, so a row with a trail through every device comes out unbroken."""
+    left = list(devices)
+    rng.shuffle(left)
+    row, end = [], None
+    while left:
+        options = [d for d in left if end in (d.drain, d.source)] if end else []
+        if options:
+            device = rng.choice(options)
+            near = end
+        else:
+            device = left[0]
+            if row:
+                row.append(None)
+            near = rng.choice((device.drain, device.source))
+        far = device.source if near == device.drain else device.drain
+        row.append((device.name, near, far, device.gate))
+        left.remove(device)
+        end = far
+    return row
+
+
+def follow(p_row, devices, rng, budget=PAIR_BUDGET):
+    """An NMOS row whose every column takes the gate net of the PMOS above it, searched depth first.
+
+    Where no unused device of that gate continues the row, the column is left empty in the NMOS row.
+    None once the search has visited budget states without placing every column.
+    """
+    by_gate = {}
+    for device in devices:
+        by_gate.setdefault(device.gate, []).append(device)
+    for group in by_gate.values():
+        rng.shuffle(group)
+    used, row, visits = set(), [], [0]
+
+    def options(item, end):
+        if item is None:
+            return [None]
+        found = []
+        for device in by_gate.get(item[3], []):
+            if device.name in used:
+                continue
+            if end is None:
+                found += [(device, device.drain), (device, device.source)]
+            elif end in (device.drain, device.source):
+                found.append((device, end))
+        return found + [None]
+
+    def place(index, end):
+        visits[0] += 1
+        if visits[0] > budget:
+            return False
+        if index == len(p_row):
+            return True
+        for choice in options(p_row[index], end):
+            if choice is None:
+                row.append(None)
+                if place(index + 1, None):
+                    return True
+                row.pop()
+                continue
+            device, near = choice
+            far = device.source if near == device.drain else device.drain
+            used.add(device.name)
+            row.append((device.name, near, far, device.gate))
+            if place(index + 1, far):
+                return True
+            row.pop()
+            used.discard(device.name)
+        return False
+
+    if not place(0, None):
+        return None
+    rest = [device for device in devices if device.name not in used]
+    return row + ([None] if rest and row and row[-1] is not None else []) + walk(rest, rng)
+
+
+def columns_paired(subckt, rng, long=frozenset()):
+    """Columns in which the PMOS and NMOS gates share one net wherever both rows have a device.
+
+    A static threshold gate whose networks are written so that each input gates the same number
+    of devices in both (the four-input cells) then has an order in which every gate column runs
+    straight through the cell and the channel carries only the joins between columns. Long
+    devices are not paired, so a plan with any gives no candidate.
+    """
+    if long:
+        return None
+    p_row = walk([d for d in subckt.devices if d.kind == "p"], rng)
+    n_row = follow(p_row, [d for d in subckt.devices if d.kind == "n"], rng)
+    if n_row is None:
+        return None
+    p_row += [None] * (len(n_row) - len(p_row))
+    return list(zip(p_row, n_row))
+
+
 # SEARCH
 
 def plan_text(cell, pmos, nmos, left, right, metal2, search, retries=0):
@@ -256,22 +353,40 @@ def pool_size():
     return max(len(os.sched_getaffinity(0)) - 1, 1)
 
 
+def exchanged(text, first, second):
+    """CDL text with the gate nets first and second exchanged on every device line."""
+    lines = []
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0][:1].upper() == "M" and len(tokens) > 2 and tokens[2] in (first, second):
+            tokens[2] = second if tokens[2] == first else first
+            line = " ".join(tokens)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def attempt(job):
-    cell, folder, text = job
+    """Route one plan; with an exchange, it closes only where the exchanged schematic closes too."""
+    cell, folder, text, exchange = job
+    schematic = (Path(folder) / f"{cell}.cdl").read_text()
+    variants = [schematic] + ([exchanged(schematic, *exchange)] if exchange else [])
+    width = None
     with tempfile.TemporaryDirectory() as scratch:
         path = Path(scratch) / f"{cell}.plan.toml"
         path.write_text(text)
-        (Path(scratch) / f"{cell}.cdl").write_text((Path(folder) / f"{cell}.cdl").read_text())
-        try:
-            layout = build.build(path)
-        except (build.LayoutError, plans.PlanError) as error:
-            return text, None, str(error)
-    width = layout.top_cell().bbox().width()
+        for index, variant in enumerate(variants):
+            (Path(scratch) / f"{cell}.cdl").write_text(variant)
+            try:
+                layout = build.build(path)
+            except (build.LayoutError, plans.PlanError) as error:
+                where = f"with {' and '.join(exchange)} exchanged: " if index else ""
+                return text, None, where + str(error)
+            width = width or layout.top_cell().bbox().width()
     return text, width, ""
 
 
 def search(cell, folder, seed, tries, spares=((0, 0), (1, 1), (0, 1), (1, 0)), workers=None, limit=None, progress=None,
-           metal2_options=(False, True), method="align", retries=0):
+           metal2_options=(False, True), method="align", retries=0, exchange=None):
     """Random device orders, aligned and ranked by width, each routed until the narrowest one closes."""
     rng = random.Random(seed)
     subckt = cdl.read(Path(folder) / f"{cell}.cdl", cell)
@@ -288,7 +403,9 @@ def search(cell, folder, seed, tries, spares=((0, 0), (1, 1), (0, 1), (1, 0)), w
         command += f" --method {method}"
     if retries:
         command += f" --retries {retries}"
-    jobs = [(cell, str(folder), plan_text(cell, pmos, nmos, left, right, metal2, command, retries))
+    if exchange:
+        command += f" --exchange {' '.join(exchange)}"
+    jobs = [(cell, str(folder), plan_text(cell, pmos, nmos, left, right, metal2, command, retries), exchange)
             for metal2 in metal2_options
             for value, columns, pmos, nmos in ranked[:limit] for left, right in spares]
     workers = workers or pool_size()

@@ -1,0 +1,1 @@
+set = "(A&C)|(B&C)|(A&D)|(B&D)"

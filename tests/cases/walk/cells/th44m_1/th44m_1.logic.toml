@@ -1,0 +1,2 @@
+set = "A&B&C&D"
+sleep = "SLEEP"

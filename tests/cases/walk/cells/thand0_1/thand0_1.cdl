@@ -1,0 +1,3 @@
+.SUBCKT thand0_1 X A B C D VDD VSS
+*.PININFO X:O A:I B:I C:I D:I VDD:B VSS:B
+.ENDS

@@ -1,0 +1,1 @@
+set = "(A&B)|(B&C)|(A&D)"

@@ -136,6 +136,17 @@ Every subset of the inputs rises in every order and falls in every order, one in
 | `th22m_1` | 77 |
 | `th23m_1` | 847 |
 
+Every order of four inputs would take thousands of steps a corner, so a four-input cell takes a covering walk instead. The inputs follow the wavefront rules: a DATA wavefront raises inputs one at a time from NULL and may end at any state other than NULL, whether or not X has risen, and the NULL wavefront then lowers them one at a time back to NULL. SLEEP may change at any input state. The walk takes every change of one pin that these rules allow from every reachable pair of pin levels and stored X (for a sleep-gated cell X is set by the pins, so the level of SLEEP is what tells its pairs apart). It is made of DATA-NULL cycles chosen greedily by new changes per step. A sleep-gated cell goes through the cycles awake, sleeping and waking once at every input state, and then again asleep.
+
+| Function | Static walk (samples) | Sleep-gated walk (samples) |
+|---|---|---|
+| TH44 | 169 | 193 |
+| THand0 | 105 | 193 |
+| THxor0 | 113 | 193 |
+| TH24comp | 97 | 193 |
+
+The TH44 walks are the shortest the rules allow. Before simulating, the bench replays its sequence under the wavefront rules and exits non-zero if a step breaks them or a reachable change is missing, and the full sequences of the central cells pass the same check. A cell of more than four inputs, or a set function that names a pin the cell does not have, is refused.
+
 A hold cannot show a floating storage node on its own, because the node keeps its charge for the length of the run. In every step the bench therefore injects 10 fC into the storage node of its own copy of the netlist, from 2.5 ns to 3.7 ns after the edge (a 1 ns flat top with 0.1 ns ramps), pushing against the level the node should hold. The node is found by structure, because a layout fault does not keep net names. It is the one net other than a port that gates a device whose drain or source is X and is itself the drain or source of a device gated by a data input (`xb` in every central cell). The second condition keeps out the delayed SLEEP of a late-woken output stage, which also gates a device on X (`tests/cases/sequence/th23m_late.spice`). A driven node moves by 0.1 VDD at most and recovers, and a floating one flips. The planted fault `tests/faults/th23_hold_null_removed.patch` removes the Hold-NULL device MP3 from `th23_1`, and the bench finds 17 mismatches at each corner, every one in a hold with C alone high.
 
 The bench prints `mismatches` and `samples_compared`, whose spec rows hold them to 0 and to the sequence length. It exits non-zero when it finds no storage net or several, and when `iverilog`, `vvp`, ngspice or the parse of either run fails.
