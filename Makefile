@@ -10,7 +10,8 @@ DRAWN_CONFIG := signoff/drawn.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
-DRAWN := $(DRAWN_CELLS:%=build/gds/%.gds) $(DRAWN_CELLS:%=build/lef/%.lef)
+# their LEF stays out of build/lef, which [[rebuilt]] compares with the committed views
+DRAWN := $(DRAWN_CELLS:%=build/gds/%.gds) $(DRAWN_CELLS:%=build/drawn/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/characterise/$(corner)/%.json))
 LIMIT_CORNER := slow_1p08V_125C
@@ -51,6 +52,9 @@ build/gds/%.gds: cells/%/*.plan.toml cells/%/*.cdl template/sg13g2_row.toml thst
 
 build/lef/%.lef: build/gds/%.gds thstudy/lef.py | $(ENVIRONMENT)
 	$(PYTHON) -m thstudy.cli lef $*
+
+build/drawn/lef/%.lef: build/gds/%.gds thstudy/lef.py | $(ENVIRONMENT)
+	$(PYTHON) -m thstudy.cli lef $* --out $@
 
 # CHARACTERISATION
 # extracted netlists come from signoff, so that the Liberty describes the netlist that arcs simulates;
@@ -143,7 +147,7 @@ signoff: all models central-block
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory unit || exit 1; \
 	  echo "step unit tests: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); rm -rf build/gds build/lef; $(MAKE) --no-print-directory all || exit 1; \
+	@start=$$(date +%s); rm -rf build/gds build/lef build/drawn; $(MAKE) --no-print-directory all || exit 1; \
 	  echo "step rebuild of cells and views: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); rm -rf build/extracted build/characterise build/lib build/verilog; \
 	  $(MAKE) --no-print-directory characterise && $(MAKE) --no-print-directory models || exit 1; \

@@ -3,7 +3,7 @@ Design review table
 
 This table has one row for each finding of the design review of the plan and one for each case found since. Every row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it, or states plainly that its part is not built yet. The findings are those of *Design review of the architecture*, and the parts are named as in *Threshold-gate study for SG13G2: architecture*.
 
-A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F7 are cases found while the central cells were drawn, F8 to F11 cases found while they were characterised, F12 to F14 cases found with the central block and the sequence bench, F15 to F17 cases found with the leakage, energy and wake benches, F18 and F19 cases found while the views were repaired, F20 to F26 cases found with the header sweep, and F27 onwards cases found with the output-stage sweep and the redrawn sleep-gated cells. T1 to T5 are the findings of the third review, and U3 is one of the fourth.
+A finding is rated high when it could let a broken or unmeasured design be signed off, and medium otherwise. Rows F1 to F7 are cases found while the central cells were drawn, F8 to F11 cases found while they were characterised, F12 to F14 cases found with the central block and the sequence bench, F15 to F17 cases found with the leakage, energy and wake benches, F18 and F19 cases found while the views were repaired, F20 to F26 cases found with the header sweep, F27 to F33 cases found with the output-stage sweep and the redrawn sleep-gated cells, and F34 onwards cases found with the four-input cells. T1 to T5 are the findings of the third review, and U3 and U5 to U8 are findings of the fourth.
 
 Findings
 --------
@@ -337,6 +337,56 @@ Findings
      - medium
      - None needed now: no late-woken stage was chosen. The derivation refuses such a plan instead of drawing a wrong one.
      - unit test ``tests/test_sweep.py::test_the_redrawn_th22m_1_plan_has_no_output_stage_at_its_left_end``
+   * - U5
+     - A sleep-gated function that is never the first gate of a chain could peak past 0.3 VDD in the demonstrator, although it meets the limit alone.
+     - high
+     - Each sleep-gated function is the first gate of a chain in its worst false state, added with the cell. The library configuration's chain starts chain A with ``th44m_1`` (B, C and D high) and chain B with ``th22m_1`` (B high), with the central chain's slews, skews and receivers. The central chain keeps ``th23m_1``.
+     - ``spec:wake_chain_library_peak`` and ``wake_chain_library_flips`` of ``signoff run signoff/library.toml`` at both corners (0.242 and 0.249 VDD, no flip)
+   * - U6
+     - The generator's test cases were in no configuration, so nothing in CI would draw them.
+     - medium
+     - ``DRAWN_CELLS`` of the Makefile draws ``th24comp_1``, ``thand0_1``, ``thxor0_1`` and ``thand0m_1`` (GDS and LEF, no models or views) in ``make all``, and ``signoff/drawn.toml`` holds them. Their other checks stand in ``signoff/pending``.
+     - ``signoff run signoff/drawn.toml --only drc,lvs`` in ``make test``, which passes for all four
+   * - U7
+     - The router orders nets by name, so the ``thand0_1`` plan rebuilt with A and B exchanged might not close, and the layout fault's build would crash instead of failing LVS.
+     - high
+     - ``thstudy search --exchange A B`` keeps only orders that close both ways. The first order that closed without it failed with A and B exchanged (six nets clashing), and the committed plan was searched with it.
+     - unit test ``tests/test_cells.py::test_thand0_plan_closes_with_a_and_b_exchanged`` builds both; ``tests/test_search.py::test_an_order_that_fails_exchanged_is_open``
+   * - U8
+     - Chains and benches run twice overrun the library sign-off's 20 minutes.
+     - medium
+     - Every bench runs in one configuration: the central benches in ``central.toml``, those of the TH44 pair in ``library.toml``. The library chain carries two different functions.
+     - the library sign-off's seconds on two cores in the closing note of the TH44 step, and ``thstudy:budget:library_signoff`` in ``signoff/pending``
+   * - F34
+     - The plain static TH44, with separate Go-to-NULL, Hold-NULL, Go-to-DATA and Hold-DATA networks, had no closing order, because each input gates four devices in two gate columns and the Hold nodes join five devices.
+     - high
+     - The static four-input cells share devices between blocks, with the function exactly the static NCL gate's, so that each input gates as many devices in each network, and the order search has a method (``--method paired``) that walks the PMOS row and follows it in the NMOS row gate by gate. ``th44_1`` closed in 5 s at 12 sites (15 sites once its pins were kept clear, F39), and the three other static cells closed at 13 to 15 sites.
+     - ``drc`` and ``lvs`` of ``signoff run signoff/library.toml`` and ``signoff/drawn.toml``; unit tests ``tests/test_schematics.py`` (every first stage against its set function, in every input state and stored X) and ``tests/test_search.py::test_paired_columns_share_a_gate_wherever_both_rows_have_a_device``
+   * - F35
+     - Two Via1 cuts of one net were drawn 0.15 to 0.20 um apart in ``th24comp_1`` and ``thand0_1``, under V1.b (0.22 um), and one pair merged under V1.a. The router spaces the landings of different nets only.
+     - high
+     - A drawn layout whose cuts of one net break V1.b is routed again with those nodes made dearer, as a same-net gap that cannot be filled is. No committed cell had such a pair, so their layouts are unchanged.
+     - unit test ``tests/test_cells.py::test_via1_cuts_of_one_net_keep_v1b`` (0.20 um fails, 0.235 um passes); ``drc`` of ``signoff/drawn.toml``
+   * - F36
+     - The rise of ``th44m_1`` at the slow corner had not settled within 0.2% of VDD by the end of the characterisation run, so the characteriser stopped.
+     - medium
+     - An arc whose X has not settled is run again with tails twice and four times as long. The central cells settle in the first run, so their Liberty is unchanged.
+     - unit tests ``tests/test_characterise.py::test_an_unsettled_arc_runs_again_with_longer_tails`` and ``test_an_arc_that_never_settles_fails``; ``rebuilt`` of ``signoff run signoff/central.toml``
+   * - F37
+     - ``th44m_1`` rises 1.40 to 1.51 times slower than ``th23m_1``, because its keeper and header feed ``xb`` against a pull-down four devices deep until X turns the keeper off.
+     - medium
+     - None yet: the pull-down was drawn at the central cells' 0.54 um and was not swept. The study gives the figure.
+     - ``arcs`` of ``signoff run signoff/library.toml``; ``docs/study.md``, section "Four-input pair"
+   * - F38
+     - The best paired orders of ``thxor0_1`` route badly: with seed 1 and one negotiation each, 81 attempts (orders with their spare-column settings) ended with nets clashing.
+     - medium
+     - The plan was searched with seed 2 and two more negotiations (``--retries 2``), and its first attempt closed in 26 s. The seed and settings are in the plan. ``th24comp_1``, redrawn after F35, was searched the same way.
+     - ``drc`` and ``lvs`` of ``signoff/drawn.toml``
+   * - F39
+     - The library block's global route stopped on DRT-0073, no access point for X of two ``th44_1`` instances. A probe of OpenROAD's ``pin_access`` with each cell alone at the seven phases between 0.48 um sites and 0.42 um Metal2 tracks, in four orientations, found ``th44_1`` X without access at 16 of 28 placements and A at 4, ``th24comp_1`` A and B at all 28, ``thand0_1`` C at 12 and D at all 28, and ``thxor0_1`` B at 16. The cells' own Metal2 jumpers stood where a block router lands on the pin. The central cells, ``th44m_1``, ``thand0m_1`` and three kit cells had access everywhere.
+     - high
+     - A plan key ``pins = "clear"``, which the central plans do not set, holds Metal2 half a track pitch each side of every pin's landing during routing, so jumpers keep Mn.b from it. ``th44_1`` was searched again with it (15 sites against 12) and has access at all 28 placements. The three drawn test cases keep their plans until their own step, and their pending rows say so. The probe was run from scratch scripts outside the project, and is not part of CI.
+     - unit tests ``tests/test_cells.py::test_jumpers_keep_clear_of_a_pins_metal2_reach`` (a jumper 0.52 um from the pin fails, 0.65 um passes) and ``test_a_pin_holds_metal2_each_side_of_its_landing``; ``routed`` of ``signoff run signoff/library.toml``
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -165,3 +165,72 @@ def test_via1_cuts_of_one_net_keep_v1b(offset, fails):
             build.via_spacing(geometry, trees)
     else:
         build.via_spacing(geometry, trees)
+
+
+# PIN ACCESS FROM METAL2
+# A block router lands Metal2 on a pin's Via1 landing and jogs up to half a 0.42 um track pitch to its
+# track, so with pins = "clear" the cell's own jumpers keep Mn.b from that whole reach.
+
+def clearance_case(columns_away, same_net=False):
+    from types import SimpleNamespace
+    from thstudy import template
+    from thstudy.layout.router import Net, Terminal, Tree
+
+    row = template.load()
+    values = rules.load()
+    shapes = build.shapes_of(values, row)
+    geometry = SimpleNamespace(rules=values, step_x=130, y=lambda j: 460 + 85 * j, plan=SimpleNamespace(cell="pins"))
+    pin = Net("A", [Terminal("gate MP0", [(build.POLY, 20, 12)]), Terminal("pin", [(build.M1, 20, 12)], build.VIA)])
+    other = "A" if same_net else "xb"
+    trees = {"A": Tree(nodes={(build.M1, 20, 12): build.VIA}, contacts={1: (build.M1, 20, 12)}),
+             "xb": Tree(nodes={(build.M2, 20 + columns_away, 14): build.WIRE})}
+    if same_net:
+        trees["A"].nodes[(build.M2, 20 + columns_away, 14)] = build.WIRE
+        trees["xb"] = Tree()
+    return geometry, shapes, [pin, Net("xb", [])], trees
+
+
+@pytest.mark.parametrize("columns_away, fails", [(4, True), (5, False), (-4, True), (-5, False)],
+                         ids=["0.52-right", "0.65-right", "0.52-left", "0.65-left"])
+def test_jumpers_keep_clear_of_a_pins_metal2_reach(columns_away, fails):
+    # the reach is 0.21 um of jog, 0.10 um of landing and 0.21 um of Mn.b, 0.52 um from the pin's centre,
+    # and a 0.20 um jumper 0.52 um away touches it while one 0.65 um away does not
+    geometry, shapes, nets, trees = clearance_case(columns_away)
+    if fails:
+        with pytest.raises(build.MendError, match="takes the access of pin A"):
+            build.pin_clearance(geometry, shapes, nets, trees)
+    else:
+        build.pin_clearance(geometry, shapes, nets, trees)
+
+
+def test_a_pins_own_jumper_may_stand_in_its_reach():
+    build.pin_clearance(*clearance_case(1, same_net=True))
+
+
+CLEARED = [path.parent.name for path in ROOT.glob("cells/*/*.plan.toml") if 'pins = "clear"' in path.read_text()]
+
+
+def test_the_signed_off_cells_with_jumpers_beyond_the_central_ones_keep_their_pins_clear():
+    assert "th44_1" in CLEARED
+
+
+def test_the_tab_style_is_refused_for_pins(tmp_path):
+    with pytest.raises(plans.PlanError, match="pins is 'tab'"):
+        plans.load(write_plan(tmp_path, "VDD MP0 X", "VSS MN0 X", 'pins = "tab"\n'))
+
+
+def test_the_central_plans_keep_their_pins():
+    for cell in ("th22_1", "th23_1", "th22m_1", "th23m_1"):
+        assert plans.load(ROOT / "cells" / cell / f"{cell}.plan.toml").pins == "via"
+
+
+def test_a_pin_holds_metal2_each_side_of_its_landing():
+    from types import SimpleNamespace
+    from thstudy.layout.router import Grid, Net, Terminal, Tree
+
+    net = Net("A", [Terminal("gate MP0", [(build.POLY, 3, 12)]), Terminal("pin", [(build.M1, 1, 12)], build.VIA, reach=2)])
+    tree = Tree(nodes={(build.M1, 1, 12): build.VIA}, contacts={1: (build.M1, 1, 12)})
+    Grid.reserve(SimpleNamespace(columns=40), tree, net)
+    # the cell's left edge cuts the reach short
+    assert tree.reserved == {(build.M2, 0, 12), (build.M2, 1, 12), (build.M2, 2, 12), (build.M2, 3, 12)}
+    assert all(tree.nodes[node] == build.VIA for node in tree.reserved)

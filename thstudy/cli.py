@@ -29,6 +29,7 @@ def main(argv=None) -> int:
     gds.add_argument("cell")
     abstract = commands.add_parser("lef", help="write the LEF abstract of one built cell into build/lef")
     abstract.add_argument("cell")
+    abstract.add_argument("--out", type=Path, default=None, help="LEF to write (default: build/lef/CELL.lef)")
     finder = commands.add_parser("search", help="search the device order of one cell and write its plan")
     finder.add_argument("cell")
     finder.add_argument("--seed", type=int, default=1)
@@ -39,6 +40,8 @@ def main(argv=None) -> int:
     finder.add_argument("--workers", type=int, default=None,
                         help="plans routed at once (default: the cores this process may use, less one)")
     finder.add_argument("--retries", type=int, default=0, help="fresh negotiations after one ends in clashes")
+    finder.add_argument("--pins", choices=plans.PIN_STYLES, default="via",
+                        help="with clear, Metal2 jumpers keep clear of where a block router lands on each pin")
     finder.add_argument("--exchange", nargs=2, metavar=("PIN", "PIN"), default=None,
                         help="keep only orders that also close with the gates of two inputs exchanged")
     finder.add_argument("--out", type=Path, default=None, help="plan to write (default: the cell's own)")
@@ -75,7 +78,7 @@ def main(argv=None) -> int:
         return 0
 
     if args.command == "lef":
-        out = ROOT / "build" / "lef" / f"{args.cell}.lef"
+        out = args.out or ROOT / "build" / "lef" / f"{args.cell}.lef"
         out.parent.mkdir(parents=True, exist_ok=True)
         return lef.main([str(ROOT / "build" / "gds" / f"{args.cell}.gds"), args.cell,
                          str(folder / f"{args.cell}.cdl"), str(out)])
@@ -87,7 +90,7 @@ def main(argv=None) -> int:
     options = {"no": (False,), "last": (False, True), "only": (True,)}[args.metal2]
     results = search.search(args.cell, folder, args.seed, args.tries, limit=args.limit, progress=progress,
                             metal2_options=options, workers=args.workers, method=args.method,
-                            retries=args.retries, exchange=args.exchange)
+                            retries=args.retries, exchange=args.exchange, pins=args.pins)
     closed = [text for text, width, _ in results if width is not None]
     if not closed:
         print(f"thstudy search: no order of {args.cell} closed in {len(results)} attempts", file=sys.stderr)

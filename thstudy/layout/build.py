@@ -15,6 +15,9 @@ GRID = 5               # nm, the manufacturing grid
 MEND_ATTEMPTS = 4      # routings of one cell while same-net gaps cannot be filled
 MEND_ROUNDS = 8        # fills of one net and layer
 PIN_AREA = 96000       # nm2: M1.d with room
+# Metal2 tracks of the platform's routing grid run every 0.42 um and meet the 0.48 um sites in seven
+# phases, so a block router reaches a pin's Via1 landing from a track up to half a pitch away
+METAL2_TRACK_PITCH = 420
 
 
 class LayoutError(Exception):
@@ -304,7 +307,8 @@ def terminals(geometry: Geometry, legal):
         # a signal pin holds a Via1 landing, so a block router reaches it without widening it
         if net in ports and net not in plans.RAILS:
             anywhere = [(M1, i, j) for i in range(geometry.columns) for j in range(row.grid.rows) if legal[(M1, VIA)][i, j]]
-            items.append(Terminal("pin", anywhere, VIA))
+            reach = -(-(METAL2_TRACK_PITCH // 2) // geometry.step_x) if plan.pins == "clear" else 0
+            items.append(Terminal("pin", anywhere, VIA, reach=reach))
         if len(items) < 2 and rail_row is None:
             continue
         nets.append(Net(net, items, rail_row))
@@ -417,9 +421,41 @@ def via_spacing(geometry: Geometry, trees) -> None:
                     raise error
 
 
+def pin_clearance(geometry: Geometry, shapes: Shapes, nets, trees) -> None:
+    """Metal2 of other nets keeps Mn.b from the Metal2 that a block router lands on each signal pin.
+
+    The landing may sit anywhere within half a track pitch of the pin's Via1 landing, where the router
+    jogs to its track, so the cell's own jumpers cannot take away the pin's access at some placements.
+    """
+    rules = geometry.rules
+    half_x = METAL2_TRACK_PITCH // 2 + shapes.half[(M2, VIA)][0] + rules["Mn_b"]
+    half_y = shapes.half[(M2, VIA)][1] + rules["Mn_b"]
+    for net in nets:
+        for index, terminal in enumerate(net.terminals):
+            if terminal.name != "pin" or index not in trees[net.name].contacts:
+                continue
+            _, i, j = trees[net.name].contacts[index]
+            x, y = i * geometry.step_x, geometry.y(j)
+            zone = db.Box(x - half_x, y - half_y, x + half_x, y + half_y)
+            for other, tree in sorted(trees.items()):
+                if other == net.name:
+                    continue
+                for (level, a, b), kind in sorted(tree.nodes.items()):
+                    if (level, a, b) in tree.reserved:
+                        continue
+                    if level == M2 and node_box(geometry, shapes, M2, kind, a, b).overlaps(zone):
+                        error = MendError(f"{geometry.plan.cell}: {other} on Metal2 at ({a * geometry.step_x / 1000:g}, "
+                                          f"{geometry.y(b) / 1000:g}) um takes the access of pin {net.name}",
+                                          db.Region(zone))
+                        error.net, error.level = other, M2
+                        raise error
+
+
 def draw(geometry: Geometry, shapes: Shapes, nets, trees) -> db.Layout:
     row, plan, rules = geometry.row, geometry.plan, geometry.rules
     via_spacing(geometry, trees)
+    if plan.pins == "clear":
+        pin_clearance(geometry, shapes, nets, trees)
     pcells.register()
     layout = db.Layout()
     layout.dbu = row.dbu_um
@@ -478,6 +514,8 @@ def draw(geometry: Geometry, shapes: Shapes, nets, trees) -> db.Layout:
     regions = {M1: {}, POLY: {}, M2: {}}
     for name, tree in trees.items():
         for (level, i, j), kind in tree.nodes.items():
+            if (level, i, j) in tree.reserved:
+                continue
             regions[level].setdefault(name, db.Region()).insert(node_box(geometry, shapes, level, kind, i, j))
         for i, j in tree.stubs:
             x, y = i * geometry.step_x, geometry.y(j)

@@ -10,6 +10,7 @@ from thstudy.layout import rules as kit_rules
 RAILS = ("VDD", "VSS")
 LONG = "~"         # slot under a long gate: diffusion goes on beneath it, with no contact
 THICK_MODELS = ("sg13_hv_pmos",)
+PIN_STYLES = ("via", "clear")
 
 # Band and ThickGateOx box of a thick-oxide PMOS. These belong in a table of the row template,
 # but template.load refuses any table it does not know, so they stay here until it reads one.
@@ -36,6 +37,7 @@ class Plan:
     retries: int = 0         # negotiations started again with the clashing nets first
     left: int = 0            # spare wiring columns before the first slot
     right: int = 0           # and after the last
+    pins: str = "via"        # "clear": Metal2 jumpers keep clear of the block router's landing on each pin
 
     @property
     def columns(self) -> int:
@@ -107,7 +109,7 @@ def load(path: str | Path) -> Plan:
     except tomllib.TOMLDecodeError as error:
         raise PlanError(f"{path}: {error}") from None
 
-    known = {"cell", "schematic", "pmos", "nmos", "search", "left", "right", "metal2", "retries"}
+    known = {"cell", "schematic", "pmos", "nmos", "search", "left", "right", "metal2", "retries", "pins"}
     unknown = set(data) - known
     if unknown:
         raise PlanError(f"{path}: unknown keys {sorted(unknown)}")
@@ -124,7 +126,10 @@ def load(path: str | Path) -> Plan:
     rows = {"p": parse_row(data["pmos"], f"{path}: pmos"), "n": parse_row(data["nmos"], f"{path}: nmos")}
     plan = Plan(data["cell"], subckt, rows, search=str(data.get("search", "")),
                 left=int(data.get("left", 0)), right=int(data.get("right", 0)),
-                metal2=bool(data.get("metal2", False)), retries=int(data.get("retries", 0)))
+                metal2=bool(data.get("metal2", False)), retries=int(data.get("retries", 0)),
+                pins=str(data.get("pins", "via")))
+    if plan.pins not in PIN_STYLES:
+        raise PlanError(f"{path}: pins is '{plan.pins}', not one of {', '.join(PIN_STYLES)}")
     check(plan, path)
     return plan
 

@@ -23,6 +23,7 @@ class Terminal:
     name: str
     candidates: list          # (layer, i, j), any one will do
     kind: int = WIRE          # FAT where a diffusion contact lands, PIN for a pin bar
+    reach: int = 0            # Metal2 nodes kept each side of the landing for a block router's jog
 
 
 @dataclass
@@ -38,6 +39,7 @@ class Tree:
     contacts: dict = field(default_factory=dict)   # terminal index -> (layer, i, j)
     cuts: set = field(default_factory=set)         # (layer below, i, j): poly contacts and Via1
     stubs: list = field(default_factory=list)      # (i, j) dropping into the rail
+    reserved: set = field(default_factory=set)     # Metal2 nodes held for a block router, never drawn
 
 
 @dataclass
@@ -220,6 +222,24 @@ class Grid:
         return None if value == float("inf") else value
 
     def route_net(self, net, cost, blocked, foreign):
+        tree = self.route_terminals(net, cost, blocked, foreign)
+        if M2 in self.layers:
+            self.reserve(tree, net)
+        return tree
+
+    def reserve(self, tree, net):
+        """Hold Metal2 each side of a pin's landing, where a block router lands and jogs to its track."""
+        for index, terminal in enumerate(net.terminals):
+            if not terminal.reach or index not in tree.contacts:
+                continue
+            _, i, j = tree.contacts[index]
+            for di in range(-terminal.reach, terminal.reach + 1):
+                node = (M2, i + di, j)
+                if 0 <= i + di < self.columns and node not in tree.nodes:
+                    tree.nodes[node] = VIA
+                    tree.reserved.add(node)
+
+    def route_terminals(self, net, cost, blocked, foreign):
         table = self.table(cost, blocked, foreign)
         tree = Tree()
         pending = list(range(len(net.terminals)))

@@ -319,7 +319,7 @@ def columns_paired(subckt, rng, long=frozenset()):
 
 # SEARCH
 
-def plan_text(cell, pmos, nmos, left, right, metal2, search, retries=0):
+def plan_text(cell, pmos, nmos, left, right, metal2, search, retries=0, pins="via"):
     text = (f'cell = "{cell}"\n'
             f'search = "{search}"\n'
             f'pmos = "{pmos}"\n'
@@ -327,7 +327,8 @@ def plan_text(cell, pmos, nmos, left, right, metal2, search, retries=0):
             f"left = {left}\n"
             f"right = {right}\n"
             f"metal2 = {'true' if metal2 else 'false'}\n")
-    return text + (f"retries = {retries}\n" if retries else "")
+    text += f"retries = {retries}\n" if retries else ""
+    return text + (f'pins = "{pins}"\n' if pins != "via" else "")
 
 
 def orders(subckt, rng, tries, method="align"):
@@ -386,7 +387,7 @@ def attempt(job):
 
 
 def search(cell, folder, seed, tries, spares=((0, 0), (1, 1), (0, 1), (1, 0)), workers=None, limit=None, progress=None,
-           metal2_options=(False, True), method="align", retries=0, exchange=None):
+           metal2_options=(False, True), method="align", retries=0, exchange=None, pins="via"):
     """Random device orders, aligned and ranked by width, each routed until the narrowest one closes."""
     rng = random.Random(seed)
     subckt = cdl.read(Path(folder) / f"{cell}.cdl", cell)
@@ -405,7 +406,9 @@ def search(cell, folder, seed, tries, spares=((0, 0), (1, 1), (0, 1), (1, 0)), w
         command += f" --retries {retries}"
     if exchange:
         command += f" --exchange {' '.join(exchange)}"
-    jobs = [(cell, str(folder), plan_text(cell, pmos, nmos, left, right, metal2, command, retries), exchange)
+    if pins != "via":
+        command += f" --pins {pins}"
+    jobs = [(cell, str(folder), plan_text(cell, pmos, nmos, left, right, metal2, command, retries, pins), exchange)
             for metal2 in metal2_options
             for value, columns, pmos, nmos in ranked[:limit] for left, right in spares]
     workers = workers or pool_size()

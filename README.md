@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make all` | makes the project's Python environment in `.venv/` from `pyproject.toml`, then builds every cell layout (`build/gds`) and LEF abstract (`build/lef`) from source |
-| `make test` | runs the unit tests, rebuilds every cell and view, characterises the cells, places and routes the central block, runs `signoff run signoff/central.toml` and prints the pending list |
+| `make test` | runs the unit tests, rebuilds every cell and view, characterises the cells, places and routes the central block and runs `signoff run signoff/central.toml`, then the library block and `signoff run signoff/library.toml`, then `signoff run signoff/drawn.toml --only drc,lvs`, and prints the pending list |
 
 The Makefile puts `.venv/bin` first on `PATH` for every rule, so the `python3` that the benches and fault builds of `signoff run` call is the environment's, in fault copies too. Outside make, activate it first (`. .venv/bin/activate`). The environment lives outside `build/`, because `signoff` copies `build/` into every fault's copy. `.ci/run` installs the Debian packages that are missing and runs `make test`, which prints the seconds of each step.
 
@@ -25,8 +25,21 @@ The project needs the machine's `signoff` command, the IHP SG13G2 PDK under `$PD
 | `th22m_1` | sleep-gated TH22 | 11 | 9 | 16.33 | none |
 | `th23_1` | static TH23 | 18 | 15 | 27.22 | 1.38 |
 | `th23m_1` | sleep-gated TH23 | 17 | 15 | 27.22 | none |
+| `th44_1` | static TH44 | 20 | 15 | 27.22 | 0.33 |
+| `th44m_1` | sleep-gated TH44 | 15 | 12 | 21.77 | none |
 
-The widths and areas are those that `make all` draws from the committed plans, and `signoff run signoff/central.toml` reports the same areas. Each Metal2 jumper is declared as OBS in the cell's LEF.
+The widths and areas are those that `make all` draws from the committed plans (`python3 -m thstudy.cli gds CELL` prints them with the Metal2 area), and `signoff run` reports the same areas. Each Metal2 jumper is declared as OBS in the cell's LEF. The central cells are signed off by `signoff/central.toml` and the TH44 pair by `signoff/library.toml`, which also holds the central cells.
+
+Four more cells are drawn as test cases of the generator before the step that signs them off. The Makefile's `DRAWN_CELLS` draws their GDS and LEF in `make all`, and `signoff/drawn.toml` checks them with `--only drc,lvs`. They have no Liberty, Verilog or views yet.
+
+| Cell | Function | Transistors (Table I) | Width (sites) | Area (um2) | Metal2 jumpers (um2) |
+|---|---|---|---|---|---|
+| `th24comp_1` | static TH24comp | 18 (18) | 15 | 27.22 | 1.72 |
+| `thand0_1` | static THand0 | 18 (19) | 13 | 23.59 | 1.31 |
+| `thxor0_1` | static THxor0 | 20 (20) | 15 | 27.22 | 1.76 |
+| `thand0m_1` | sleep-gated THand0 | 17 | 13 | 23.59 | none |
+
+Each static four-input cell shares devices between its blocks, as its CDL states, so that each input gates as many devices in the pull-up as in the pull-down and a device order exists with one gate net in most columns of both rows. `tests/test_schematics.py` checks every cell's first stage against its set function in every input state and stored X.
 
 Each signal pin of the LEF carries the antenna areas that its net reaches in the drawn layout, in the kit's form: `ANTENNAGATEAREA` for the transistor gates (poly over Activ) and `ANTENNADIFFAREA` for the source and drain diffusion, both on Metal1. X carries a gate area too, because it drives gates inside the cell: the hysteresis devices of a static cell, and the PMOS that holds the header's source in sleep in a sleep-gated cell. The areas in um2 of `make all`:
 
@@ -36,6 +49,10 @@ Each signal pin of the LEF carries the antenna areas that its net reaches in the
 | `th23_1` | 0.6417 | 0.3484 | 0.3484 | 0.3484 | 0.3484 | |
 | `th22m_1` | 0.399 | 0.052 | 0.1742 | 0.1742 | | 0.2418 |
 | `th23m_1` | 0.621 | 0.052 | 0.3484 | 0.3484 | 0.1742 | 0.2418 |
+| `th44_1` | 0.6417 | 0.1742 | 0.3484 | 0.3484 | 0.3484 | |
+| `th44m_1` | 0.621 | 0.052 | 0.1742 | 0.1742 | 0.1742 | 0.2418 |
+
+D carries the same gate area as C in both TH44 cells.
 
 Every gate area equals the sum of W times L of the CDL devices on that pin (`tests/test_lef.py::test_drawn_gates_match_the_schematic`).
 
@@ -50,8 +67,10 @@ The commands below run in the project's environment, after `make all` has made i
 | Command | What it does |
 |---|---|
 | `python3 -m thstudy.cli search CELL --seed 1` | searches device orders and writes the first that routes into the cell plan |
+| `python3 -m thstudy.cli search CELL --method paired --retries 2` | the same with orders whose PMOS and NMOS share a gate net in each column, as the four-input cells were searched |
+| `python3 -m thstudy.cli search thand0_1 --exchange A B ...` | keeps only orders that also close with the gates of A and B exchanged |
 | `python3 -m thstudy.cli gds CELL` | draws one cell into `build/gds` |
-| `signoff run signoff/central.toml --only drc,lvs` | checks the drawn cells with the kit's decks |
+| `signoff run signoff/central.toml --only drc,lvs` | checks the drawn cells with the kit's decks (`library.toml` for the TH44 pair, `drawn.toml` for the test cases) |
 | `make characterise-CELL` | characterises one cell at both corners into `build/characterise` |
 | `make characterise models` | characterises every cell and writes both Liberty files of each corner and the Verilog into `build/lib` and `build/verilog` |
 | `make views` | copies the built LEF, Liberty and Verilog into `views/`, which is committed |
@@ -69,6 +88,7 @@ The commands below run in the project's environment, after `make all` has made i
 | `thstudy/characterise/` | the characteriser, the Liberty writer and the Verilog writer |
 | `thstudy/benches/` | the benches that `signoff` runs on the extracted cells |
 | `blocks/central/` | the central block: structural netlist, flow configuration, constraints and power grid |
+| `blocks/library/` | the library block of `signoff/library.toml`, which uses every signed-off cell |
 | `views/lef/`, `views/lib/`, `views/verilog/` | generated LEF, Liberty and Verilog, committed |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | the project's review table |

@@ -84,6 +84,41 @@ The chain bench (`wake_chain`) wakes two chains of three sleep-gated gates, each
 
 The chain meets the 0.3 VDD limit, at the typical corner by 0.003 VDD, and no receiver's X rises past 0.002 VDD after the first SLEEP edge. The glitch does not grow along the chain. The first gate peaks higher in the chain than alone on a capacitor (0.297 against 0.214 VDD, typ), because its load is the input of the second gate, which wakes at nearly the same time. The chain bench is therefore the bench that bounds the glitch, and it is the limit that the choice of the header ran into (below). The chain is three gates deep and the skew reaches one buffer delay until the demonstrator gives its longest sleep-gated path and its SLEEP skew, and both stand in `signoff/pending`.
 
+## Four-input pair
+
+`th44_1` and `th44m_1` are the first four-input cells. The sleep-gated one copies the header, keeper and output stage that the output-stage sweep chose. The static one shares one parallel network of four devices between Go-to-NULL and Hold-NULL, and another between Go-to-DATA and Hold-DATA, so that its pull-up is (A'+B'+C'+D')(X' + A'B'C'D'). That is the static NCL gate's function exactly, at the 20 transistors of Table I of "Multi-Threshold Asynchronous Circuit Design for Ultra-Low Power". Each input then gates one shared and one chain device in each network, and the order search finds an order in which every column carries one gate net through both rows. Written with separate networks, as in the paper, the cell had no closing order in 814 attempts of a probe with the earlier generator. The go-to paths are five devices deep instead of four.
+
+| Cell | Transistors (Table I) | Sites | Area (um2) | Metal2 (um2) | Search |
+|---|---|---|---|---|---|
+| `th44_1` | 20 (20) | 15 | 27.22 | 0.33 | 553 s |
+| `th44m_1` | 15 | 12 | 21.77 | none | 27 s |
+
+`th44_1` first closed at 12 sites in 5 s, but a probe of OpenROAD's pin access, with the cell alone at each of the seven phases between the 0.48 um sites and the 0.42 um Metal2 tracks and in four orientations, found no access point for X at 16 of the 28 placements and for A at 4, because the cell's own Metal2 jumpers stood where the router lands on the pin. The plan is therefore searched with `--pins clear`, which holds Metal2 half a track pitch each side of every pin's landing, and the redrawn cell has access on every pin at all 28 placements. `th44m_1` has no jumpers and passed the probe as drawn, as did the four central cells.
+
+The figures below come from `signoff run signoff/library.toml` under `taskset -c 0,1` on the cells of this step's last commit, which ended with every check passed. Delays are A to X at 0.0966 ns and 23.4 fF from the committed Liberty. Energy is one DATA-NULL cycle at 5 fF, and leakage is VDD current in NULL by the supply route, which the device route matches within 2e-5%.
+
+| Figure | Corner | `th44_1` | `th44m_1` | Sleep-gated over static |
+|---|---|---|---|---|
+| A to X rise (ps) | typ | 302.3 | 979.2 | 3.24 |
+| A to X fall (ps) | typ | 370.9 | 206.1 | 0.56 |
+| A to X rise (ps) | slow | 481.8 | 1692.7 | 3.51 |
+| A to X fall (ps) | slow | 578.0 | 314.4 | 0.54 |
+| Energy per cycle (fJ) | typ | 53.00 | 56.87 | 1.07 |
+| Energy per cycle (fJ) | slow | 42.30 | 47.58 | 1.12 |
+| Leakage in NULL (pA) | typ | 165.90 | 87.00 asleep, 90.56 awake | 0.52, 0.55 |
+| Leakage in NULL (pA) | slow | 516.80 | 312.49 asleep, 210.11 awake | 0.60, 0.41 |
+
+The energy splits into supply, data inputs and SLEEP as 28.95, 24.05 and 0 fJ for `th44_1` and 40.35, 11.86 and 4.65 fJ for `th44m_1` at the typical corner. Each input of the static cell gates two PMOS and two NMOS, so its inputs cost twice what those of the sleep-gated cell cost, while the sleep-gated cell's supply pays for the keeper's fight with the pull-down. SLEEP itself draws 25.27 pA (typ) and 4.88 pA (slow) asleep.
+
+Two results differ from the central pairs:
+
+- The sleep-gated rise is 1.40 (typ) to 1.51 (slow) times that of `th23m_1`. While X is still low, the keeper MP4 and the header feed `xb` against a pull-down four devices deep, and `xb` falls slowly until X turns the keeper off. The pull-down was drawn at the width of the central cells, 0.54 um, and was not swept.
+- At 5 fF the sleep-gated cell spends 7 to 12% more energy than the static one, where the central sleep-gated cells spent 3 to 5% less.
+
+The wake bench tries all 15 false states. X peaks at 0.247 VDD (typ) and 0.236 VDD (slow) at the lightest load, at 0.167 to 0.169 VDD with the wired load, and on entry to sleep at 0.018 (typ) and 0.026 VDD (slow). The library's chain bench wakes `th44m_1` with B, C and D high as the first gate of chain A and `th22m_1` with B high as the first gate of chain B, with the central chain's SLEEP slews, skews and receivers. Its highest X is 0.242 VDD (typ) and 0.249 VDD (slow), and no receiver switches.
+
+The sequence bench runs the covering walk, 169 samples for `th44_1` and 193 for `th44m_1`, with no mismatch at either corner. For `th44_1` the hand count is 30 pairs of input state and stored X (15 with X low, 15 with X high), with 60 rising steps from the pairs with X low and 32 falling steps from those with X high, so 92 steps to take. The walk takes 168 changes, which is the least possible, because each of the 24 falls from a three-high state needs a DATA-NULL cycle of its own (`tests/test_sequence.py`).
+
 ## Header sweep
 
 The first stage of each sleep-gated cell is cut from VDD in sleep by one `sg13_lv_pmos` header (`MP6` of `th23m_1`, `MP3` of `th22m_1`, 0.80 um by 0.13 um). We sweep that device alone, one knob at a time from the committed cell, to give the sleep-gated topology its best header in this kit before more sleep-gated functions copy it. Every point is drawn on `th23m_1`, the larger cell, and `th22m_1` is drawn at the chosen and the least-standby points.
