@@ -207,3 +207,16 @@ Every point is measured at both corners with the characteriser, the wake bench (
 | Die | 50.4 by 45.36 um |
 
 The figures are those of `make central-block` and the `routed` check of `signoff run signoff/central.toml --only routed`. The platform's power grid rings the core on the top metals and needs a core of 100 um or more, so the block carries its own grid in `pdn.tcl`: Metal1 followpins and TopMetal1 straps, which are also its supply pins. The rows take fill cells only, because the kit's decap cells can break rule M1.b. Placement is not timing-driven, because that step removes buffers and the port buffers belong to the netlist.
+
+## Library block
+
+`blocks/library/library.v` is the routed block of `signoff/library.toml`. It is the central block's two-bit dual-rail carry stage, once static and once sleep-gated, with four TH44 match rails in each half that rise when both operands hold the same value (0 to 3). Every port goes through a kit buffer, and SLEEP reaches its twelve loads through one `sg13g2_buf_2`. `make library-block` runs the central block's flow on it, with the Liberty of the library configuration (`thstudy_CORNER.lib`), and copies `6_final.odb` and `6_final.gds` into `build/blocks/library/`.
+
+| Item | Value |
+|---|---|
+| Own cells | 24, four of each of the six signed-off cells |
+| Kit buffers | 30 `sg13g2_buf_1`, 1 `sg13g2_buf_2` |
+| Core | 36.96 by 34.02 um (9 rows), 63% taken by logic |
+| Die | 46.56 by 41.58 um |
+
+The figures are those of `make library-block` on four cores (65 s). The module is named `library_block` because `library` is a Verilog-2001 keyword.
