@@ -26,7 +26,7 @@ export ADDITIONAL_SLOW_LIBS = $(PROJECT_DIR)/build/lib/thstudy_slow_1p08V_125C.l
 
 export DIE_AREA = 0 0 46.56 41.58
 export CORE_AREA = 4.8 3.78 41.76 37.8
-export PDN_TCL = $(BLOCK_DIR)/pdn.tcl
+export PDN_TCL = $(PROJECT_DIR)/blocks/central/pdn.tcl
 
 # PLACEMENT
 

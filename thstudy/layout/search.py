@@ -28,15 +28,18 @@ def opens(item) -> bool:
 
 # ROWS
 
-def chains(devices, rng, long=frozenset()):
-    """Devices of one kind in a random order that shares diffusion where it can; a long device is two items."""
+def chains(devices, rng, long=frozenset(), keep=0.9):
+    """Devices of one kind in a random order that shares diffusion where it can; a long device is two items.
+
+    A device that continues the row is taken with probability keep, or always where keep is None.
+    """
     left = list(devices)
     rng.shuffle(left)
     row = []                      # (name, left net, right net) or None for a break
     end = None
     while left:
         options = [d for d in left if end in (d.drain, d.source)] if end else []
-        if options and rng.random() < 0.9:
+        if options and (keep is None or rng.random() < keep):
             device = rng.choice(options)
             near = end
         else:
@@ -222,26 +225,9 @@ def columns_greedy(subckt, rng, long=frozenset()):
 
 
 def walk(devices, rng):
-    """Devices of one kind as (name, near, far, gate) in a random walk that breaks only where no unused
-    device continues it, so a row with a trail through every device comes out unbroken."""
-    left = list(devices)
-    rng.shuffle(left)
-    row, end = [], None
-    while left:
-        options = [d for d in left if end in (d.drain, d.source)] if end else []
-        if options:
-            device = rng.choice(options)
-            near = end
-        else:
-            device = left[0]
-            if row:
-                row.append(None)
-            near = rng.choice((device.drain, device.source))
-        far = device.source if near == device.drain else device.drain
-        row.append((device.name, near, far, device.gate))
-        left.remove(device)
-        end = far
-    return row
+    """Devices of one kind in a random walk that breaks only where no unused device continues it, so a row
+    with a trail through every device comes out unbroken."""
+    return chains(devices, rng, keep=None)
 
 
 def follow(p_row, devices, rng, budget=PAIR_BUDGET):
