@@ -380,12 +380,12 @@ Findings
    * - F38
      - The best paired orders of ``thxor0_1`` route badly: with seed 1 and one negotiation each, 81 attempts (orders with their spare-column settings) ended with nets clashing.
      - medium
-     - The plan was searched with seed 2 and two more negotiations (``--retries 2``), and its first attempt closed in 26 s. The seed and settings are in the plan. ``th24comp_1``, redrawn after F35, was searched the same way.
+     - The plan was searched with seed 2 and two more negotiations (``--retries 2``), and its first attempt closed in 26 s. Redrawn with its pins kept clear (F39), it closed from seed 3 in 357 s on two workers. The seed and settings are in the plan. ``th24comp_1``, redrawn after F35, was searched the same way.
      - ``drc`` and ``lvs`` of ``signoff/drawn.toml``
    * - F39
      - The library block's global route stopped on DRT-0073, no access point for X of two ``th44_1`` instances. A probe of OpenROAD's ``pin_access`` with each cell alone at the seven phases between 0.48 um sites and 0.42 um Metal2 tracks, in four orientations, found ``th44_1`` X without access at 16 of 28 placements and A at 4, ``th24comp_1`` A and B at all 28, ``thand0_1`` C at 12 and D at all 28, and ``thxor0_1`` B at 16. The cells' own Metal2 jumpers stood where a block router lands on the pin. The central cells, ``th44m_1``, ``thand0m_1`` and three kit cells had access everywhere.
      - high
-     - A plan key ``pins = "clear"``, which the central plans do not set, holds Metal2 half a track pitch each side of every pin's landing during routing, so jumpers keep Mn.b from it. ``th44_1`` was searched again with it (15 sites against 12) and has access at all 28 placements. The three drawn test cases keep their plans until their own step, and their pending rows say so. The probe was run from scratch scripts outside the project, and is not part of CI.
+     - A plan key ``pins = "clear"``, which the central plans do not set, holds Metal2 half a track pitch each side of every pin's landing during routing, so jumpers keep Mn.b from it. ``th44_1`` was searched again with it (15 sites against 12) and has access at all 28 placements. ``thxor0_1`` was searched again with it too (17 sites against 15) and has access at all 28 placements. ``th24comp_1`` and ``thand0_1`` found no such order in the time given to them, so they keep their plans until their own step, and their pending rows say so. The probe was run from scratch scripts outside the project, and is not part of CI.
      - unit tests ``tests/test_cells.py::test_jumpers_keep_clear_of_a_pins_metal2_reach`` (a jumper 0.52 um from the pin fails, 0.65 um passes) and ``test_a_pin_holds_metal2_each_side_of_its_landing``; ``routed`` of ``signoff run signoff/library.toml``
 
 Cases from the second review of the plan

@@ -211,7 +211,7 @@ CLEARED = [path.parent.name for path in ROOT.glob("cells/*/*.plan.toml") if 'pin
 
 
 def test_the_signed_off_cells_with_jumpers_beyond_the_central_ones_keep_their_pins_clear():
-    assert "th44_1" in CLEARED
+    assert {"th44_1", "thxor0_1"} <= set(CLEARED)
 
 
 def test_the_tab_style_is_refused_for_pins(tmp_path):

@@ -36,7 +36,7 @@ Four more cells are drawn as test cases of the generator before the step that si
 |---|---|---|---|---|---|
 | `th24comp_1` | static TH24comp | 18 (18) | 15 | 27.22 | 1.72 |
 | `thand0_1` | static THand0 | 18 (19) | 13 | 23.59 | 1.31 |
-| `thxor0_1` | static THxor0 | 20 (20) | 15 | 27.22 | 1.76 |
+| `thxor0_1` | static THxor0 | 20 (20) | 17 | 30.84 | 1.48 |
 | `thand0m_1` | sleep-gated THand0 | 17 | 13 | 23.59 | none |
 
 Each static four-input cell shares devices between its blocks, as its CDL states, so that each input gates as many devices in the pull-up as in the pull-down and a device order exists with one gate net in most columns of both rows. `tests/test_schematics.py` checks every cell's first stage against its set function in every input state and stored X.
