@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from thstudy import pcells, template
-from thstudy.layout import rules
+from thstudy import rules
 
 DRAWN = ("Cnt_a", "Cnt_c", "Cnt_d", "Gat_c", "M1_a", "M1_c1")    # rules the PCells draw to
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from thstudy import pcells, template
 from thstudy.layout import plan as plans
-from thstudy.layout import rules as kit_rules
+from thstudy import rules as kit_rules
 from thstudy.layout.router import FAT, M1, M2, PIN, POLY, VIA, WIRE, CrowdedPin, Grid, Net, RouteError, Shapes, Terminal
 
 EDGE_MARGIN = {"Metal1": 90, "GatPoly": 90, "Metal2": 105}    # half of M1.b, Gat.b and Mn.b, so any two cells abut

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from thstudy import cdl, template
-from thstudy.layout import rules as kit_rules
+from thstudy import rules as kit_rules
 
 RAILS = ("VDD", "VSS")
 LONG = "~"         # slot under a long gate: diffusion goes on beneath it, with no contact

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from thstudy import template
-from thstudy.layout import rules as kit_rules
+from thstudy import rules as kit_rules
 
 LIBRARY = "THSTUDY"
 SITES = 4              # default width of a bare rails cell in the PCell browser; every placement passes its own

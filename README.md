@@ -83,7 +83,8 @@ The commands below run in the project's environment, after `make all` has made i
 |---|---|
 | `template/` | the row template, every number of the SG13G2 row |
 | `thstudy/pcells/` | the PCell library: rails and ties, transistor stacks, poly contacts |
-| `thstudy/layout/` | cell plans, the kit's rule values, the router, the order search and the drawing |
+| `thstudy/rules.py` | the kit's rule values, read from the kit's technology file |
+| `thstudy/layout/` | cell plans, the router, the order search and the drawing |
 | `cells/CELL/` | each cell's CDL and its cell plan |
 | `thstudy/characterise/` | the characteriser, the Liberty writer and the Verilog writer |
 | `thstudy/benches/` | the benches that `signoff` runs on the extracted cells |
@@ -91,8 +92,7 @@ The commands below run in the project's environment, after `make all` has made i
 | `blocks/library/` | the library block of `signoff/library.toml`, which uses every signed-off cell |
 | `views/lef/`, `views/lib/`, `views/verilog/` | generated LEF, Liberty and Verilog, committed |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | the project's review table |
-| `docs/` | the study, with the figures of the pair benches, and the sweep's tables and plots in `docs/sweep/` |
+| `docs/` | the study, with the figures of the pair benches, the review table (`docs/design_review.rst`), and the sweep's tables and plots in `docs/sweep/` |
 | `thstudy/sweep/` | the header and output-stage sweep: point schematics and plans, measurement, choice and report |
 | `tests/` | unit tests, and planted faults under `tests/faults/` |
 
