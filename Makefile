@@ -47,7 +47,7 @@ gds: $(GDS)
 lef: $(LEF)
 drawn: $(DRAWN)
 
-build/gds/%.gds: cells/%/*.plan.toml cells/%/*.cdl template/sg13g2_row.toml thstudy/layout/*.py thstudy/pcells/*.py | $(ENVIRONMENT)
+build/gds/%.gds: cells/%/*.plan.toml cells/%/*.cdl template/sg13g2_row.toml thstudy/rules.py thstudy/layout/*.py thstudy/pcells/*.py | $(ENVIRONMENT)
 	$(PYTHON) -m thstudy.cli gds $*
 
 build/lef/%.lef: build/gds/%.gds thstudy/lef.py | $(ENVIRONMENT)
