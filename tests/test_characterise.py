@@ -176,6 +176,30 @@ def test_set_function_must_name_every_input(tmp_path):
         logic.load(folder)
 
 
+@pytest.mark.parametrize("text", ["(A&B)|(C&D)|(A&B)", "(A&B)|(C&D)|(B&A)"])
+def test_set_function_with_a_repeated_term_fails(tmp_path, text):
+    folder = tmp_path / "thxor0_1"
+    folder.mkdir()
+    shutil.copy(ROOT / "cells" / "thxor0_1" / "thxor0_1.cdl", folder)
+    (folder / "thxor0_1.logic.toml").write_text(f'set = "{text}"\n')
+    with pytest.raises(logic.LogicError, match="repeats the product term"):
+        logic.load(folder)
+
+
+def test_set_function_with_an_unused_input_fails(tmp_path):
+    folder = tmp_path / "thxor0_1"
+    folder.mkdir()
+    shutil.copy(ROOT / "cells" / "thxor0_1" / "thxor0_1.cdl", folder)
+    (folder / "thxor0_1.logic.toml").write_text('set = "(A&B)|(A&C)"\n')
+    with pytest.raises(logic.LogicError, match="the inputs are"):
+        logic.load(folder)
+
+
+def test_every_committed_set_function_has_distinct_terms():
+    for folder in sorted((ROOT / "cells").iterdir()):
+        assert logic.load(folder).cell == folder.name
+
+
 def test_cell_function_without_its_subcircuit_fails(tmp_path):
     folder = tmp_path / "th22_1"
     folder.mkdir()

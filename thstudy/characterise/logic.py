@@ -83,6 +83,25 @@ def names(tree) -> set[str]:
     return set().union(*(names(term) for term in tree[1]))
 
 
+def literal_set(tree) -> frozenset:
+    """One product term as the set of its literals, each in Liberty form."""
+    if isinstance(tree, tuple) and tree[0] == "and":
+        return frozenset().union(*(literal_set(term) for term in tree[1]))
+    return frozenset([liberty_text(tree, top=False)])
+
+
+def repeated_terms(tree) -> list[str]:
+    """Product terms of a sum that appear more than once, in whichever order their literals are written."""
+    terms = tree[1] if isinstance(tree, tuple) and tree[0] == "or" else [tree]
+    seen, repeated = set(), []
+    for term in terms:
+        literals = literal_set(term)
+        if literals in seen:
+            repeated.append(liberty_text(term))
+        seen.add(literals)
+    return repeated
+
+
 def value(tree, levels: dict):
     """Three-valued: levels hold 0, 1 or None for unknown; the result likewise."""
     if isinstance(tree, str):
@@ -182,6 +201,10 @@ def load(folder: str | Path) -> Function:
         raise LogicError(f"{path}: sleep pin {sleep} is no input of {cell}")
 
     tree = parse(table["set"])
+    repeated = repeated_terms(tree)
+    if repeated:
+        raise LogicError(f"{path}: the set function repeats the product term {', '.join(repeated)}; "
+                         f"write each term once")
     if names(tree) != set(inputs):
         raise LogicError(f"{path}: the set function names {sorted(names(tree))}, the inputs are {list(inputs)}")
     return Function(cell, inputs, outputs[0], subckt.ports, tree, sleep)
