@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from thstudy import cdl
-from thstudy.benches import chain, setting
+from thstudy.benches import chain, setting, wake
 from thstudy.benches.setting import BenchError
 from thstudy.characterise import corners, logic, measure
 
@@ -13,6 +13,10 @@ CASES = ROOT / "tests" / "cases" / "chain"
 VDD = 1.2
 PORTS = {"th23m_1": ("X", "A", "B", "C", "SLEEP", "VDD", "VSS"), "th22m_1": ("X", "A", "B", "SLEEP", "VDD", "VSS"),
          "th22_1": ("X", "A", "B", "VDD", "VSS")}
+
+
+# the central chain, both first gates th23m_1 with C high
+GATES = chain.chain_gates(chain.from_arguments(["th23m_1:C=1"]))
 
 
 def ps(value_ns):
@@ -111,7 +115,7 @@ def test_receiver_flip_is_half_vdd():
 def wave(shape):
     """10 ns at 1 ps, every column of the bench given by shape(name, time)."""
     time = np.linspace(0, 10e-9, 10001)
-    return time, {name: shape(name, time) for name in chain.vectors()}
+    return time, {name: shape(name, time) for name in chain.vectors(GATES)}
 
 
 def quiet(name, time):
@@ -122,7 +126,7 @@ def test_peaks_from_the_first_edge():
     time, columns = wave(quiet)
     columns["v(xa2)"] = np.where((time > 4e-9) & (time < 4.2e-9), 0.36, 0.0)
     columns["v(xb1)"] = np.where(time < 2e-9, 0.9, 0.0)
-    peaks = chain.chain_peaks(time, columns, chain.chain_gates(), VDD, 3e-9)
+    peaks = chain.chain_peaks(time, columns, GATES, VDD, 3e-9)
     assert peaks["A2"] == pytest.approx(0.3, abs=1e-12)
     assert peaks["B1"] == 0.0
 
@@ -130,7 +134,7 @@ def test_peaks_from_the_first_edge():
 def test_a_falling_node_read_as_x_peaks_at_vdd():
     time, columns = wave(quiet)
     columns["v(xa3)"] = np.interp(time, [0, 3e-9, 3.2e-9, 10e-9], [VDD, VDD, 0, 0])
-    peaks = chain.chain_peaks(time, columns, chain.chain_gates(), VDD, 3e-9)
+    peaks = chain.chain_peaks(time, columns, GATES, VDD, 3e-9)
     assert peaks["A3"] == pytest.approx(1.0, abs=1e-12)
 
 
@@ -146,16 +150,16 @@ def test_a_receiver_high_before_the_wake_fails():
     time, columns = wave(quiet)
     columns["v(ra)"] = np.full_like(time, 0.2)
     with pytest.raises(BenchError):
-        chain.check_start_low(time, columns, chain.vectors(), VDD, 1e-9, 3e-9)
+        chain.check_start_low(time, columns, chain.vectors(GATES), VDD, 1e-9, 3e-9)
     columns["v(ra)"] = np.full_like(time, 0.1)
-    chain.check_start_low(time, columns, chain.vectors(), VDD, 1e-9, 3e-9)
+    chain.check_start_low(time, columns, chain.vectors(GATES), VDD, 1e-9, 3e-9)
 
 
 def test_a_chain_gate_high_before_the_wake_fails():
     time, columns = wave(quiet)
     columns["v(xb2)"] = np.where(time < 2.5e-9, VDD, 0.0)
     with pytest.raises(BenchError):
-        chain.check_start_low(time, columns, chain.vectors(), VDD, 1e-9, 3e-9)
+        chain.check_start_low(time, columns, chain.vectors(GATES), VDD, 1e-9, 3e-9)
 
 
 def test_a_waveform_that_ends_early_fails():
@@ -167,15 +171,15 @@ def test_a_waveform_that_ends_early_fails():
 
 def test_a_node_still_moving_at_the_end_fails():
     time, columns = wave(quiet)
-    chain.check_settled(time, columns, chain.vectors(), VDD)
+    chain.check_settled(time, columns, chain.vectors(GATES), VDD)
     columns["v(rb)"] = np.interp(time, [0, 9.5e-9, 10e-9], [0, 0, 0.1])
     with pytest.raises(BenchError):
-        chain.check_settled(time, columns, chain.vectors(), VDD)
+        chain.check_settled(time, columns, chain.vectors(GATES), VDD)
 
 
 def write_wave(path, time, columns, stop=None):
-    names = ["time"] + chain.vectors()
-    rows = np.column_stack([time] + [columns[name] for name in chain.vectors()])
+    names = ["time"] + chain.vectors(GATES)
+    rows = np.column_stack([time] + [columns[name] for name in chain.vectors(GATES)])
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.7e}" for value in row) for row in rows))
 
 
@@ -186,7 +190,7 @@ def test_read_skew_from_a_file(tmp_path):
     columns["v(rb)"] = np.interp(time, [0, 0.5e-9, 0.6e-9, 0.8e-9, 10e-9], [0, 0, 0.06, 0, 0])
     columns["v(rc)"] = np.interp(time, [0, 3.5e-9, 3.6e-9, 3.8e-9, 10e-9], [0, 0, 0.03, 0, 0])
     write_wave(tmp_path / "skew0.txt", time, columns)
-    peaks, highs, woken = chain.read_skew(tmp_path / "skew0.txt", VDD, plan, 0.0)
+    peaks, highs, woken = chain.read_skew(tmp_path / "skew0.txt", VDD, plan, 0.0, GATES)
     assert peaks["A1"] == pytest.approx(0.2, abs=1e-9)
     assert highs == pytest.approx({"register_a": 0.0, "register_b": 0.05, "completion": 0.025}, abs=1e-9)
     assert woken == pytest.approx({"register_a": 0.0, "register_b": 0.0, "completion": 0.025}, abs=1e-9)
@@ -197,10 +201,10 @@ def test_garbled_or_short_wave_file_fails(tmp_path):
     time, columns = wave(quiet)
     write_wave(tmp_path / "short.txt", time[:5000], {name: value[:5000] for name, value in columns.items()})
     with pytest.raises(BenchError):
-        chain.read_skew(tmp_path / "short.txt", VDD, plan, 0.0)
+        chain.read_skew(tmp_path / "short.txt", VDD, plan, 0.0, GATES)
     (tmp_path / "garbled.txt").write_text("time v(xa1)\n0 0\n1e-9 0\n2e-9 0\n")
     with pytest.raises(measure.MeasureError):
-        chain.read_skew(tmp_path / "garbled.txt", VDD, plan, 0.0)
+        chain.read_skew(tmp_path / "garbled.txt", VDD, plan, 0.0, GATES)
 
 
 # DECK
@@ -208,7 +212,7 @@ def test_garbled_or_short_wave_file_fails(tmp_path):
 def test_deck_wakes_each_stage_one_skew_later():
     plan = chain.timing(0.15)
     bench = setting.Setting(corners.CORNERS["typ_1p20V_25C"], Path("header.spice"), Path("cells.spice"), Path("."))
-    deck = chain.spice_deck(bench, PORTS, plan)
+    deck = chain.spice_deck(bench, PORTS, plan, GATES)
     edge = f"{plan.edge_ns * 1e-9:.9g}"
     for chain_name in "ab":
         for number in (1, 2, 3):
@@ -225,14 +229,14 @@ def test_deck_runs_to_exactly_the_stop_the_check_expects():
     # a stop written short of the plan's fails the length check of every skew
     plan = chain.timing(0.217906)
     bench = setting.Setting(corners.CORNERS["slow_1p08V_125C"], Path("header.spice"), Path("cells.spice"), Path("."))
-    stops = {line.split()[2] for line in chain.spice_deck(bench, PORTS, plan).splitlines() if line.startswith("tran ")}
+    stops = {line.split()[2] for line in chain.spice_deck(bench, PORTS, plan, GATES).splitlines() if line.startswith("tran ")}
     assert len(stops) == 1
     written = float(stops.pop().rstrip("n"))
     assert written == pytest.approx(plan.stop_ns, abs=0)
 
 
 def test_ports_are_connected_by_name():
-    gate = chain.chain_gates()[1]
+    gate = GATES[1]
     assert chain.instance(gate, ("VSS", "VDD", "SLEEP", "B", "A", "X")) == "XA2 VSS VDD sa2 high xa1 xa2 th22m_1"
     with pytest.raises(BenchError):
         chain.instance(gate, ("X", "A", "B", "VDD", "VSS"))
@@ -259,20 +263,60 @@ def test_default_chain_is_the_committed_one():
             chain.Gate(f"{name.upper()}3", "th23m_1", {"X": f"x{name}3", "A": f"x{name}2", "B": "low", "C": "high",
                                                        "SLEEP": f"s{name}3"}),
         ]
-    assert chain.chain_gates() == committed
-    assert chain.chain_gates(chain.from_arguments([])) == committed
-    deck = chain.spice_deck(typical_bench(), PORTS, chain.timing(0.15))
+    assert GATES == committed
+    deck = chain.spice_deck(typical_bench(), PORTS, chain.timing(0.15), GATES)
     assert instances(deck)[:6] == [
         "XA1 xa1 low low high sa1 VDD VSS th23m_1", "XA2 xa2 xa1 high sa2 VDD VSS th22m_1",
         "XA3 xa3 xa2 low high sa3 VDD VSS th23m_1", "XB1 xb1 low low high sb1 VDD VSS th23m_1",
         "XB2 xb2 xb1 high sb2 VDD VSS th22m_1", "XB3 xb3 xb2 low high sb3 VDD VSS th23m_1"]
 
 
-@pytest.mark.parametrize("cell, state", [("th23m_1", (0, 0, 1)), ("th22m_1", (0, 1))])
-def test_worst_false_state_of_a_first_gate(cell, state):
-    function = logic.load(ROOT / "cells" / cell)
-    assert chain.worst_false_state(function) == state
-    assert chain.from_argument(cell).state == state
+def test_default_first_gate_waits_for_its_screen():
+    a, b = chain.from_arguments([])
+    assert a is b and a.cell == "th23m_1" and a.state is None
+    with pytest.raises(BenchError, match="screen it"):
+        chain.chain_gates((a, b))
+
+
+# SCREEN
+
+def readings(peaks):
+    return {wake.Point(state, 0.3294): wake.Reading(peak, 0.0) for state, peak in peaks.items()}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_screen_takes_the_state_with_the_highest_lone_peak(order):
+    function = logic.load(ROOT / "cells" / "th22m_1")
+    found = list(readings({(0, 0): 0.15, (1, 0): 0.181, (0, 1): 0.155}).items())[::order]
+    first = chain.strongest(chain.first_gate("th22m_1", function), dict(found))
+    assert (first.state, first.peak, first.screened) == ((1, 0), 0.181, 3)
+
+
+def test_screen_missing_a_false_state_fails():
+    function = logic.load(ROOT / "cells" / "th22m_1")
+    with pytest.raises(BenchError, match="states missing A=0 B=1"):
+        chain.strongest(chain.first_gate("th22m_1", function), readings({(0, 0): 0.1, (1, 0): 0.2}))
+
+
+def test_a_given_state_is_not_screened(monkeypatch):
+    monkeypatch.setattr(chain.wake, "run_load", lambda *args: pytest.fail("a given state was screened"))
+    first = chain.from_argument("th22m_1:B=1")
+    assert chain.screen(typical_bench(), first, Path(".")) is first
+
+
+def test_screen_runs_every_false_state_at_the_chain_slews(monkeypatch, tmp_path):
+    # th44m_1 peaked highest with A, B and C high in its own wake bench, not with B, C and D high,
+    # the state with the most inputs high and the latest in port order
+    seen = {}
+
+    def run_load(folder, function, bench, load_pf, runs):
+        seen.update(cell=function.cell, load=load_pf, slews={point.slew_ns for point in runs})
+        return {point: wake.Reading(0.25 if point.state == (1, 1, 1, 0) else 0.2, 0.0) for point in runs}
+
+    monkeypatch.setattr(chain.wake, "run_load", run_load)
+    first = chain.screen(typical_bench(), chain.from_argument("th44m_1"), tmp_path)
+    assert first.state == (1, 1, 1, 0) and first.screened == 15
+    assert seen == {"cell": "th44m_1", "load": corners.LOADS_PF[0], "slews": set(chain.SLEEP_SLEWS_NS)}
 
 
 def test_a_given_first_gate_and_state_are_in_the_deck():
@@ -322,7 +366,7 @@ def test_a_true_state_is_refused_from_python():
 
 
 def test_the_two_chains_can_start_with_different_functions():
-    a, b = chain.from_arguments(["th23m_1:B=1", "th22m_1"])
+    a, b = chain.from_arguments(["th23m_1:B=1", "th22m_1:B=1"])
     gates = chain.chain_gates((a, b))
     assert (gates[0].cell, gates[3].cell) == ("th23m_1", "th22m_1")
     deck = chain.spice_deck(typical_bench(), PORTS, chain.timing(0.15), gates)
@@ -340,7 +384,7 @@ def test_a_sweep_point_takes_the_function_of_its_base_cell():
     # a point of the header sweep is no folder of cells/, so its name comes with the base cell's function
     point = "th23m_1_w0p50_o0p80_late"
     function = logic.load(ROOT / "cells" / "th23m_1")
-    gates = chain.chain_gates(chain.pair((point, function), ("th22m_1", logic.load(ROOT / "cells" / "th22m_1"))))
+    gates = chain.chain_gates(chain.pair((point, function, (0, 0, 1)), ("th22m_1", logic.load(ROOT / "cells" / "th22m_1"), (0, 1))))
     ports = dict(PORTS, **{point: PORTS["th23m_1"]})
     deck = chain.spice_deck(typical_bench(), ports, chain.timing(0.15), gates)
     assert f"XA1 xa1 low low high sa1 VDD VSS {point}" in deck
@@ -351,7 +395,7 @@ def test_a_sweep_point_takes_the_function_of_its_base_cell():
 def test_figures_are_the_worst_peak_and_the_flip_count():
     peaks = {(0.3294, -0.03): {"A1": 0.194, "B2": 0.1}, (0.0966, 0.0): {"A1": 0.18}}
     highs = {(0.3294, -0.03): {"register_a": 0.6, "completion": 0.0}, (0.0966, 0.0): {"register_b": 0.51}}
-    result = chain.Result(chain.Delay(0.149, 0.142), {}, peaks, highs, highs, tuple(chain.chain_gates()))
+    result = chain.Result(chain.Delay(0.149, 0.142), {}, peaks, highs, highs, GATES)
     assert chain.figures(result) == {"peak_fraction": 0.194, "receiver_flips": 2}
 
 
@@ -372,7 +416,7 @@ def test_typical_chain_at_zero_skew(tmp_path):
     bench = setting.standalone(corners.CORNERS["typ_1p20V_25C"], cells, tmp_path / "run")
     plan = chain.timing(0.149228)
     plan = chain.Plan((0.0,), plan.edge_ns, plan.ramp_ns, plan.stop_ns)
-    peaks, highs, _ = chain.simulate(bench, plan)
+    peaks, highs, _ = chain.simulate(bench, plan, GATES)
     assert peaks[0.0]["A1"] == pytest.approx(0.2912, abs=0.01)
     assert peaks[0.0]["A2"] == pytest.approx(0.1179, abs=0.01)
     assert peaks[0.0]["A3"] == pytest.approx(0.1063, abs=0.01)

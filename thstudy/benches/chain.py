@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import functools
 import math
 import re
@@ -60,7 +61,9 @@ class Gate:
 class First:
     cell: str                    # subcircuit in the bench's netlist
     function: logic.Function
-    state: tuple[int, ...]       # input levels in the order of function.inputs
+    state: tuple[int, ...] | None = None     # input levels in the order of function.inputs, None to screen
+    peak: float | None = None    # lone wake peak of the screened state, over VDD
+    screened: int = 0            # false states screened
 
 
 @dataclass(frozen=True)
@@ -90,18 +93,13 @@ def state_label(function: logic.Function, state: tuple[int, ...]) -> str:
     return ",".join(f"{pin}={level}" for pin, level in zip(function.inputs, state))
 
 
-def worst_false_state(function: logic.Function) -> tuple[int, ...]:
-    # A first gate is taken to wake worst in the false state with the most inputs high, and among
-    # those in the one whose high inputs come last in port order. This gives C high for th23m_1 and
-    # B high for th22m_1, the states the chain was first built with.
-    return max(wake.false_states(function), key=lambda state: (sum(state), state[::-1]))
-
-
 def first_gate(cell: str, function: logic.Function, state=None) -> First:
-    """A first gate, in its worst false state unless one is given (levels in input order)."""
+    """A first gate in the given state (levels in input order), or screened for its worst false state."""
     if not function.sleep:
         raise BenchError(f"{cell} has no sleep pin")
-    state = worst_false_state(function) if state is None else tuple(state)
+    if state is None:
+        return First(cell, function)
+    state = tuple(state)
     if len(state) != len(function.inputs) or any(level not in (0, 1) for level in state):
         raise BenchError(f"{cell}: state {state} does not give 0 or 1 to each of {', '.join(function.inputs)}")
     state = tuple(int(level) for level in state)
@@ -109,6 +107,29 @@ def first_gate(cell: str, function: logic.Function, state=None) -> First:
         raise BenchError(f"{cell} fires with {state_label(function, state)}, a first gate must wake with its "
                          f"set function false")
     return First(cell, function, state)
+
+
+# SCREEN
+
+def strongest(first: First, readings: dict) -> First:
+    """The first gate in the false state whose lone wake peak is highest; every false state must be read."""
+    peak, point = wake.worst(first.function, readings)
+    return dataclasses.replace(first, state=point.state, peak=peak,
+                               screened=len({point.state for point in readings}))
+
+
+def screen(bench: setting.Setting, first: First, folder: Path, slews_ns=SLEEP_SLEWS_NS) -> First:
+    """The worst false state of a first gate, from its lone wake at the chain's SLEEP slews.
+
+    Which inputs are high decides how much of the pull-down hangs on xb while it recovers, so
+    the peak depends on the state in a way that the count of high inputs does not predict. The
+    gate drives the grid's lightest load here, because the screen only ranks the states.
+    """
+    if first.state is not None:
+        return first
+    function = dataclasses.replace(first.function, cell=first.cell)
+    readings = wake.run_load(folder, function, bench, grid.LOADS_PF[0], wake.points(function, slews_ns))
+    return strongest(first, readings)
 
 
 def parse_state(function: logic.Function, text: str) -> tuple[int, ...]:
@@ -169,16 +190,18 @@ def from_arguments(given: list[str] | None) -> tuple[First, First]:
 
 def first_stage(chain: str, first: First) -> Gate:
     function = first.function
+    if first.state is None:
+        raise BenchError(f"{first.cell} has no state yet: screen it before the chain is built")
     pins = {function.output: f"x{chain}1"}
     pins.update({pin: "high" if level else "low" for pin, level in zip(function.inputs, first.state)})
     pins[function.sleep] = f"s{chain}1"
     return Gate(f"{chain.upper()}1", first.cell, pins, function.output, function.sleep)
 
 
-def chain_gates(firsts: tuple[First, First] | None = None) -> list[Gate]:
+def chain_gates(firsts: tuple[First, First]) -> list[Gate]:
     """Two chains, each gate after the first woken one input away from firing."""
     gates = []
-    for chain, first in zip("ab", firsts or pair()):
+    for chain, first in zip("ab", firsts):
         gates += [
             first_stage(chain, first),
             Gate(f"{chain.upper()}2", "th22m_1", {"X": f"x{chain}2", "A": f"x{chain}1", "B": "high",
@@ -214,12 +237,11 @@ def sleep_source(gate: Gate, plan: Plan) -> str:
     return f"V{net} {net} 0 PWL(0 {{vdd}} {{{start}}} {{vdd}} {{{start}+{plan.ramp_ns * 1e-9:.6g}}} 0)"
 
 
-def vectors(gates: list[Gate] | None = None) -> list[str]:
-    return [f"v({gate.output})" for gate in (gates or chain_gates()) + receivers()]
+def vectors(gates: list[Gate]) -> list[str]:
+    return [f"v({gate.output})" for gate in gates + receivers()]
 
 
-def spice_deck(bench: setting.Setting, ports: dict, plan: Plan, gates: list[Gate] | None = None) -> str:
-    gates = gates or chain_gates()
+def spice_deck(bench: setting.Setting, ports: dict, plan: Plan, gates: list[Gate]) -> str:
     fast = run.FAST_RAMP_S
     lines = [
         "* wake chain bench",
@@ -357,10 +379,8 @@ def flips(highs: dict) -> list[tuple]:
             if value >= FLIP]
 
 
-def read_skew(path: Path, vdd: float, plan: Plan, skew_ns: float,
-              gates: list[Gate] | None = None) -> tuple[dict, dict, dict]:
+def read_skew(path: Path, vdd: float, plan: Plan, skew_ns: float, gates: list[Gate]) -> tuple[dict, dict, dict]:
     """Chain peaks, receiver highs over the run and receiver highs after the first SLEEP edge."""
-    gates = gates or chain_gates()
     names = vectors(gates)
     wave = measure.read_wrdata(path, names)
     time = wave["time"]
@@ -384,21 +404,21 @@ class Result:
     peaks: dict          # (slew, skew) -> {gate: fraction}
     highs: dict          # (slew, skew) -> {receiver: fraction}
     woken: dict          # the same from the first SLEEP edge
-    gates: tuple = ()    # chain gates of the deck
+    gates: tuple         # chain gates of the deck
+    firsts: tuple = ()   # first gates of chains A and B, with their screened states
 
 
-def cell_ports(path: Path, gates: list[Gate] | None = None) -> dict:
+def cell_ports(path: Path, gates: list[Gate]) -> dict:
     ports = {}
-    for gate in (gates or chain_gates()) + receivers():
+    for gate in gates + receivers():
         if gate.cell not in ports:
             _, cell = netlist.read_file(path, gate.cell)
             ports[gate.cell] = cell.ports
     return ports
 
 
-def simulate(bench: setting.Setting, plan: Plan, folder: Path | None = None,
-             gates: list[Gate] | None = None) -> tuple[dict, dict, dict]:
-    gates = gates or chain_gates()
+def simulate(bench: setting.Setting, plan: Plan, gates: list[Gate],
+             folder: Path | None = None) -> tuple[dict, dict, dict]:
     folder = folder or bench.folder
     folder.mkdir(parents=True, exist_ok=True)
     run.ngspice(folder, spice_deck(bench, cell_ports(bench.netlist, gates), plan, gates), "chain")
@@ -412,14 +432,21 @@ def run_bench(bench: setting.Setting, slews_ns=SLEEP_SLEWS_NS, first_a=None, fir
     """The chain at every SLEEP slew and skew.
 
     first_a and first_b are the first gates of chains A and B, each a First or a tuple
-    (cell, logic.Function[, state]) with the state in input order, worst false state if left out.
-    The cell names the subcircuit in bench.netlist, and B takes A's gate when it is not given.
+    (cell, logic.Function[, state]) with the state in input order, screened at these SLEEP slews
+    if left out. The cell names the subcircuit in bench.netlist, and B takes A's gate when it is
+    not given.
     """
-    gates = chain_gates(pair(first_a, first_b))
+    firsts = pair(first_a, first_b)
+    with run.pool(min(2, run.workers())) as workers:
+        futures = {name: workers.submit(screen, bench, first, bench.folder / f"screen_{name}", slews_ns)
+                   for name, first in zip("ab", firsts) if name == "a" or first is not firsts[0]}
+        screened = {name: future.result() for name, future in futures.items()}
+    firsts = (screened["a"], screened.get("b", screened["a"]))
+    gates = chain_gates(firsts)
     buffer = buffer_delay(grid.kit_liberty(bench.corner.name))
     plans = {slew: timing(buffer.largest_ns, slew) for slew in slews_ns}
     with run.pool(min(len(plans), run.workers())) as workers:
-        futures = {slew: workers.submit(simulate, bench, plan, bench.folder / f"slew{index}", gates)
+        futures = {slew: workers.submit(simulate, bench, plan, gates, bench.folder / f"slew{index}")
                    for index, (slew, plan) in enumerate(plans.items())}
         runs = {slew: future.result() for slew, future in futures.items()}
     peaks, highs, woken = {}, {}, {}
@@ -427,7 +454,7 @@ def run_bench(bench: setting.Setting, slews_ns=SLEEP_SLEWS_NS, first_a=None, fir
         for skew in plans[slew].skews_ns:
             peaks[slew, skew], highs[slew, skew], woken[slew, skew] = \
                 slew_peaks[skew], slew_highs[skew], slew_woken[skew]
-    return Result(buffer, plans, peaks, highs, woken, tuple(gates))
+    return Result(buffer, plans, peaks, highs, woken, tuple(gates), firsts)
 
 
 def figures(result: Result) -> dict:
@@ -436,7 +463,7 @@ def figures(result: Result) -> dict:
 
 
 def report(result: Result) -> None:
-    cells = {gate.name: gate.cell for gate in result.gates or chain_gates()}
+    cells = {gate.name: gate.cell for gate in result.gates}
     print(f"kit buffer {BUFFER}, {BUFFER_INPUT} to {BUFFER_OUTPUT} at {SLEW_NS} ns and {LOAD_PF} pF: "
           f"rise {result.buffer.rise_ns * 1e3:.1f} ps, fall {result.buffer.fall_ns * 1e3:.1f} ps")
     for (slew, skew), gates in result.peaks.items():
@@ -477,9 +504,10 @@ def main(argv=None) -> int:
     try:
         first_a, first_b = from_arguments(arguments.first)
         result = run_bench(setting.from_signoff(), first_a=first_a, first_b=first_b)
-        if arguments.first:
-            for name, first in zip("AB", (first_a, first_b)):
-                print(f"chain {name} first gate: {first.cell} with {state_label(first.function, first.state)}")
+        for name, first in zip("AB", result.firsts):
+            how = (f", the highest lone wake peak ({first.peak:.4f} VDD) of {first.screened} false states"
+                   if first.peak is not None else ", as given")
+            print(f"chain {name} first gate: {first.cell} with {state_label(first.function, first.state)}{how}")
         report(result)
     except (BenchError, netlist.NetlistError, measure.MeasureError, run.SimulationError, RuntimeError) as error:
         print(f"wake chain: {error}", file=sys.stderr)
