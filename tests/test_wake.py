@@ -36,6 +36,24 @@ def test_states_are_those_whose_set_function_is_false():
     assert len(wake.points(function("th23m_1"))) == 4 * len(corners.SLEWS_NS)
 
 
+def test_four_input_false_states_against_the_hand_count():
+    """Hand count of the states whose set function is false.
+
+    TH24comp, (A + B)(C + D): the set function holds when one of A and B and one of C and D is
+    high, 3 x 3 = 9 of the 16 states, so 7 are false: NULL, A, B, AB, C, D and CD.
+    THxor0, AB + CD: AB holds in 4 states and CD in 4, ABCD in both, so 7 hold and 9 are false:
+    NULL, the 4 single inputs, and AC, AD, BC and BD.
+    """
+    th24compm = wake.false_states(function("th24compm_1"))
+    assert len(th24compm) == 16 - 3 * 3
+    assert set(th24compm) == {(0, 0, 0, 0), (1, 0, 0, 0), (0, 1, 0, 0), (1, 1, 0, 0), (0, 0, 1, 0), (0, 0, 0, 1),
+                              (0, 0, 1, 1)}
+    thxor0m = wake.false_states(function("thxor0m_1"))
+    assert len(thxor0m) == 16 - (4 + 4 - 1)
+    assert (1, 0, 0, 1) in thxor0m and (1, 0, 1, 0) in thxor0m and (1, 1, 0, 0) not in thxor0m
+    assert wake.entry_states(function("thxor0m_1")) == thxor0m
+
+
 def test_static_cell_has_no_wake_states():
     with pytest.raises(setting.BenchError, match="no sleep pin"):
         wake.false_states(function("th22_1"))
