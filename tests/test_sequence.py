@@ -150,6 +150,62 @@ def test_sleep_gated_th44_walk_against_the_hand_count():
     assert len(steps) - 1 == 8 * 8 + 16 * 6 + 32
 
 
+def test_static_thxor0_walk_against_the_hand_count():
+    """Triples of THxor0 (A&B | C&D, static), counted by enumerating the input states.
+
+    The set function holds in 7 input states (4 with AB, 4 with CD, one counted twice: ABCD)
+    and fails in 9, NULL among them. X falls only at NULL, so:
+    - X low: the 9 false states, each reached inside a DATA wavefront, 4 steps each: 36.
+    - X high: the 15 states other than NULL. The 7 true states are reached inside a DATA
+      wavefront, 4 steps each (28); the 8 false ones other than NULL (A, B, C, D, AC, AD, BC,
+      BD) only inside a NULL wavefront, one fall for each high input: 4 + 4 x 2 = 12.
+    That is 9 + 15 = 24 pairs of input state and stored X and 36 + 28 + 12 = 76 triples.
+
+    The walk is 112 changes after the start sample, 113 samples. No walk is shorter: a cycle
+    falls from one three-high and one two-high state at most. The 4 falls from ABCD need 4
+    cycles through it (8 changes), the other 8 of the 12 falls from three-high states 8 cycles
+    that peak there (6 changes), and the 8 falls from AC, AD, BC and BD with X low 8 cycles that
+    peak at those states (4 changes), because a cycle that has passed a true state falls with X
+    high: 4 x 8 + 8 x 6 + 8 x 4 = 112. The two pairs complete independently, so the walk has
+    cycles that raise one pair to completion and leave the other pair low or half-raised.
+    """
+    th = walk_function("thxor0_1")
+    steps = sequence.wavefronts(th)
+    pairs = {(levels, stored) for levels, stored, _, _ in sequence.reachable_triples(th)}
+    assert len(pairs) == 9 + 15
+    assert len([pair for pair in pairs if pair[1] == 0]) == 9
+    assert len(sequence.reachable_triples(th)) == 36 + 28 + 12
+    assert len(sequence.triples_taken(th, steps)) == 76
+    assert len(steps) - 1 == 4 * 8 + 8 * 6 + 8 * 4
+
+
+def test_thxor0_walk_with_one_step_removed_fails(monkeypatch, capsys):
+    """A step taken out of the middle leaves two pins changing at once; taken out at the end, the
+    walk misses the triple that the step took first."""
+    th = walk_function("thxor0_1")
+    steps = sequence.wavefronts(th)
+    for k in range(1, len(steps) - 1):
+        with pytest.raises(sequence.BenchError, match=f"step {k} .* is no single legal change"):
+            sequence.check_complete(th, steps[:k] + steps[k + 1:])
+    # the last step alone is no loss: B falls from B with X high earlier, in the cycle B C D
+    sequence.check_complete(th, steps[:-1])
+
+    # the walk cut before the last step that takes a triple for the first time misses that one
+    first = {}
+    for k in range(1, len(steps)):
+        for triple in sequence.triples_taken(th, steps[:k + 1]) - sequence.triples_taken(th, steps[:k]):
+            first[triple] = k
+    cut = max(first.values())
+    with pytest.raises(sequence.BenchError, match="misses 1 of 76 reachable steps"):
+        sequence.check_complete(th, steps[:cut])
+
+    monkeypatch.chdir(WALKS)
+    monkeypatch.setattr(sequence.setting, "from_signoff", lambda: SimpleNamespace(folder=Path(".")))
+    monkeypatch.setattr(sequence, "wavefronts", lambda th: steps[:cut])
+    assert sequence.main(["thxor0_1"]) == 1
+    assert "misses 1 of 76" in capsys.readouterr().err
+
+
 def test_walk_without_its_last_step_is_incomplete(monkeypatch, capsys):
     th = walk_function("th24comp_1")
     steps = sequence.wavefronts(th)
