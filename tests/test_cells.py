@@ -4,7 +4,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from thstudy.layout import build, plan as plans, rules, search
+from thstudy import rules
+from thstudy.layout import build, plan as plans, search
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted(path.parent.name for path in ROOT.glob("cells/*/*.plan.toml"))

@@ -7,7 +7,8 @@ import klayout.db as db
 import pytest
 
 from thstudy import cdl, pcells, template
-from thstudy.layout import build, plan as plans, rules, search
+from thstudy import rules
+from thstudy.layout import build, plan as plans, search
 
 INVERTER = """\
 .SUBCKT invl X A VDD VSS

@@ -3,8 +3,8 @@ import dataclasses
 import klayout.db as db
 import pytest
 
-from thstudy import pcells, template
-from thstudy.layout import build, plan as plans, rules
+from thstudy import pcells, rules, template
+from thstudy.layout import build, plan as plans
 from thstudy.layout.router import POLY, WIRE
 
 HEADER = """\
