@@ -20,8 +20,10 @@ FAST_RAMP_S = grid.SLEWS_NS[0] * 1e-9 / (grid.SLEW_UPPER - grid.SLEW_LOWER)
 SETTLE_S = 1e-9
 SETTLE_OHMS = 150e3
 
-# Leakage runs: the defaults (1e-12) are of the order of a cell's leakage at 25 C.
-LEAKAGE_OPTIONS = "gmin=1e-18 abstol=1e-18"
+# Leakage runs: the defaults (1e-12) are of the order of a cell's leakage at 25 C. With abstol at
+# 1e-18 the direct solution of th24comp_1 held low with A high did not converge at the slow corner,
+# and gmin stepping settled on the other stable state; 1e-15 A is a millionth of the cell currents.
+LEAKAGE_OPTIONS = "gmin=1e-18 abstol=1e-15"
 TIMING_OPTIONS = "reltol=1e-4"
 # The largest time step is the run's length over STEPS. Against a step of 1 ps, delays moved
 # by 0.1% and slews by 0.3% at most over the grid's extremes, at a thirtieth of the run time.
