@@ -1,7 +1,7 @@
 CENTRAL_CELLS := th22_1 th23_1 th22m_1 th23m_1
-CELLS := $(CENTRAL_CELLS) th44_1 th44m_1
+CELLS := $(CENTRAL_CELLS) th44_1 th44m_1 th24comp_1 th24compm_1 thxor0_1 thxor0m_1
 # test cases of the generator, drawn before their own step: GDS and LEF only, no models or views
-DRAWN_CELLS := th24comp_1 thand0_1 thxor0_1 thand0m_1
+DRAWN_CELLS := thand0_1 thand0m_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
 CONFIG := signoff/central.toml

@@ -1,6 +1,6 @@
 BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PROJECT_DIR := $(abspath $(BLOCK_DIR)/../..)
-THSTUDY_CELLS := th22_1 th23_1 th22m_1 th23m_1 th44_1 th44m_1
+THSTUDY_CELLS := th22_1 th23_1 th22m_1 th23m_1 th44_1 th44m_1 th24comp_1 th24compm_1 thxor0_1 thxor0m_1
 
 export DESIGN_NAME = library_block
 export DESIGN_NICKNAME = library
@@ -24,8 +24,8 @@ export ADDITIONAL_SLOW_LIBS = $(PROJECT_DIR)/build/lib/thstudy_slow_1p08V_125C.l
 
 # FLOORPLAN
 
-export DIE_AREA = 0 0 46.56 41.58
-export CORE_AREA = 4.8 3.78 41.76 37.8
+export DIE_AREA = 0 0 57.12 56.70
+export CORE_AREA = 4.8 3.78 52.32 52.92
 export PDN_TCL = $(PROJECT_DIR)/blocks/central/pdn.tcl
 
 # PLACEMENT

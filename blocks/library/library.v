@@ -1,4 +1,4 @@
-// Two-bit dual-rail carry stage with operand match rails, built from static and from sleep-gated threshold gates.
+// Two-bit dual-rail carry stage with propagate, operand match and completion rails, built from static and from sleep-gated threshold gates.
 module library_block (
   input  a0_t, a0_f, a1_t, a1_f,
   input  b0_t, b0_f, b1_t, b1_f,
@@ -7,9 +7,13 @@ module library_block (
   output static_carry_t, static_carry_f,
   output static_generate0, static_generate1, static_kill0, static_kill1,
   output static_match0, static_match1, static_match2, static_match3,
+  output static_propagate0_t, static_propagate0_f, static_propagate1_t, static_propagate1_f,
+  output static_done0, static_done1, static_done2,
   output gated_carry_t, gated_carry_f,
   output gated_generate0, gated_generate1, gated_kill0, gated_kill1,
-  output gated_match0, gated_match1, gated_match2, gated_match3
+  output gated_match0, gated_match1, gated_match2, gated_match3,
+  output gated_propagate0_t, gated_propagate0_f, gated_propagate1_t, gated_propagate1_f,
+  output gated_done0, gated_done1, gated_done2
 );
 
   wire a0_t_in, a0_f_in, a1_t_in, a1_f_in;
@@ -19,9 +23,13 @@ module library_block (
   wire static_carry1_t, static_carry1_f, static_carry2_t, static_carry2_f;
   wire static_and0_t, static_and1_t, static_nor0_t, static_nor1_t;
   wire static_equal0_t, static_equal1_t, static_equal2_t, static_equal3_t;
+  wire static_xor0_t, static_xor0_f, static_xor1_t, static_xor1_f;
+  wire static_complete0, static_complete1, static_complete2;
   wire gated_carry1_t, gated_carry1_f, gated_carry2_t, gated_carry2_f;
   wire gated_and0_t, gated_and1_t, gated_nor0_t, gated_nor1_t;
   wire gated_equal0_t, gated_equal1_t, gated_equal2_t, gated_equal3_t;
+  wire gated_xor0_t, gated_xor0_f, gated_xor1_t, gated_xor1_f;
+  wire gated_complete0, gated_complete1, gated_complete2;
 
   // INPUT BUFFERS
 
@@ -35,7 +43,7 @@ module library_block (
   sg13g2_buf_1 in_b1_f (.A(b1_f), .X(b1_f_in));
   sg13g2_buf_1 in_ci_t (.A(ci_t), .X(ci_t_in));
   sg13g2_buf_1 in_ci_f (.A(ci_f), .X(ci_f_in));
-  sg13g2_buf_2 in_sleep (.A(sleep), .X(sleep_in));  // twelve SLEEP loads
+  sg13g2_buf_4 in_sleep (.A(sleep), .X(sleep_in));  // nineteen SLEEP loads
 
   // STATIC CARRY CHAIN
 
@@ -60,6 +68,21 @@ module library_block (
   th44_1 static_equal2_gate (.A(a0_f_in), .B(b0_f_in), .C(a1_t_in), .D(b1_t_in), .X(static_equal2_t));
   th44_1 static_equal3_gate (.A(a0_t_in), .B(b0_t_in), .C(a1_t_in), .D(b1_t_in), .X(static_equal3_t));
 
+  // STATIC PROPAGATE
+
+  thxor0_1 static_xor0_t_gate (.A(a0_t_in), .B(b0_f_in), .C(a0_f_in), .D(b0_t_in), .X(static_xor0_t));
+  thxor0_1 static_xor0_f_gate (.A(a0_t_in), .B(b0_t_in), .C(a0_f_in), .D(b0_f_in), .X(static_xor0_f));
+  thxor0_1 static_xor1_t_gate (.A(a1_t_in), .B(b1_f_in), .C(a1_f_in), .D(b1_t_in), .X(static_xor1_t));
+  thxor0_1 static_xor1_f_gate (.A(a1_t_in), .B(b1_t_in), .C(a1_f_in), .D(b1_f_in), .X(static_xor1_f));
+
+  // STATIC COMPLETION
+
+  // Early completion of two dual-rail bits: asserted once one rail of each is.
+  th24comp_1 static_complete0_gate (.A(a0_t_in), .B(a0_f_in), .C(b0_t_in), .D(b0_f_in), .X(static_complete0));
+  th24comp_1 static_complete1_gate (.A(a1_t_in), .B(a1_f_in), .C(b1_t_in), .D(b1_f_in), .X(static_complete1));
+  th24comp_1 static_complete2_gate (.A(static_xor0_t), .B(static_xor0_f), .C(static_xor1_t), .D(static_xor1_f),
+                                    .X(static_complete2));
+
   // SLEEP-GATED CARRY CHAIN
 
   th23m_1 gated_carry1_t_gate (.A(a0_t_in), .B(b0_t_in), .C(ci_t_in), .SLEEP(sleep_in), .X(gated_carry1_t));
@@ -81,6 +104,22 @@ module library_block (
   th44m_1 gated_equal2_gate (.A(a0_f_in), .B(b0_f_in), .C(a1_t_in), .D(b1_t_in), .SLEEP(sleep_in), .X(gated_equal2_t));
   th44m_1 gated_equal3_gate (.A(a0_t_in), .B(b0_t_in), .C(a1_t_in), .D(b1_t_in), .SLEEP(sleep_in), .X(gated_equal3_t));
 
+  // SLEEP-GATED PROPAGATE
+
+  thxor0m_1 gated_xor0_t_gate (.A(a0_t_in), .B(b0_f_in), .C(a0_f_in), .D(b0_t_in), .SLEEP(sleep_in), .X(gated_xor0_t));
+  thxor0m_1 gated_xor0_f_gate (.A(a0_t_in), .B(b0_t_in), .C(a0_f_in), .D(b0_f_in), .SLEEP(sleep_in), .X(gated_xor0_f));
+  thxor0m_1 gated_xor1_t_gate (.A(a1_t_in), .B(b1_f_in), .C(a1_f_in), .D(b1_t_in), .SLEEP(sleep_in), .X(gated_xor1_t));
+  thxor0m_1 gated_xor1_f_gate (.A(a1_t_in), .B(b1_t_in), .C(a1_f_in), .D(b1_f_in), .SLEEP(sleep_in), .X(gated_xor1_f));
+
+  // SLEEP-GATED COMPLETION
+
+  th24compm_1 gated_complete0_gate (.A(a0_t_in), .B(a0_f_in), .C(b0_t_in), .D(b0_f_in), .SLEEP(sleep_in),
+                                    .X(gated_complete0));
+  th24compm_1 gated_complete1_gate (.A(a1_t_in), .B(a1_f_in), .C(b1_t_in), .D(b1_f_in), .SLEEP(sleep_in),
+                                    .X(gated_complete1));
+  th24compm_1 gated_complete2_gate (.A(gated_xor0_t), .B(gated_xor0_f), .C(gated_xor1_t), .D(gated_xor1_f),
+                                    .SLEEP(sleep_in), .X(gated_complete2));
+
   // OUTPUT BUFFERS
 
   sg13g2_buf_1 out_static_carry_t (.A(static_carry2_t), .X(static_carry_t));
@@ -93,6 +132,13 @@ module library_block (
   sg13g2_buf_1 out_static_match1 (.A(static_equal1_t), .X(static_match1));
   sg13g2_buf_1 out_static_match2 (.A(static_equal2_t), .X(static_match2));
   sg13g2_buf_1 out_static_match3 (.A(static_equal3_t), .X(static_match3));
+  sg13g2_buf_1 out_static_propagate0_t (.A(static_xor0_t), .X(static_propagate0_t));
+  sg13g2_buf_1 out_static_propagate0_f (.A(static_xor0_f), .X(static_propagate0_f));
+  sg13g2_buf_1 out_static_propagate1_t (.A(static_xor1_t), .X(static_propagate1_t));
+  sg13g2_buf_1 out_static_propagate1_f (.A(static_xor1_f), .X(static_propagate1_f));
+  sg13g2_buf_1 out_static_done0 (.A(static_complete0), .X(static_done0));
+  sg13g2_buf_1 out_static_done1 (.A(static_complete1), .X(static_done1));
+  sg13g2_buf_1 out_static_done2 (.A(static_complete2), .X(static_done2));
   sg13g2_buf_1 out_gated_carry_t (.A(gated_carry2_t), .X(gated_carry_t));
   sg13g2_buf_1 out_gated_carry_f (.A(gated_carry2_f), .X(gated_carry_f));
   sg13g2_buf_1 out_gated_generate0 (.A(gated_and0_t), .X(gated_generate0));
@@ -103,5 +149,12 @@ module library_block (
   sg13g2_buf_1 out_gated_match1 (.A(gated_equal1_t), .X(gated_match1));
   sg13g2_buf_1 out_gated_match2 (.A(gated_equal2_t), .X(gated_match2));
   sg13g2_buf_1 out_gated_match3 (.A(gated_equal3_t), .X(gated_match3));
+  sg13g2_buf_1 out_gated_propagate0_t (.A(gated_xor0_t), .X(gated_propagate0_t));
+  sg13g2_buf_1 out_gated_propagate0_f (.A(gated_xor0_f), .X(gated_propagate0_f));
+  sg13g2_buf_1 out_gated_propagate1_t (.A(gated_xor1_t), .X(gated_propagate1_t));
+  sg13g2_buf_1 out_gated_propagate1_f (.A(gated_xor1_f), .X(gated_propagate1_f));
+  sg13g2_buf_1 out_gated_done0 (.A(gated_complete0), .X(gated_done0));
+  sg13g2_buf_1 out_gated_done1 (.A(gated_complete1), .X(gated_done1));
+  sg13g2_buf_1 out_gated_done2 (.A(gated_complete2), .X(gated_done2));
 
 endmodule

@@ -27,16 +27,18 @@ The project needs the machine's `signoff` command, the IHP SG13G2 PDK under `$PD
 | `th23m_1` | sleep-gated TH23 | 17 | 15 | 27.22 | none |
 | `th44_1` | static TH44 | 20 | 15 | 27.22 | 0.33 |
 | `th44m_1` | sleep-gated TH44 | 15 | 12 | 21.77 | none |
+| `th24comp_1` | static TH24comp | 18 | 16 | 29.03 | 1.29 |
+| `th24compm_1` | sleep-gated TH24comp | 15 | 12 | 21.77 | none |
+| `thxor0_1` | static THxor0 | 20 | 17 | 30.84 | 1.48 |
+| `thxor0m_1` | sleep-gated THxor0 | 15 | 11 | 19.96 | none |
 
-The widths and areas are those that `make all` draws from the committed plans (`python3 -m thstudy.cli gds CELL` prints them with the Metal2 area), and `signoff run` reports the same areas. Each Metal2 jumper is declared as OBS in the cell's LEF. The central cells are signed off by `signoff/central.toml` and the TH44 pair by `signoff/library.toml`, which also holds the central cells.
+The widths and areas are those that `make all` draws from the committed plans (`python3 -m thstudy.cli gds CELL` prints them with the Metal2 area), and `signoff run` reports the same areas. Each Metal2 jumper is declared as OBS in the cell's LEF. The central cells are signed off by `signoff/central.toml`, and the TH44, TH24comp and THxor0 pairs by `signoff/library.toml`, which also holds the central cells.
 
-Four more cells are drawn as test cases of the generator before the step that signs them off. The Makefile's `DRAWN_CELLS` draws their GDS and LEF in `make all`, and `signoff/drawn.toml` checks them with `--only drc,lvs`. They have no Liberty, Verilog or views yet.
+Two more cells are drawn as test cases of the generator before the step that signs them off. The Makefile's `DRAWN_CELLS` draws their GDS and LEF in `make all`, and `signoff/drawn.toml` checks them with `--only drc,lvs`. They have no Liberty, Verilog or views yet.
 
 | Cell | Function | Transistors (Table I) | Width (sites) | Area (um2) | Metal2 jumpers (um2) |
 |---|---|---|---|---|---|
-| `th24comp_1` | static TH24comp | 18 (18) | 15 | 27.22 | 1.72 |
 | `thand0_1` | static THand0 | 18 (19) | 13 | 23.59 | 1.31 |
-| `thxor0_1` | static THxor0 | 20 (20) | 17 | 30.84 | 1.48 |
 | `thand0m_1` | sleep-gated THand0 | 17 | 13 | 23.59 | none |
 
 Each static four-input cell shares devices between its blocks, as its CDL states, so that each input gates as many devices in the pull-up as in the pull-down and a device order exists with one gate net in most columns of both rows. `tests/test_schematics.py` checks every cell's first stage against its set function in every input state and stored X.
@@ -51,8 +53,12 @@ Each signal pin of the LEF carries the antenna areas that its net reaches in the
 | `th23m_1` | 0.621 | 0.052 | 0.3484 | 0.3484 | 0.1742 | 0.2418 |
 | `th44_1` | 0.6417 | 0.1742 | 0.3484 | 0.3484 | 0.3484 | |
 | `th44m_1` | 0.621 | 0.052 | 0.1742 | 0.1742 | 0.1742 | 0.2418 |
+| `th24comp_1` | 0.6417 | 0.3484 | 0.1742 | 0.1742 | 0.3484 | |
+| `th24compm_1` | 0.621 | 0.052 | 0.1742 | 0.1742 | 0.1742 | 0.2418 |
+| `thxor0_1` | 0.6417 | 0.1742 | 0.3484 | 0.3484 | 0.3484 | |
+| `thxor0m_1` | 0.399 | 0.052 | 0.1742 | 0.1742 | 0.1742 | 0.2418 |
 
-D carries the same gate area as C in both TH44 cells.
+D carries the same gate area as C in every four-input cell.
 
 Every gate area equals the sum of W times L of the CDL devices on that pin (`tests/test_lef.py::test_drawn_gates_match_the_schematic`).
 
@@ -70,7 +76,7 @@ The commands below run in the project's environment, after `make all` has made i
 | `python3 -m thstudy.cli search CELL --method paired --retries 2` | the same with orders whose PMOS and NMOS share a gate net in each column, as the four-input cells were searched |
 | `python3 -m thstudy.cli search thand0_1 --exchange A B ...` | keeps only orders that also close with the gates of A and B exchanged |
 | `python3 -m thstudy.cli gds CELL` | draws one cell into `build/gds` |
-| `signoff run signoff/central.toml --only drc,lvs` | checks the drawn cells with the kit's decks (`library.toml` for the TH44 pair, `drawn.toml` for the test cases) |
+| `signoff run signoff/central.toml --only drc,lvs` | checks the drawn cells with the kit's decks (`library.toml` for the four-input pairs, `drawn.toml` for the test cases) |
 | `make characterise-CELL` | characterises one cell at both corners into `build/characterise` |
 | `make characterise models` | characterises every cell and writes both Liberty files of each corner and the Verilog into `build/lib` and `build/verilog` |
 | `make views` | copies the built LEF, Liberty and Verilog into `views/`, which is committed |
@@ -185,7 +191,7 @@ Three more benches measure what the study compares, on the extracted netlists at
 - The leakage supply route averages the VDD current from 2 to 4 us of a transient that starts from the held state's operating point, and the device route simulates every transistor alone at its operating-point voltages and sums the currents of its terminals on VDD. Both run with `gmin` and `abstol` at 1e-18. The currents of the input and SLEEP sources are printed apart.
 - An input's energy is its charge from the start of its rise to the start of its fall, times VDD, because an ideal source gets back on the fall what it gave on the rise. A sleep-gated cell takes its NULL asleep.
 - The wake bench loads X with the smallest input capacitance of the committed Liberty at the same corner and no wire. It also records the peak with one `th22_1` input and the median routed wire of the central block, read from `build/blocks/central/6_final.spef`, which `make central-block` copies there with the block's netlist.
-- In the chain each gate is one input short of firing, each chain ends in a `th22_1` register gate with its request held high, and a third `th22_1` is the completion gate on both chains. The skew between neighbouring SLEEP edges is swept over eleven points from minus to plus one `sg13g2_buf_1` delay at the same corner, and the SLEEP slew over 0.0966, 0.3294 and 1.263 ns. The first gate of each chain is an argument (`python3 -m thstudy.benches.chain --first th22m_1:B=1 --first th23m_1`), so the two chains of one deck can carry two different functions. Without a state, a first gate takes the false state with the most inputs high, the last input high on a tie. With no argument both chains start with `th23m_1` with C high, as `signoff/central.toml` runs them.
+- In the chain each gate is one input short of firing, each chain ends in a `th22_1` register gate with its request held high, and a third `th22_1` is the completion gate on both chains. The skew between neighbouring SLEEP edges is swept over eleven points from minus to plus one `sg13g2_buf_1` delay at the same corner, and the SLEEP slew over 0.0966, 0.3294 and 1.263 ns. The first gate of each chain is an argument (`python3 -m thstudy.benches.chain --first th22m_1:B=1 --first th23m_1`), so the two chains of one deck can carry two different functions. Without a state, a first gate is screened: the bench runs it alone in every false state at the chain's three SLEEP slews on the grid's lightest load (1 fF), and starts the chain in the state with the highest peak, which it prints. With no argument both chains start with `th23m_1`, which the screen puts in C high, as `signoff/central.toml` runs them.
 - The entry runs start awake in each state, with X low, and let SLEEP rise at each slew of the grid, because a stage whose SLEEP device is slower than the pull-down of `xb` would lift X on entry.
 
 ## Header and output-stage sweep
@@ -210,13 +216,13 @@ The figures are those of `make central-block` and the `routed` check of `signoff
 
 ## Library block
 
-`blocks/library/library.v` is the routed block of `signoff/library.toml`. It is the central block's two-bit dual-rail carry stage, once static and once sleep-gated, with four TH44 match rails in each half that rise when both operands hold the same value (0 to 3). Every port goes through a kit buffer, and SLEEP reaches its twelve loads through one `sg13g2_buf_2`. `make library-block` runs the central block's flow on it, with the Liberty of the library configuration (`thstudy_CORNER.lib`), and copies `6_final.odb` and `6_final.gds` into `build/blocks/library/`.
+`blocks/library/library.v` is the routed block of `signoff/library.toml`. It is the central block's two-bit dual-rail carry stage, once static and once sleep-gated. Each half also has four TH44 match rails that rise when both operands hold the same value (0 to 3), a dual-rail propagate (the XOR of each operand bit pair) of four THxor0 gates, and three TH24comp completion rails, one for each operand bit pair and one for the two propagate bits. Every port goes through a kit buffer, and SLEEP reaches its nineteen loads through one `sg13g2_buf_4`. `make library-block` runs the central block's flow on it, with the Liberty of the library configuration (`thstudy_CORNER.lib`), and copies `6_final.odb` and `6_final.gds` into `build/blocks/library/`.
 
 | Item | Value |
 |---|---|
-| Own cells | 24, four of each of the six signed-off cells |
-| Kit buffers | 30 `sg13g2_buf_1`, 1 `sg13g2_buf_2` |
-| Core | 36.96 by 34.02 um (9 rows), 63% taken by logic |
-| Die | 46.56 by 41.58 um |
+| Own cells | 38: four of each of the six central and TH44 cells, four of each THxor0 cell and three of each TH24comp cell |
+| Kit buffers | 44 `sg13g2_buf_1`, 1 `sg13g2_buf_4` |
+| Core | 47.52 by 49.14 um (13 rows), 59% taken by logic |
+| Die | 57.12 by 56.70 um |
 
-The figures are those of `make library-block` on four cores (65 s). The module is named `library_block` because `library` is a Verilog-2001 keyword.
+The figures are those of `make library-block` on eight cores (70 s). The module is named `library_block` because `library` is a Verilog-2001 keyword.
