@@ -115,9 +115,59 @@ Two results differ from the central pairs:
 - The sleep-gated rise is 1.40 (typ) to 1.51 (slow) times that of `th23m_1`. While X is still low, the keeper MP4 and the header feed `xb` against a pull-down four devices deep, and `xb` falls slowly until X turns the keeper off. The pull-down was drawn at the width of the central cells, 0.54 um, and was not swept.
 - At 5 fF the sleep-gated cell spends 7 to 12% more energy than the static one, where the central sleep-gated cells spent 3 to 5% less.
 
-The wake bench tries all 15 false states. X peaks at 0.247 VDD (typ) and 0.236 VDD (slow) at the lightest load, at 0.167 to 0.169 VDD with the wired load, and on entry to sleep at 0.018 (typ) and 0.026 VDD (slow). The library's chain bench wakes `th44m_1` with B, C and D high as the first gate of chain A and `th22m_1` with B high as the first gate of chain B, with the central chain's SLEEP slews, skews and receivers. Its highest X is 0.242 VDD (typ) and 0.249 VDD (slow), and no receiver switches.
+The wake bench tries all 15 false states. X peaks at 0.247 VDD (typ) and 0.236 VDD (slow) at the lightest load, at 0.167 to 0.169 VDD with the wired load, and on entry to sleep at 0.018 (typ) and 0.026 VDD (slow). The library's chain bench first woke `th44m_1` with B, C and D high as the first gate of chain A and `th22m_1` with B high as the first gate of chain B, with the central chain's SLEEP slews, skews and receivers. Its highest X was 0.242 VDD (typ) and 0.249 VDD (slow), and no receiver switched. Those were not the worst states, and in the worst one the chain misses the limit (section "TH24comp and THxor0 pairs").
 
 The sequence bench runs the covering walk, 169 samples for `th44_1` and 193 for `th44m_1`, with no mismatch at either corner. For `th44_1` the hand count is 30 pairs of input state and stored X (15 with X low, 15 with X high), with 60 rising steps from the pairs with X low and 32 falling steps from those with X high, so 92 steps to take. The walk takes 168 changes, which is the least possible, because each of the 24 falls from a three-high state needs a DATA-NULL cycle of its own (`tests/test_sequence.py`).
+
+## TH24comp and THxor0 pairs
+
+TH24comp, (A + B)(C + D), is the gate that Early Completion is built from, and THxor0, AB + CD, gives the rails of a dual-rail XOR. Both sleep-gated cells copy the header, keeper and output stage that the output-stage sweep chose, and their first stages are the plain series-parallel networks of the set function and its complement, at the 15 transistors of Table I of "Multi-Threshold Asynchronous Circuit Design for Ultra-Low Power". Both static cells share devices between blocks, as the four-input cells do.
+
+- `th24comp_1` has the pull-down (A+B)(C+D+X) + X(C+D) and the pull-up A'B'(X' + C'D') + X'C'D', which conducts in exactly the states in which the pull-down does not without being its dual. With the dual pull-up, every order that closed left A and B without an access point for a block router, because the cell's own Metal2 jumpers stood above them. The new pull-up closed at 16 sites with access on every pin at all 28 placements of the pin-access probe.
+- `thxor0_1` has the pull-up (X' + A'B'C'D')(A'+B')(C'+D'). It is searched with its pins kept clear and passed the same probe.
+
+| Cell | Transistors (Table I) | Sites | Area (um2) | Metal2 (um2) |
+|---|---|---|---|---|
+| `th24comp_1` | 18 (18) | 16 | 29.03 | 1.29 |
+| `th24compm_1` | 15 (15) | 12 | 21.77 | none |
+| `thxor0_1` | 20 (20) | 17 | 30.84 | 1.48 |
+| `thxor0m_1` | 15 (15) | 11 | 19.96 | none |
+
+The figures below come from `signoff run signoff/library.toml` on the cells of commit c41297f, which ended in SIGNOFF OPEN with every check passed but two rows of `spec`, the chain peaks below, both in `signoff/pending`. Delays are A to X at 0.0966 ns and 23.4 fF from the committed Liberty of the same commit. Energy is one DATA-NULL cycle at 5 fF, and leakage is VDD current in NULL by the supply route, which the device route matches within 2e-5%.
+
+| Figure | Corner | `th24comp_1` | `th24compm_1` | `thxor0_1` | `thxor0m_1` |
+|---|---|---|---|---|---|
+| A to X rise (ps) | typ | 261.3 | 709.5 | 270.5 | 708.9 |
+| A to X fall (ps) | typ | 415.2 | 257.4 | 545.9 | 265.7 |
+| A to X rise (ps) | slow | 404.2 | 1143.4 | 424.8 | 1142.0 |
+| A to X fall (ps) | slow | 656.8 | 401.5 | 867.0 | 413.6 |
+| Energy per cycle (fJ) | typ | 59.87 | 50.27 | 59.98 | 51.97 |
+| Energy per cycle (fJ) | slow | 48.07 | 40.27 | 48.04 | 41.73 |
+| Leakage in NULL (pA) | typ | 159.19 | 87.00 asleep, 94.55 awake | 169.13 | 87.00 asleep, 94.55 awake |
+| Leakage in NULL (pA) | slow | 541.51 | 312.49 asleep, 240.94 awake | 535.43 | 312.49 asleep, 241.10 awake |
+
+Static over sleep-gated leakage is 1.83 asleep and 1.68 awake for TH24comp and 1.94 and 1.79 for THxor0 at the typical corner, and 1.73, 2.25, 1.71 and 2.22 at the slow corner. Asleep, both sleep-gated cells draw the same current to five digits, and so does `th44m_1` (87.00 and 312.49 pA), so the header, keeper and output stage that they share set it.
+
+Unlike the TH44 pair, each sleep-gated cell spends less energy than its static twin, 16% less for TH24comp and 13% less for THxor0 at both corners. Each input of a static cell gates two devices in each network, so the static cells' inputs take 18.28 and 24.26 fJ of their cycle (typ), against 11.78 and 10.45 fJ.
+
+`thxor0_1` falls 1.47 (typ) and 1.50 (slow) times slower than `th44_1`. Its shared pull-up puts the Go-to-NULL chain in series with both parallel pairs, so in NULL X falls through six PMOS in series, where the plain form with Go-to-NULL beside Hold-NULL has the same 20 transistors and a path four deep. `th24comp_1` falls through four. The sleep-gated rises, 709 ps (typ), are those of a 0.32 um output pull-up in series with its sleep device into 23.4 fF, as in the other sleep-gated cells.
+
+The sequence benches run the covering walks, 97 samples for `th24comp_1`, 113 for `thxor0_1` and 193 for each sleep-gated cell, with no mismatch at either corner. For `thxor0_1` the hand count is 24 pairs of input state and stored X and 76 legal steps, and 112 changes is the least walk, because the 4 falls from ABCD, the 8 other falls from three-high states and the 8 falls with X low from AC, AD, BC and BD each need a cycle of their own (`tests/test_sequence.py`).
+
+### Wake glitch in the worst state
+
+The wake bench tries the 7 false states of TH24comp and the 9 of THxor0. At the lightest load X peaks at 0.262 (typ) and 0.248 VDD (slow) for `th24compm_1`, both with A and B high, and at 0.203 and 0.202 VDD for `thxor0m_1`, both with A and C high. With the wired load the peaks are 0.175 and 0.171, and 0.135 and 0.139 VDD. On entry to sleep X reaches 0.021 and 0.029, and 0.033 and 0.047 VDD.
+
+The worst state is the one that hangs the most pull-down nodes on `xb` while the header recovers it. With A and B high, the two top devices of `th24compm_1` join `n1` and the drains of C and D to `xb`, and with C and D high instead, `n1` sits at VSS and X peaks at 0.190 VDD. The count of high inputs does not predict this, and the chain bench had picked its first gates by that count, which put `th44m_1` in B, C and D high (0.180 VDD alone) instead of A, B and C high (0.251 VDD). The chain bench now screens each first gate itself, in every false state at its three SLEEP slews on the grid's lightest load (1 fF), and starts the chain in the state with the highest peak. The central chain keeps `th23m_1` with C high and its figures.
+
+| Chain | Corner | First gate of chain A, state, lone peak | First gate of chain B, state, lone peak | Highest X in the chain | Receiver flips |
+|---|---|---|---|---|---|
+| `wake_chain_library` | typ | `th44m_1`, A B C high, 0.312 | `th22m_1`, A high, 0.225 | 0.326, first gate A, 0.3294 ns, skew -59.7 ps | 0 |
+| `wake_chain_library` | slow | `th44m_1`, A B C high, 0.294 | `th22m_1`, A high, 0.215 | 0.318, first gate A, 0.3294 ns, skew -87.2 ps | 0 |
+| `wake_chain_comp_xor` | typ | `th24compm_1`, A B high, 0.326 | `thxor0m_1`, A C high, 0.255 | 0.341, first gate A, 0.3294 ns, skew -29.8 ps | 0 |
+| `wake_chain_comp_xor` | slow | `th24compm_1`, A B high, 0.306 | `thxor0m_1`, A C high, 0.244 | 0.330, first gate A, 0.3294 ns, skew -87.2 ps | 0 |
+
+Both library chains miss the 0.3 VDD limit at their first gate, at both corners, and no receiver switches. `thxor0m_1` and `th22m_1` stay below it. The header and output stage were chosen on the central pair, whose deepest pull-down is three devices, and no four-input point was swept. A sleep-gated four-input gate whose top inputs are high while the others are low therefore wakes past the limit in a chain, and the two rows stand open in `signoff/pending` until a design meets them. Each chain of two functions took 137 s for both corners on two cores (`signoff sim signoff/library.toml wake_chain_comp_xor -j 2` under `taskset -c 0,1`), the screen included.
 
 ## Header sweep
 
