@@ -167,32 +167,29 @@ def test_garbled_set_function_fails(text):
         logic.parse(text)
 
 
-def test_set_function_must_name_every_input(tmp_path):
-    folder = tmp_path / "th22_1"
+def cell_with_set(tmp_path, cell, text):
+    """A copy of a committed cell's CDL beside a logic file with the given set function."""
+    folder = tmp_path / cell
     folder.mkdir()
-    shutil.copy(ROOT / "cells" / "th22_1" / "th22_1.cdl", folder)
-    (folder / "th22_1.logic.toml").write_text('set = "A"\n')
+    shutil.copy(ROOT / "cells" / cell / f"{cell}.cdl", folder)
+    (folder / f"{cell}.logic.toml").write_text(f'set = "{text}"\n')
+    return folder
+
+
+def test_set_function_must_name_every_input(tmp_path):
     with pytest.raises(logic.LogicError):
-        logic.load(folder)
+        logic.load(cell_with_set(tmp_path, "th22_1", "A"))
 
 
 @pytest.mark.parametrize("text", ["(A&B)|(C&D)|(A&B)", "(A&B)|(C&D)|(B&A)"])
 def test_set_function_with_a_repeated_term_fails(tmp_path, text):
-    folder = tmp_path / "thxor0_1"
-    folder.mkdir()
-    shutil.copy(ROOT / "cells" / "thxor0_1" / "thxor0_1.cdl", folder)
-    (folder / "thxor0_1.logic.toml").write_text(f'set = "{text}"\n')
     with pytest.raises(logic.LogicError, match="repeats the product term"):
-        logic.load(folder)
+        logic.load(cell_with_set(tmp_path, "thxor0_1", text))
 
 
 def test_set_function_with_an_unused_input_fails(tmp_path):
-    folder = tmp_path / "thxor0_1"
-    folder.mkdir()
-    shutil.copy(ROOT / "cells" / "thxor0_1" / "thxor0_1.cdl", folder)
-    (folder / "thxor0_1.logic.toml").write_text('set = "(A&B)|(A&C)"\n')
     with pytest.raises(logic.LogicError, match="the inputs are"):
-        logic.load(folder)
+        logic.load(cell_with_set(tmp_path, "thxor0_1", "(A&B)|(A&C)"))
 
 
 def test_every_committed_set_function_has_distinct_terms():
