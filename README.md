@@ -32,7 +32,7 @@ The project needs the machine's `signoff` command, the IHP SG13G2 PDK under `$PD
 | `thxor0_1` | static THxor0 | 20 | 17 | 30.84 | 1.48 |
 | `thxor0m_1` | sleep-gated THxor0 | 15 | 11 | 19.96 | none |
 
-The widths and areas are those that `make all` draws from the committed plans (`python3 -m thstudy.cli gds CELL` prints them with the Metal2 area), and `signoff run` reports the same areas. Each Metal2 jumper is declared as OBS in the cell's LEF. The central cells are signed off by `signoff/central.toml`, and the TH44, TH24comp and THxor0 pairs by `signoff/library.toml`, which also holds the central cells.
+The widths and areas are those that `make all` draws from the committed plans (`python3 -m thstudy.cli gds CELL` prints them with the Metal2 area), and `signoff run` reports the same areas. Each Metal2 jumper is declared as OBS in the cell's LEF. The central cells are signed off by `signoff/central.toml`. The TH44, TH24comp and THxor0 pairs are checked by `signoff/library.toml`, which also holds the central cells, and its run ends in SIGNOFF OPEN, because the wake chains that start with `th44m_1` and `th24compm_1` peak past 0.3 VDD (both rows stand in `signoff/pending`).
 
 Two more cells are drawn as test cases of the generator before the step that signs them off. The Makefile's `DRAWN_CELLS` draws their GDS and LEF in `make all`, and `signoff/drawn.toml` checks them with `--only drc,lvs`. They have no Liberty, Verilog or views yet.
 
@@ -95,7 +95,7 @@ The commands below run in the project's environment, after `make all` has made i
 | `thstudy/characterise/` | the characteriser, the Liberty writer and the Verilog writer |
 | `thstudy/benches/` | the benches that `signoff` runs on the extracted cells |
 | `blocks/central/` | the central block: structural netlist, flow configuration, constraints and power grid |
-| `blocks/library/` | the library block of `signoff/library.toml`, which uses every signed-off cell |
+| `blocks/library/` | the library block of `signoff/library.toml`, which uses every cell of that configuration |
 | `views/lef/`, `views/lib/`, `views/verilog/` | generated LEF, Liberty and Verilog, committed |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `docs/` | the study, with the figures of the pair benches, the review table (`docs/design_review.rst`), and the sweep's tables and plots in `docs/sweep/` |
