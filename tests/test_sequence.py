@@ -191,11 +191,8 @@ def test_thxor0_walk_with_one_step_removed_fails(monkeypatch, capsys):
     sequence.check_complete(th, steps[:-1])
 
     # the walk cut before the last step that takes a triple for the first time misses that one
-    first = {}
-    for k in range(1, len(steps)):
-        for triple in sequence.triples_taken(th, steps[:k + 1]) - sequence.triples_taken(th, steps[:k]):
-            first[triple] = k
-    cut = max(first.values())
+    counts = [len(sequence.triples_taken(th, steps[:k])) for k in range(1, len(steps) + 1)]
+    cut = max(k for k in range(1, len(steps)) if counts[k] > counts[k - 1])
     with pytest.raises(sequence.BenchError, match="misses 1 of 76 reachable steps"):
         sequence.check_complete(th, steps[:cut])
 
