@@ -177,6 +177,17 @@ A hold cannot show a floating storage node on its own, because the node keeps it
 
 The bench prints `mismatches` and `samples_compared`, whose spec rows hold them to 0 and to the sequence length. It exits non-zero when it finds no storage net or several, and when `iverilog`, `vvp`, ngspice or the parse of either run fails.
 
+## Held-state benches
+
+`held_CELL` times every arc of a sleep-gated cell again on its extracted netlist, in a deck of its own, from the operating point of the levels before the edge, and compares each delay with the committed Liberty. It runs every side state of each arc and keeps the slowest, at the two fastest slews of the grid and 1 fF, where a held state weighs most against the delay. `signoff/central.toml` runs it for `th22m_1` and `th23m_1` against `central_CORNER.lib` (`--liberty central`), and `signoff/library.toml` for the three four-input sleep-gated cells against `thstudy_CORNER.lib`, at both corners.
+
+| Figure | Row |
+|---|---|
+| `gap_of_limit` | the largest gap between a delay and its table, over 5% of the table or 2 ps, whichever is looser; at most 1 |
+| `tables_compared` | the delay tables compared, two for each arc; at least their count (12 for `th22m_1`, 16 for `th23m_1`, 20 for each four-input cell) |
+
+The bench prints each table's delay, side state and gap, and exits non-zero when X does not start at one rail or settle at the other, when a table is missing or the point is off its grid, and for a static cell, whose stored X gives its levels no single operating point.
+
 ## Pair benches
 
 Three more benches measure what the study compares, on the extracted netlists at both corners, as `[[bench]]` entries of `signoff/central.toml`. The figures are in `docs/study.md`.
