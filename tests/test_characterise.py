@@ -234,6 +234,31 @@ def test_static_fall_is_timed_when_the_last_input_clears():
     assert arcs.preamble(function, arc, arc.sides[0])[-2:] == [("A", 0), ("C", 0)]
 
 
+def test_sleep_gated_arcs_start_from_the_levels_before_the_edge():
+    function = logic.load(ROOT / "cells" / "th24compm_1")
+    fall = next(arc for arc in arcs.arcs(function) if arc.name == "A_fall")
+    side = (("B", 0), ("C", 1), ("D", 0), ("SLEEP", 0))
+    assert arcs.held(function, fall, side) == {"A": 1, "B": 0, "C": 1, "D": 0, "SLEEP": 0}
+    wake = next(arc for arc in arcs.arcs(function) if arc.name == "SLEEP_fall")
+    assert arcs.held(function, wake, (("A", 1), ("B", 0), ("C", 0), ("D", 1)))["SLEEP"] == 1
+    with pytest.raises(ValueError, match="stores X"):
+        arcs.held(logic.load(ROOT / "cells" / "th23_1"), fall, ())
+    with pytest.raises(ValueError, match="sets the measured pin"):
+        arcs.check(function, fall, (("A", 0), ("C", 1), ("SLEEP", 0)))
+
+
+def test_deck_from_held_levels_has_no_preamble():
+    function = logic.load(ROOT / "cells" / "th22m_1")
+    arc = next(arc for arc in arcs.arcs(function) if arc.name == "A_fall")
+    start = arcs.held(function, arc, arc.sides[0])
+    deck = run.arc_deck("held", Path("/n.spice"), function.cell, function.ports, function.pins, function.output,
+                        TYPICAL, [], arc.pin, arc.edge, [run.Point(0.0186, 0.001)], start)
+    assert "VA A 0 PWL(0 {1*vdd} {1*gap} {1*vdd} {1*gap+ramp} {0*vdd})" in deck
+    assert "VB B 0 PWL(0 {1*vdd})" in deck
+    assert "VSLEEP SLEEP 0 PWL(0 0)" in deck
+    assert run.schedule(run.Point(0.0186, 0.001), 0).edge == pytest.approx(run.schedule(run.Point(0.0186, 0.001), 0).gap)
+
+
 # LIBERTY
 
 def fake_result(function, corner="typ_1p20V_25C"):
@@ -417,18 +442,18 @@ def test_max_capacitance_is_the_grid_end_when_never_reached_and_fails_past_the_f
 
 def test_max_capacitance_of_th23m_1_against_a_linear_read_of_the_slow_grid():
     """The committed slow Liberty of th23m_1. Over every arc and input slew, X's slowest transition is
-    1.3591 ns at 0.0234 pF and 2.9615 ns at 0.0648 pF, both on the SLEEP arc at 2.5074 ns input slew.
-    The limit of 2.5074 ns falls between them, at 0.0234 + (2.5074 - 1.3591) / (2.9615 - 1.3591)
-    x (0.0648 - 0.0234) = 0.0234 + 0.71661 x 0.0414 = 0.05307 pF. The static cells never reach the
+    1.3590 ns at 0.0234 pF and 2.9614 ns at 0.0648 pF, both on the SLEEP arc at 2.5074 ns input slew.
+    The limit of 2.5074 ns falls between them, at 0.0234 + (2.5074 - 1.3590) / (2.9614 - 1.3590)
+    x (0.0648 - 0.0234) = 0.0234 + 0.71668 x 0.0414 = 0.05307 pF. The static cells never reach the
     limit on the grid (1.896 ns for th22_1 and 1.919 ns for th23_1 at 0.3 pF), so they keep 0.3 pF."""
     lib = liberty.read(ROOT / "views" / "lib" / "central_slow_1p08V_125C.lib")
     output = lib.get_group("cell", "th23m_1").get_group("pin", "X")
     curves = [timing.get_group(name).get_array("values").max(axis=0)
               for timing in output.get_groups("timing") for name in ("rise_transition", "fall_transition")]
     slowest = np.max(curves, axis=0)
-    assert slowest[1] == pytest.approx(1.3591, abs=1e-4)
-    assert slowest[2] == pytest.approx(2.9615, abs=1e-4)
-    read = 0.0234 + (2.5074 - 1.3591) / (2.9615 - 1.3591) * (0.0648 - 0.0234)
+    assert slowest[1] == pytest.approx(1.3590, abs=1e-4)
+    assert slowest[2] == pytest.approx(2.9614, abs=1e-4)
+    read = 0.0234 + (2.5074 - 1.3590) / (2.9614 - 1.3590) * (0.0648 - 0.0234)
     assert read == pytest.approx(0.05307, abs=1e-5)
     assert float(output.get("max_capacitance")) == pytest.approx(read, abs=1e-5)
     for cell in ("th22_1", "th23_1"):

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from thstudy.benches import held, setting
+from thstudy.benches import held, netlist, setting
 from thstudy.benches.setting import BenchError
 from thstudy.characterise import arcs, characterise, corners, liberty, logic, measure, run
 
@@ -210,8 +210,53 @@ def test_a_point_off_the_grid_fails(written):
         held.table_delays_s(path, th22m, slews_ns=(0.02,))
 
 
+def test_missing_netlist_fails(tmp_path, fall):
+    bench = setting.standalone(TYPICAL, tmp_path / "nokit.spice", tmp_path / "bench")
+    with pytest.raises(netlist.NetlistError, match="no such netlist"):
+        held.simulate(function("th22m_1"), bench, [fall])
+
+
 def test_main_outside_signoff_fails(monkeypatch, capsys):
     for name in ("CORNER", "HEADER", "NETLIST", "DIR", "VDD", "TEMP"):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     assert held.main(["th24compm_1"]) == 1
     assert "run under signoff" in capsys.readouterr().err
+
+
+# AGAINST THE CHARACTERISER
+
+def test_held_fall_against_the_characteriser_and_its_preamble(tmp_path, monkeypatch):
+    """th24compm_1, A falling with C high, on its schematic at the typical corner.
+
+    The characteriser and this bench each start from the operating point of the levels before the
+    edge, in decks of their own, and must agree. The preamble, which holds DATA for one phase before
+    A falls, leaves the header's source higher, so its fall is faster (146.7 against 160.4 ps).
+    """
+    monkeypatch.setenv("THSTUDY_RUNS", str(tmp_path / "runs"))
+    th24compm = function("th24compm_1")
+    text = (ROOT / "cells" / "th24compm_1" / "th24compm_1.cdl").read_text()
+    lines = ["X" + line if line.startswith("M") else line for line in text.splitlines()
+             if not line.startswith("*.PININFO")]
+    netlist = tmp_path / "th24compm_1.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    arc = arc_of(th24compm, "A_fall")
+    side = (("B", 0), ("C", 1), ("D", 0), ("SLEEP", 0))
+    point = run.Point(corners.SLEWS_NS[0], corners.LOADS_PF[0])
+
+    job = characterise.Job(th24compm, TYPICAL, netlist)
+    characterised = characterise.measure_arc(job, arc, side, [point], "held")[0]["delay_s"]
+
+    bench = setting.standalone(TYPICAL, netlist, tmp_path / "bench")
+    planned = held.Run(arc, side, point.slew_ns)
+    by_bench = held.simulate(th24compm, bench, [planned])[planned]
+    assert by_bench == pytest.approx(characterised, rel=0.005)
+
+    steps = arcs.preamble(th24compm, arc, side)
+    folder = run.fresh_folder("preamble")
+    run.ngspice(folder, run.arc_deck("th24compm_1 A fall after the preamble", netlist, th24compm.cell,
+                                     th24compm.ports, th24compm.pins, th24compm.output, TYPICAL, steps,
+                                     arc.pin, arc.edge, [point]))
+    plan = run.schedule(point, len(steps))
+    wave = measure.read_wrdata(folder / "point0.txt", ["v(A)", "v(X)", "i(vvdd)", "i(vA)"])
+    after_preamble = measure.delay(wave["time"], wave["v(A)"], wave["v(X)"], VDD, False, False, plan.edge)
+    assert characterised > 1.05 * after_preamble

@@ -48,6 +48,20 @@ def arcs(function: Function) -> list[Arc]:
     return found
 
 
+def held(function: Function, arc: Arc, side: tuple) -> dict:
+    """Every pin's level just before the measured edge, which a sleep-gated cell's run starts from.
+
+    Awake in DATA the header's source drains into xb for hundreds of nanoseconds, so an input fall
+    from a state held that long is slower than one reached by a preamble.
+    """
+    if function.static:
+        raise ValueError(f"{function.cell} stores X, so its levels alone give no state to start from")
+    levels = {name: 0 for name in function.pins}
+    levels.update(dict(side))
+    levels[arc.pin] = 0 if arc.edge == "rise" else 1
+    return levels
+
+
 def preamble(function: Function, arc: Arc, side: tuple) -> list[tuple[str, int]]:
     """Input steps from every pin low (X low) to the state just before the measured edge."""
     side = dict(side)
@@ -74,12 +88,18 @@ def preamble(function: Function, arc: Arc, side: tuple) -> list[tuple[str, int]]
 
 
 def check(function: Function, arc: Arc, side: tuple) -> None:
-    """The preamble leaves X at the start of the measured edge, and the edge switches it."""
-    levels = {name: 0 for name in function.pins}
-    stored = 0
-    for name, level in preamble(function, arc, side):
-        levels[name] = level
-        stored = function.settled(levels, stored)
+    """The start of the run leaves X at the start of the measured edge, and the edge switches it."""
+    if arc.pin in dict(side):
+        raise ValueError(f"{function.cell} {arc.name}: the side state {side} sets the measured pin")
+    if function.sleep:
+        levels = held(function, arc, side)
+        stored = function.settled(levels, 0)
+    else:
+        levels = {name: 0 for name in function.pins}
+        stored = 0
+        for name, level in preamble(function, arc, side):
+            levels[name] = level
+            stored = function.settled(levels, stored)
     if any(levels[name] != level for name, level in side):
         raise ValueError(f"{function.cell} {arc.name}: the preamble misses the side state {side}")
     before = 1 if arc.output_edge == "fall" else 0

@@ -152,10 +152,12 @@ def instance(ports, cell: str) -> str:
     return f"Xdut {' '.join(ports)} {cell}"
 
 
-def pwl(pin: str, steps: list, measured: str | None, edge: str | None, vdd: str = "vdd") -> str:
-    """A source whose pin moves at preamble step k (time k*gap, fast ramp) and at the measured edge."""
-    points = ["0 0"]
-    level = 0
+def pwl(pin: str, steps: list, measured: str | None, edge: str | None, vdd: str = "vdd",
+        start: int = 0) -> str:
+    """A source whose pin starts at a level and moves at preamble step k (time k*gap, fast ramp) and at
+    the measured edge."""
+    points = [f"0 {{{start}*{vdd}}}" if start else "0 0"]
+    level = start
     for k, (name, target) in enumerate(steps, 1):
         if name != pin:
             continue
@@ -173,7 +175,8 @@ def pwl(pin: str, steps: list, measured: str | None, edge: str | None, vdd: str 
 
 
 def arc_deck(title: str, netlist: Path, cell: str, ports, inputs, output: str, corner: Corner,
-             steps: list, pin: str, edge: str, points: list[Point]) -> str:
+             steps: list, pin: str, edge: str, points: list[Point], start: dict | None = None) -> str:
+    """The run starts from the operating point of the start levels (every pin low by default)."""
     lines = header(title, netlist, corner, TIMING_OPTIONS)
     lines += [
         f".param vdd={corner.vdd} gap=1n ramp=100p cload=1f",
@@ -181,7 +184,8 @@ def arc_deck(title: str, netlist: Path, cell: str, ports, inputs, output: str, c
         "Vvdd VDD 0 {vdd}",
         "Vvss VSS 0 0",
     ]
-    lines += [pwl(name, steps, pin, edge) for name in inputs]
+    start = start or {}
+    lines += [pwl(name, steps, pin, edge, start=start.get(name, 0)) for name in inputs]
     lines += [f"Cload {output} 0 {{cload}}"]
     vectors = f"v({pin}) v({output}) i(vvdd) i(v{pin})"
     lines += [f".save {vectors}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]

@@ -9,8 +9,8 @@ module th22m_1 (X, A, B, SLEEP);
   th22m_1_logic gate (X, A, B, SLEEP);
 
   specify
-    (A +=> X) = (0.695, 0.187);
-    (B +=> X) = (0.695, 0.197);
+    (A +=> X) = (0.695, 0.189);
+    (B +=> X) = (0.695, 0.199);
     (SLEEP -=> X) = (0.613, 0.105);
   endspecify
 endmodule

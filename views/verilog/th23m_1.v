@@ -9,9 +9,9 @@ module th23m_1 (X, A, B, C, SLEEP);
   th23m_1_logic gate (X, A, B, C, SLEEP);
 
   specify
-    (A +=> X) = (0.698, 0.308);
-    (B +=> X) = (0.701, 0.298);
-    (C +=> X) = (0.702, 0.269);
+    (A +=> X) = (0.698, 0.317);
+    (B +=> X) = (0.702, 0.305);
+    (C +=> X) = (0.704, 0.277);
     (SLEEP -=> X) = (0.616, 0.105);
   endspecify
 endmodule

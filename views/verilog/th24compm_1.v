@@ -9,11 +9,11 @@ module th24compm_1 (X, A, B, C, D, SLEEP);
   th24compm_1_logic gate (X, A, B, C, D, SLEEP);
 
   specify
-    (A +=> X) = (0.709, 0.257);
-    (B +=> X) = (0.708, 0.257);
-    (C +=> X) = (0.717, 0.286);
-    (D +=> X) = (0.715, 0.286);
-    (SLEEP -=> X) = (0.614, 0.104);
+    (A +=> X) = (0.709, 0.267);
+    (B +=> X) = (0.708, 0.265);
+    (C +=> X) = (0.720, 0.295);
+    (D +=> X) = (0.717, 0.294);
+    (SLEEP -=> X) = (0.614, 0.105);
   endspecify
 endmodule
 `endcelldefine

@@ -9,11 +9,11 @@ module th44m_1 (X, A, B, C, D, SLEEP);
   th44m_1_logic gate (X, A, B, C, D, SLEEP);
 
   specify
-    (A +=> X) = (0.979, 0.206);
-    (B +=> X) = (0.988, 0.218);
-    (C +=> X) = (0.991, 0.228);
-    (D +=> X) = (0.994, 0.236);
-    (SLEEP -=> X) = (0.705, 0.104);
+    (A +=> X) = (0.979, 0.211);
+    (B +=> X) = (0.989, 0.222);
+    (C +=> X) = (0.994, 0.232);
+    (D +=> X) = (0.997, 0.241);
+    (SLEEP -=> X) = (0.706, 0.104);
   endspecify
 endmodule
 `endcelldefine

@@ -9,11 +9,11 @@ module thxor0m_1 (X, A, B, C, D, SLEEP);
   thxor0m_1_logic gate (X, A, B, C, D, SLEEP);
 
   specify
-    (A +=> X) = (0.709, 0.266);
-    (B +=> X) = (0.710, 0.284);
-    (C +=> X) = (0.704, 0.254);
-    (D +=> X) = (0.705, 0.271);
-    (SLEEP -=> X) = (0.628, 0.106);
+    (A +=> X) = (0.710, 0.274);
+    (B +=> X) = (0.712, 0.292);
+    (C +=> X) = (0.705, 0.259);
+    (D +=> X) = (0.707, 0.275);
+    (SLEEP -=> X) = (0.628, 0.107);
   endspecify
 endmodule
 `endcelldefine

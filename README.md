@@ -117,6 +117,8 @@ Each arc is timed in the slowest side state that the cell allows:
 - a static gate's input rise where it completes the threshold with X stored low, and its input fall where it clears the last high input with X stored high;
 - a sleep-gated gate's input arcs with SLEEP low, its SLEEP rise with the set function true (X falls), and its SLEEP fall with the set function true (X rises).
 
+A static gate stores X, so its run starts with every input low and reaches the side state by a preamble of one input a phase, each phase lasting 1 ns plus the load through 150 kOhm, and the measured edge follows the last phase. The X of a sleep-gated gate follows its levels, so its run starts from the operating point of the levels before the edge, the state that the gate settles in however long it holds them. That is the slowest start, because awake in DATA the header's source `ns` drains into `xb` over hundreds of nanoseconds, and an input fall must then recharge it through the pull-up. X then switches later on the input ramp, so at the slowest input slews the output fall of such an arc is up to 5% sharper than one a few nanoseconds after the last input moved, and its transition table gives the held state's transition, not the longest one.
+
 Where several side states qualify, each is run at the four corners of the grid and the slowest is swept in full. The same runs give the pin capacitance (charge over swing at 0.0966 ns and 0.001 pF, rise and fall averaged) and the switching energy (supply energy less the final state's leakage and, for a rising X, the load's CV2). Leakage is the power of every source in three states, from an operating point with `gmin` and `abstol` at 1e-18, because the defaults (1e-12) are of the order of a cell's leakage at 25 C. Gate leakage through inputs held high is a large share at 25 C, so it is counted, and `build/characterise` keeps the supply and input parts apart.
 
 The SLEEP pin of a sleep-gated cell carries its own `internal_power`, one group for each input state whose set function is false, in which X stays low while SLEEP moves. Each group holds the supply energy of a SLEEP rise and of a SLEEP fall at the five input slews, less leakage, so a power tool counts the cost of sleeping against the cell. It is mostly the charge of `xb`, which sleep discharges and the supply recharges on wake: 8.25 fJ for a rise and a fall of `th23m_1` in NULL at the typical corner, against 5.84 fJ for C x VDD^2 of `xb` alone (`tests/test_energy.py::test_sleep_internal_power_against_the_charge_of_xb`). The integral of the SLEEP source itself is near zero over a rise and a fall, because an ideal source gets back on the fall what it gave on the rise.
@@ -140,12 +142,12 @@ Figures of the committed Liberty (`views/lib`), written by `make characterise mo
 |---|---|---|---|---|---|
 | `th22_1` | typ | 203.6 | 225.1 | 4.44 | 149.2 |
 | `th23_1` | typ | 296.6 | 305.4 | 4.06 | 186.8 |
-| `th22m_1` | typ | 695.1 | 186.9 | 2.46 | 109.6 asleep, 85.2 awake |
-| `th23m_1` | typ | 697.7 | 307.7 | 4.49 | 147.3 asleep, 127.7 awake |
+| `th22m_1` | typ | 694.9 | 188.8 | 2.48 | 109.6 asleep, 85.2 awake |
+| `th23m_1` | typ | 697.6 | 316.9 | 4.52 | 147.3 asleep, 127.7 awake |
 | `th22_1` | slow | 307.9 | 346.5 | 4.28 | 547.5 |
 | `th23_1` | slow | 463.4 | 479.4 | 3.88 | 555.8 |
-| `th22m_1` | slow | 1115.2 | 287.3 | 2.37 | 335.5 asleep, 231.8 awake |
-| `th23m_1` | slow | 1123.4 | 479.9 | 4.30 | 346.4 asleep, 276.1 awake |
+| `th22m_1` | slow | 1115.2 | 290.0 | 2.39 | 335.5 asleep, 231.8 awake |
+| `th23m_1` | slow | 1123.4 | 492.5 | 4.33 | 346.4 asleep, 276.1 awake |
 
 Asleep, the leakage includes the gate current drawn through SLEEP, which is held high. The slow rise of the sleep-gated cells is the price of their 0.32 um output pull-up, which the wake limit sets. The sweep found no wider or late-woken output stage that beats it (`docs/study.md`). `signoff run signoff/central.toml` re-simulates these tables in its `arcs` check.
 
@@ -186,7 +188,7 @@ The bench prints `mismatches` and `samples_compared`, whose spec rows hold them 
 | `gap_of_limit` | the largest gap between a delay and its table, over 5% of the table or 2 ps, whichever is looser; at most 1 |
 | `tables_compared` | the delay tables compared, two for each arc; at least their count (12 for `th22m_1`, 16 for `th23m_1`, 20 for each four-input cell) |
 
-The bench prints each table's delay, side state and gap, and exits non-zero when X does not start at one rail or settle at the other, when a table is missing or the point is off its grid, and for a static cell, whose stored X gives its levels no single operating point.
+The bench prints each table's delay, side state and gap, and exits non-zero when X does not start at one rail or settle at the other, when a table is missing or the point is off its grid, and for a static cell, whose stored X gives its levels no single operating point. `tests/test_held.py` runs it beside the characteriser on the schematic of `th24compm_1`: the two decks agree within 0.5%, and the same A fall reached by a preamble that holds DATA for one phase is more than 5% faster than from the held state.
 
 ## Pair benches
 

@@ -95,14 +95,14 @@ The chain meets the 0.3 VDD limit, at the typical corner by 0.003 VDD, and no re
 
 `th44_1` first closed at 12 sites in 5 s, but a probe of OpenROAD's pin access, with the cell alone at each of the seven phases between the 0.48 um sites and the 0.42 um Metal2 tracks and in four orientations, found no access point for X at 16 of the 28 placements and for A at 4, because the cell's own Metal2 jumpers stood where the router lands on the pin. The plan is therefore searched with `--pins clear`, which holds Metal2 half a track pitch each side of every pin's landing, and the redrawn cell has access on every pin at all 28 placements. `th44m_1` has no jumpers and passed the probe as drawn, as did the four central cells.
 
-The figures below come from `signoff run signoff/library.toml` under `taskset -c 0,1` on the cells of commit 25c277f, in which every check but `rebuilt` passed (`rebuilt` failed on LEF files of the drawn test cases in `build/lef`, which have since moved to `build/drawn/lef`). The corner of each figure is given with it. Delays are A to X at 0.0966 ns and 23.4 fF from the committed Liberty. Energy is one DATA-NULL cycle at 5 fF, and leakage is VDD current in NULL by the supply route, which the device route matches within 2e-5%.
+The figures below come from `signoff run signoff/library.toml` under `taskset -c 0,1` on the cells of commit 25c277f, in which every check but `rebuilt` passed (`rebuilt` failed on LEF files of the drawn test cases in `build/lef`, which have since moved to `build/drawn/lef`). The corner of each figure is given with it. Delays are A to X at 0.0966 ns and 23.4 fF from the committed Liberty (`views/lib`), which `make characterise models` writes. Energy is one DATA-NULL cycle at 5 fF, and leakage is VDD current in NULL by the supply route, which the device route matches within 2e-5%.
 
 | Figure | Corner | `th44_1` | `th44m_1` | Sleep-gated over static |
 |---|---|---|---|---|
-| A to X rise (ps) | typ | 302.3 | 979.2 | 3.24 |
-| A to X fall (ps) | typ | 370.9 | 206.1 | 0.56 |
-| A to X rise (ps) | slow | 481.8 | 1692.7 | 3.51 |
-| A to X fall (ps) | slow | 578.0 | 314.4 | 0.54 |
+| A to X rise (ps) | typ | 302.3 | 979.5 | 3.24 |
+| A to X fall (ps) | typ | 370.9 | 210.7 | 0.57 |
+| A to X rise (ps) | slow | 481.8 | 1693.9 | 3.52 |
+| A to X fall (ps) | slow | 578.0 | 321.6 | 0.56 |
 | Energy per cycle (fJ) | typ | 53.00 | 56.87 | 1.07 |
 | Energy per cycle (fJ) | slow | 42.30 | 47.58 | 1.12 |
 | Leakage in NULL (pA) | typ | 165.90 | 87.00 asleep, 90.56 awake | 0.52, 0.55 |
@@ -133,14 +133,14 @@ TH24comp, (A + B)(C + D), is the gate that Early Completion is built from, and T
 | `thxor0_1` | 20 (20) | 17 | 30.84 | 1.48 |
 | `thxor0m_1` | 15 (15) | 11 | 19.96 | none |
 
-The figures below come from `signoff run signoff/library.toml` on the cells of commit c41297f, which ended in SIGNOFF OPEN with every check passed but two rows of `spec`, the chain peaks below, both in `signoff/pending`. Delays are A to X at 0.0966 ns and 23.4 fF from the committed Liberty of the same commit. Energy is one DATA-NULL cycle at 5 fF, and leakage is VDD current in NULL by the supply route, which the device route matches within 2e-5%.
+The figures below come from `signoff run signoff/library.toml` on the cells of commit c41297f, which ended in SIGNOFF OPEN with every check passed but two rows of `spec`, the chain peaks below, both in `signoff/pending`. Delays are A to X at 0.0966 ns and 23.4 fF from the committed Liberty (`views/lib`), which `make characterise models` writes. Energy is one DATA-NULL cycle at 5 fF, and leakage is VDD current in NULL by the supply route, which the device route matches within 2e-5%.
 
 | Figure | Corner | `th24comp_1` | `th24compm_1` | `thxor0_1` | `thxor0m_1` |
 |---|---|---|---|---|---|
-| A to X rise (ps) | typ | 261.3 | 709.5 | 270.5 | 708.9 |
-| A to X fall (ps) | typ | 415.2 | 257.4 | 545.9 | 265.7 |
-| A to X rise (ps) | slow | 404.2 | 1143.4 | 424.8 | 1142.0 |
-| A to X fall (ps) | slow | 656.8 | 401.5 | 867.0 | 413.6 |
+| A to X rise (ps) | typ | 261.3 | 709.4 | 270.5 | 710.3 |
+| A to X fall (ps) | typ | 415.2 | 266.7 | 545.9 | 273.6 |
+| A to X rise (ps) | slow | 404.2 | 1143.4 | 424.8 | 1144.7 |
+| A to X fall (ps) | slow | 656.8 | 414.1 | 867.0 | 423.4 |
 | Energy per cycle (fJ) | typ | 59.87 | 50.27 | 59.98 | 51.97 |
 | Energy per cycle (fJ) | slow | 48.07 | 40.27 | 48.04 | 41.73 |
 | Leakage in NULL (pA) | typ | 159.19 | 87.00 asleep, 94.55 awake | 169.13 | 87.00 asleep, 94.55 awake |
@@ -150,7 +150,7 @@ Static over sleep-gated leakage is 1.83 asleep and 1.68 awake for TH24comp and 1
 
 Unlike the TH44 pair, each sleep-gated cell spends less energy than its static twin, 16% less for TH24comp and 13% less for THxor0 at both corners. Each input of a static cell gates two devices in each network, so the static cells' inputs take 18.28 and 24.26 fJ of their cycle (typ), against 11.78 and 10.45 fJ.
 
-`thxor0_1` falls 1.47 (typ) and 1.50 (slow) times slower than `th44_1`. Its shared pull-up puts the Go-to-NULL chain in series with both parallel pairs, so in NULL X falls through six PMOS in series, where the plain form with Go-to-NULL beside Hold-NULL has the same 20 transistors and a path four deep. `th24comp_1` falls through four. The sleep-gated rises, 709 ps (typ), are those of a 0.32 um output pull-up in series with its sleep device into 23.4 fF, as in the other sleep-gated cells.
+`thxor0_1` falls 1.47 (typ) and 1.50 (slow) times slower than `th44_1`. Its shared pull-up puts the Go-to-NULL chain in series with both parallel pairs, so in NULL X falls through six PMOS in series, where the plain form with Go-to-NULL beside Hold-NULL has the same 20 transistors and a path four deep. `th24comp_1` falls through four. The sleep-gated rises, 709 and 710 ps (typ), are those of a 0.32 um output pull-up in series with its sleep device into 23.4 fF, as in the other sleep-gated cells.
 
 The sequence benches run the covering walks, 97 samples for `th24comp_1`, 113 for `thxor0_1` and 193 for each sleep-gated cell, with no mismatch at either corner. For `thxor0_1` the hand count is 24 pairs of input state and stored X and 76 legal steps, and 112 changes is the least walk, because the 4 falls from ABCD, the 8 other falls from three-high states and the 8 falls with X low from AC, AD, BC and BD each need a cycle of their own (`tests/test_sequence.py`).
 
@@ -209,7 +209,7 @@ An energy-delay product never pays delay for leakage, and a longer or stacked he
 
 ### Sweep figures
 
-Every figure below comes from one run of `make sweep` on commit d4666b4, before the central cells were redrawn (36.7 minutes on 8 cores; tables `docs/sweep/header.csv` and `stage.csv`). Every drawn point passed `drc` and `lvs`. Every figure of the points that the first header sweep also drew is the same to the printed digit in both runs. The committed rows are read from `build/extracted/` of that commit, the cells drawn with the 0.80 um header. `th23m_1_w0p80` is the committed header written, drawn and extracted again by the sweep under its own name, and it gives every figure of `th23m_1` to the printed digit, so it is left out of the table below. The entry peak, the chain and the load limit are in `docs/sweep/header.md`.
+Every figure below comes from one run of `make sweep` on commit d4666b4, before the central cells were redrawn (36.7 minutes on 8 cores; tables `docs/sweep/header.csv` and `stage.csv`). That run timed each arc one preamble phase after the last input moved, where the committed Liberty now times a sleep-gated arc from the held state. The held start adds about 3% to the A to X fall of `th23m_1` at 0.0966 ns and 23.4 fF, so the falls and products of both sweeps read low by about that much. The sweep was not run again. Every drawn point passed `drc` and `lvs`. Every figure of the points that the first header sweep also drew is the same to the printed digit in both runs. The committed rows are read from `build/extracted/` of that commit, the cells drawn with the 0.80 um header. `th23m_1_w0p80` is the committed header written, drawn and extracted again by the sweep under its own name, and it gives every figure of `th23m_1` to the printed digit, so it is left out of the table below. The entry peak, the chain and the load limit are in `docs/sweep/header.md`.
 
 | Point | Area (um2) | Corner | Rise (ps) | Fall (ps) | SLEEP to X fall, rise (ps) | Energy (fJ) | SLEEP part (fJ) | Asleep (pA) | Awake (pA) | Wake peak (VDD) |
 |---|---|---|---|---|---|---|---|---|---|---|
