@@ -7,7 +7,7 @@ We compare two ways of building NULL Convention Logic threshold gates in IHP SG1
 | `typ_1p20V_25C` | `mos_tt` | 1.20 V | 25 C |
 | `slow_1p08V_125C` | `mos_ss` | 1.08 V | 125 C |
 
-The central pairs below are the cells as redrawn at the design that the output-stage sweep chose (a 0.50 um header, the 0.32 um output pull-up). All their figures come from one run of `signoff run signoff/central.toml` on the cells of the commit that redraws them, which ended in SIGNOFF PASS. Each bench prints its figures as `name = value`, and the run keeps them in `build/signoff/central/spec/table.md` and `values.csv`, with the corner of each. A bench is run alone with `signoff sim signoff/central.toml BENCH --corner CORNER`. The figures of the cells drawn with the 0.80 um header are the committed rows of the sweep tables below.
+The central pairs below are the cells as redrawn at the design that the output-stage sweep chose (a 0.50 um header, the 0.32 um output pull-up). All their figures but the wake peaks, which name their own run, come from one run of `signoff run signoff/central.toml` on the cells of the commit that redraws them, which ended in SIGNOFF PASS. Each bench prints its figures as `name = value`, and the run keeps them in `build/signoff/central/spec/table.md` and `values.csv`, with the corner of each. A bench is run alone with `signoff sim signoff/central.toml BENCH --corner CORNER`. The figures of the cells drawn with the 0.80 um header are the committed rows of the sweep tables below.
 
 ## Central pairs
 
@@ -62,16 +62,16 @@ The SLEEP charge is compared with a hand calculation in `tests/test_energy.py` a
 
 ### Wake glitch
 
-In sleep the first-stage node `xb` is held low. When SLEEP falls the output stage, a NOR of `xb` and SLEEP, pulls X up until `xb` recovers, although the set function is false. The wake bench of each sleep-gated cell (`wake_th22m_1`, `wake_th23m_1`) starts asleep in every input state whose set function is false, lets SLEEP fall at each of the five slews of the characterisation grid, and takes the highest X. X is loaded by the smallest input capacitance in the library and no wire (2.22 fF typ, 2.13 fF slow), because a lighter load gives a higher peak. A second figure loads X with pin A of `th22_1` and the median routed wire of the central block. The same bench lets SLEEP rise at every slew in every state in which X is low awake and takes the highest X on entry to sleep.
+In sleep the first-stage node `xb` is held low. When SLEEP falls the output stage, a NOR of `xb` and SLEEP, pulls X up until `xb` recovers, although the set function is false. The wake bench of each sleep-gated cell (`wake_th22m_1`, `wake_th23m_1`) starts asleep in every input state whose set function is false, lets SLEEP fall at each of the five slews of the characterisation grid, and takes the highest X. X is loaded by the smallest input capacitance in the library and no wire (2.18 fF typ, 2.08 fF slow), because a lighter load gives a higher peak. A second figure loads X with pin A of `th22_1` and the median routed wire of the central block. The same bench lets SLEEP rise at every slew in every state in which X is low awake and takes the highest X on entry to sleep.
 
-Peak of X over VDD:
+Peak of X over VDD, from the run of `make test` on the sources of commit 200af58, whose central sign-off ended in SIGNOFF PASS:
 
 | Cell | Corner | Lightest load | Worst state | Wired load | Highest X asleep | Entry |
 |---|---|---|---|---|---|---|
-| `th22m_1` | typ | 0.179 | A high | 0.122 | 0.000 | 0.022 |
-| `th22m_1` | slow | 0.171 | A high | 0.119 | 0.000 | 0.032 |
-| `th23m_1` | typ | 0.214 | C high | 0.143 | 0.000 | 0.025 |
-| `th23m_1` | slow | 0.204 | C high | 0.142 | 0.000 | 0.035 |
+| `th22m_1` | typ | 0.180 | A high | 0.122 | 0.000 | 0.022 |
+| `th22m_1` | slow | 0.173 | A high | 0.119 | 0.000 | 0.032 |
+| `th23m_1` | typ | 0.216 | C high | 0.143 | 0.000 | 0.025 |
+| `th23m_1` | slow | 0.206 | C high | 0.142 | 0.000 | 0.036 |
 
 Every peak meets the 0.3 VDD limit (`wake_CELL_peak`, `wake_CELL_entry_peak`). The worst SLEEP slew on wake is 0.3294 ns, except for `th23m_1` at the slow corner, where it is 1.263 ns. The entry peak is highest at the fastest slew (0.0186 ns) in every state, which is SLEEP coupling onto X through the gates of the output stage.
 
@@ -82,7 +82,7 @@ The chain bench (`wake_chain`) wakes two chains of three sleep-gated gates, each
 | typ | 0.297 | first gate, 0.3294 ns, skew -59.7 ps | 0.167 | 0.112 | 0 |
 | slow | 0.283 | first gate, 0.3294 ns, skew -87.2 ps | 0.168 | 0.111 | 0 |
 
-The chain meets the 0.3 VDD limit, at the typical corner by 0.003 VDD, and no receiver's X rises past 0.002 VDD after the first SLEEP edge. The glitch does not grow along the chain. The first gate peaks higher in the chain than alone on a capacitor (0.297 against 0.214 VDD, typ), because its load is the input of the second gate, which wakes at nearly the same time. The chain bench is therefore the bench that bounds the glitch, and it is the limit that the choice of the header ran into (below). The chain is three gates deep and the skew reaches one buffer delay until the demonstrator gives its longest sleep-gated path and its SLEEP skew, and both stand in `signoff/pending`.
+The chain meets the 0.3 VDD limit, at the typical corner by 0.003 VDD, and no receiver's X rises past 0.002 VDD after the first SLEEP edge. The glitch does not grow along the chain. The first gate peaks higher in the chain than alone on a capacitor (0.297 against 0.216 VDD, typ), because its load is the input of the second gate, which wakes at nearly the same time. The chain bench is therefore the bench that bounds the glitch, and it is the limit that the choice of the header ran into (below). The chain is three gates deep and the skew reaches one buffer delay until the demonstrator gives its longest sleep-gated path and its SLEEP skew, and both stand in `signoff/pending`.
 
 ## Four-input pair
 
@@ -115,7 +115,7 @@ Two results differ from the central pairs:
 - The sleep-gated rise is 1.40 (typ) to 1.51 (slow) times that of `th23m_1`. While X is still low, the keeper MP4 and the header feed `xb` against a pull-down four devices deep, and `xb` falls slowly until X turns the keeper off. The pull-down was drawn at the width of the central cells, 0.54 um, and was not swept.
 - At 5 fF the sleep-gated cell spends 7 to 12% more energy than the static one, where the central sleep-gated cells spent 3 to 5% less.
 
-The wake bench tries all 15 false states. X peaks at 0.247 VDD (typ) and 0.236 VDD (slow) at the lightest load, at 0.167 to 0.169 VDD with the wired load, and on entry to sleep at 0.018 (typ) and 0.026 VDD (slow). The library's chain bench first woke `th44m_1` with B, C and D high as the first gate of chain A and `th22m_1` with B high as the first gate of chain B, with the central chain's SLEEP slews, skews and receivers. Its highest X was 0.242 VDD (typ) and 0.249 VDD (slow), and no receiver switched. Those were not the worst states, and in the worst one the chain misses the limit (section "TH24comp and THxor0 pairs").
+The wake bench tries all 15 false states. In the run of `make test` on the sources of commit 200af58, X peaks at 0.249 VDD (typ) and 0.238 VDD (slow) at the lightest load, at 0.167 to 0.169 VDD with the wired load, and on entry to sleep at 0.018 (typ) and 0.026 VDD (slow). The library's chain bench first woke `th44m_1` with B, C and D high as the first gate of chain A and `th22m_1` with B high as the first gate of chain B, with the central chain's SLEEP slews, skews and receivers. Its highest X was 0.242 VDD (typ) and 0.249 VDD (slow), and no receiver switched. Those were not the worst states, and in the worst one the chain misses the limit (section "TH24comp and THxor0 pairs").
 
 The sequence bench runs the covering walk, 169 samples for `th44_1` and 193 for `th44m_1`, with no mismatch at either corner. For `th44_1` the hand count is 30 pairs of input state and stored X (15 with X low, 15 with X high), with 60 rising steps from the pairs with X low and 32 falling steps from those with X high, so 92 steps to take. The walk takes 168 changes, which is the least possible, because each of the 24 falls from a three-high state needs a DATA-NULL cycle of its own (`tests/test_sequence.py`).
 
@@ -156,9 +156,9 @@ The sequence benches run the covering walks, 97 samples for `th24comp_1`, 113 fo
 
 ### Wake glitch in the worst state
 
-The wake bench tries the 7 false states of TH24comp and the 9 of THxor0. At the lightest load X peaks at 0.262 (typ) and 0.248 VDD (slow) for `th24compm_1`, both with A and B high, and at 0.203 and 0.202 VDD for `thxor0m_1`, both with A and C high. With the wired load the peaks are 0.175 and 0.171, and 0.135 and 0.139 VDD. On entry to sleep X reaches 0.021 and 0.029, and 0.033 and 0.047 VDD.
+The wake bench tries the 7 false states of TH24comp and the 9 of THxor0. In the run of `make test` on the sources of commit 200af58, X peaks at the lightest load at 0.259 (typ) and 0.246 VDD (slow) for `th24compm_1`, both with A and B high, and at 0.201 and 0.200 VDD for `thxor0m_1`, both with A and C high. With the wired load the peaks are 0.175 and 0.171, and 0.135 and 0.139 VDD. On entry to sleep X reaches 0.021 and 0.029, and 0.033 and 0.047 VDD.
 
-The worst state is the one that hangs the most pull-down nodes on `xb` while the header recovers it. With A and B high, the two top devices of `th24compm_1` join `n1` and the drains of C and D to `xb`, and with C and D high instead, `n1` sits at VSS and X peaks at 0.190 VDD. The count of high inputs does not predict this, and the chain bench had picked its first gates by that count, which put `th44m_1` in B, C and D high (0.180 VDD alone) instead of A, B and C high (0.251 VDD). The chain bench now screens each first gate itself, in every false state at its three SLEEP slews on the grid's lightest load (1 fF), and starts the chain in the state with the highest peak. The central chain keeps `th23m_1` with C high and its figures.
+The worst state is the one that hangs the most pull-down nodes on `xb` while the header recovers it. With A and B high, the two top devices of `th24compm_1` join `n1` and the drains of C and D to `xb`, and with C and D high instead, `n1` sits at VSS and X peaks at 0.188 VDD. The count of high inputs does not predict this, and the chain bench had picked its first gates by that count, which put `th44m_1` in B, C and D high (0.179 VDD alone) instead of A, B and C high (0.249 VDD). The chain bench now screens each first gate itself, in every false state at its three SLEEP slews on the grid's lightest load (1 fF), and starts the chain in the state with the highest peak. The central chain keeps `th23m_1` with C high and its figures.
 
 | Chain | Corner | First gate of chain A, state, lone peak | First gate of chain B, state, lone peak | Highest X in the chain | Receiver flips |
 |---|---|---|---|---|---|
