@@ -188,7 +188,7 @@ The bench prints `mismatches` and `samples_compared`, whose spec rows hold them 
 | `gap_of_limit` | the largest gap between a delay and its table, over 5% of the table or 2 ps, whichever is looser; at most 1 |
 | `tables_compared` | the delay tables compared, two for each arc; at least their count (12 for `th22m_1`, 16 for `th23m_1`, 20 for each four-input cell) |
 
-The bench prints each table's delay, side state and gap, and exits non-zero when X does not start at one rail or settle at the other, when a table is missing or the point is off its grid, and for a static cell, whose stored X gives its levels no single operating point. `tests/test_held.py` runs it beside the characteriser on the schematic of `th24compm_1`: the two decks agree within 0.5%, and the same A fall reached by a preamble that holds DATA for one phase is more than 5% faster than from the held state.
+The bench prints each table's delay, side state and gap, and exits non-zero when X does not start at one rail or settle at the other, when a table is missing or the point is off its grid, and for a static cell, whose stored X gives its levels no single operating point. `tests/test_held.py` runs it beside the characteriser on the schematic of `th24compm_1`: the two decks agree within 0.5%, and the same A fall reached by a preamble that holds DATA for one phase is more than 5% faster than from the held state. The planted fault `tests/faults/th24compm_fall_table_fast.patch` puts back the two fastest-slew rows of the typical A to X fall table of `th24compm_1` as a run one preamble phase after the last input moved gave them, and `signoff run signoff/library.toml` fails `held_th24compm_1_gap` on it (1.34 of the limit).
 
 ## Pair benches
 
