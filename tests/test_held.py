@@ -198,7 +198,7 @@ def test_missing_and_garbled_liberty_fail(tmp_path, written):
         held.table_delays_s(tmp_path / "nokit.lib", th22m)
     garbled = tmp_path / "garbled.lib"
     garbled.write_text("library (x) { cell (th22m_1) { area : 1 ; \n")
-    with pytest.raises(BenchError, match="cannot parse"):
+    with pytest.raises(BenchError, match="does not parse"):
         held.table_delays_s(garbled, th22m)
     with pytest.raises(BenchError, match="0 cells th24compm_1"):
         held.table_delays_s(path, function("th24compm_1"))

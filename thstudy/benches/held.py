@@ -5,13 +5,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from thstudy.benches import netlist, setting
 from thstudy.benches.setting import BenchError
 from thstudy.characterise import arcs as arc_list
 from thstudy.characterise import corners as grid
-from thstudy.characterise import logic, measure, run, verilog
+from thstudy.characterise import liberty, logic, measure, run, verilog
 
 # Each run starts from the operating point of the levels before the edge, the state that a gate
 # reaches once it has held them for as long as a pipeline may leave it there.
@@ -158,36 +157,21 @@ def simulate(function: logic.Function, bench: setting.Setting, planned: list[Run
 
 def table_delays_s(path: Path, function: logic.Function, slews_ns=SLEWS_NS, load_pf: float = LOAD_PF) -> dict:
     """(pin, output edge, slew) -> the Liberty's delay in seconds, at grid points of the tables."""
-    if not path.is_file():
-        raise BenchError(f"{path}: no such Liberty")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:          # the parser raises several kinds on a garbled file
-        raise BenchError(f"{path}: cannot parse the Liberty ({str(error).strip()[:200]})") from None
-    cells = library.get_groups("cell", function.cell)
-    if len(cells) != 1:
-        raise BenchError(f"{path}: {len(cells)} cells {function.cell}")
-    outputs = cells[0].get_groups("pin", function.output)
-    if len(outputs) != 1:
-        raise BenchError(f"{path}: {function.cell} has {len(outputs)} pins {function.output}")
-
+        library = liberty.read(path)
+    except liberty.LibertyError as error:
+        raise BenchError(str(error)) from None
     found = {}
-    for arc in arc_list.arcs(function):
-        timings = [timing for timing in outputs[0].get_groups("timing")
-                   if str(timing.get("related_pin")).strip('"') == arc.pin]
-        if len(timings) != 1:
-            raise BenchError(f"{path}: {function.cell} has {len(timings)} arcs from {arc.pin}")
-        tables = timings[0].get_groups(f"cell_{arc.output_edge}")
-        if len(tables) != 1:
-            raise BenchError(f"{path}: {function.cell} has {len(tables)} tables cell_{arc.output_edge} from {arc.pin}")
-        for slew in slews_ns:
-            try:
-                value = verilog.entry(tables[0], slew, load_pf)
-            except verilog.VerilogError as error:
-                raise BenchError(f"{path}: {function.cell} {arc.name}: {error}") from None
-            except (KeyError, IndexError, TypeError, ValueError, AttributeError) as error:
-                raise BenchError(f"{path}: cannot read cell_{arc.output_edge} of {function.cell} from "
-                                 f"{arc.pin} ({error})") from None
+    for slew in slews_ns:
+        try:
+            by_pin = verilog.delays(library, function, slew, load_pf)
+        except verilog.VerilogError as error:
+            raise BenchError(f"{path}: {error}") from None
+        except (KeyError, IndexError, TypeError, ValueError, AttributeError) as error:
+            raise BenchError(f"{path}: cannot read the delay tables of {function.cell} ({error})") from None
+        for arc in arc_list.arcs(function):
+            rise, fall = by_pin[arc.pin]
+            value = rise if arc.output_edge == "rise" else fall
             if not (math.isfinite(value) and value > 0):
                 raise BenchError(f"{path}: {function.cell} {arc.name} delay {value} ns at {slew} ns")
             found[arc.pin, arc.output_edge, slew] = value * 1e-9

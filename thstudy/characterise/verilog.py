@@ -109,8 +109,8 @@ def entry(group, slew: float, load: float) -> float:
     return float(values[rows[0], columns[0]])
 
 
-def delays(library, function: logic.Function) -> dict:
-    """pin -> (rise, fall) of X in ns."""
+def delays(library, function: logic.Function, slew: float = SPECIFY_SLEW_NS, load: float = SPECIFY_LOAD_PF) -> dict:
+    """pin -> (rise, fall) of X in ns, at one grid point of the tables."""
     cells = library.get_groups("cell", function.cell)
     if len(cells) != 1:
         raise VerilogError(f"the Liberty holds {len(cells)} cells {function.cell}")
@@ -124,7 +124,7 @@ def delays(library, function: logic.Function) -> dict:
         fall = timing.get_groups("cell_fall")
         if len(rise) != 1 or len(fall) != 1:
             raise VerilogError(f"{function.cell}: the arc from {pin} lacks cell_rise or cell_fall")
-        found[pin] = (entry(rise[0], SPECIFY_SLEW_NS, SPECIFY_LOAD_PF), entry(fall[0], SPECIFY_SLEW_NS, SPECIFY_LOAD_PF))
+        found[pin] = (entry(rise[0], slew, load), entry(fall[0], slew, load))
     if set(found) != set(function.pins):
         raise VerilogError(f"{function.cell}: Liberty arcs from {sorted(found)}, pins {list(function.pins)}")
     return found
