@@ -36,6 +36,12 @@ def test_levels_before_and_after_an_input_fall():
     assert after == {"A": 0, "B": 0, "C": 1, "D": 0, "SLEEP": 0}
 
 
+def test_levels_of_a_static_cell_fail():
+    th23 = function("th23_1")
+    with pytest.raises(BenchError, match="stores X"):
+        held.levels(th23, arc_of(th23, "A_fall"), (("B", 0), ("C", 0)))
+
+
 def test_levels_before_a_sleep_fall():
     th24compm = function("th24compm_1")
     arc = arc_of(th24compm, "SLEEP_fall")

@@ -49,13 +49,11 @@ class Run:
 
 def levels(function: logic.Function, arc: arc_list.Arc, side: tuple) -> tuple[dict, dict]:
     """Every pin's level before and after the measured edge."""
-    before = {name: 0 for name in function.pins}
-    before.update(dict(side))
-    if arc.pin in dict(side):
-        raise BenchError(f"{function.cell} {arc.name}: the side state {side} sets the measured pin")
-    before[arc.pin] = 0 if arc.edge == "rise" else 1
-    after = dict(before, **{arc.pin: 1 - before[arc.pin]})
-    return before, after
+    try:
+        before = arc_list.held(function, arc, side)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    return before, dict(before, **{arc.pin: 1 - before[arc.pin]})
 
 
 def runs(function: logic.Function, slews_ns=SLEWS_NS) -> list[Run]:
@@ -65,10 +63,10 @@ def runs(function: logic.Function, slews_ns=SLEWS_NS) -> list[Run]:
     found = []
     for arc in arc_list.arcs(function):
         for side in arc.sides:
-            before, after = levels(function, arc, side)
-            start, end = function.settled(before, 0), function.settled(after, 0)
-            if start != (1 if arc.output_edge == "fall" else 0) or end != 1 - start:
-                raise BenchError(f"{function.cell} {arc.name}: X does not {arc.output_edge} in side state {side}")
+            try:
+                arc_list.check(function, arc, side)
+            except ValueError as error:
+                raise BenchError(str(error)) from None
             found += [Run(arc, side, slew) for slew in slews_ns]
     if not found:
         raise BenchError(f"{function.cell}: no arc to time")
