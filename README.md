@@ -111,6 +111,8 @@ The characteriser simulates the netlists that `signoff extract signoff/central.t
 | `typ_1p20V_25C` | `mos_tt` | 1.20 V | 25 C |
 | `slow_1p08V_125C` | `mos_ss` | 1.08 V | 125 C |
 
+Function is checked at these two corners only. With slow NMOS and fast PMOS at 1.08 V, `th44m_1` does not fire, because its four-deep pull-down cannot overcome the keeper and the header.
+
 Delays are taken at 50% and slews from 20% to 80%, with a straight input ramp whose 20% to 80% time is the table's slew. The grid is 5 by 5: input slews of 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns by loads of 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF, all points of the kit's own tables. One ngspice process measures one arc at one corner and sweeps the whole grid with `alterparam` and `reset`. Each run has its own folder and one thread, and the runs share a pool with one worker for each core that the process may use (its CPU affinity). The run folders of a checkout live in the system's temporary directory, in a folder named from the checkout's path (`thstudy-runs-...`), so two checkouts never share or delete each other's runs. `$THSTUDY_RUNS` names another folder. A run's folder is removed once its figures are read, unless `THSTUDY_KEEP_RUNS=1` is set, and a failed run keeps its folder and log.
 
 Each arc is timed in the slowest side state that the cell allows:

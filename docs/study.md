@@ -112,7 +112,7 @@ The energy splits into supply, data inputs and SLEEP as 28.95, 24.05 and 0 fJ fo
 
 Two results differ from the central pairs:
 
-- The sleep-gated rise is 1.40 (typ) to 1.51 (slow) times that of `th23m_1`. While X is still low, the keeper MP4 and the header feed `xb` against a pull-down four devices deep, and `xb` falls slowly until X turns the keeper off. The pull-down was drawn at the width of the central cells, 0.54 um, and was not swept.
+- The sleep-gated rise is 1.40 (typ) to 1.51 (slow) times that of `th23m_1`. While X is still low, the keeper MP4 and the header feed `xb` against a pull-down four devices deep, and `xb` falls slowly until X turns the keeper off. The pull-down was drawn at the width of the central cells, 0.54 um, and was not swept. With slow NMOS and fast PMOS at 1.08 V it does not fire at all.
 - At 5 fF the sleep-gated cell spends 7 to 12% more energy than the static one, where the central sleep-gated cells spent 3 to 5% less.
 
 The wake bench tries all 15 false states. In the run of `make test` on the sources of commit 200af58, X peaks at 0.249 VDD (typ) and 0.238 VDD (slow) at the lightest load, at 0.167 to 0.169 VDD with the wired load, and on entry to sleep at 0.018 (typ) and 0.026 VDD (slow). The library's chain bench first woke `th44m_1` with B, C and D high as the first gate of chain A and `th22m_1` with B high as the first gate of chain B, with the central chain's SLEEP slews, skews and receivers. Its highest X was 0.242 VDD (typ) and 0.249 VDD (slow), and no receiver switched. Those were not the worst states, and in the worst one the chain misses the limit (section "TH24comp and THxor0 pairs").
