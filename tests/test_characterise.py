@@ -247,6 +247,17 @@ def test_sleep_gated_arcs_start_from_the_levels_before_the_edge():
         arcs.check(function, fall, (("A", 0), ("C", 1), ("SLEEP", 0)))
 
 
+def test_a_run_starts_held_when_sleep_gated_and_by_its_preamble_when_static():
+    gated = logic.load(ROOT / "cells" / "th23m_1")
+    fall = next(arc for arc in arcs.arcs(gated) if arc.name == "A_fall")
+    assert arcs.start(gated, fall, fall.sides[0]) == ([], arcs.held(gated, fall, fall.sides[0]))
+    static = logic.load(ROOT / "cells" / "th23_1")
+    fall = next(arc for arc in arcs.arcs(static) if arc.name == "A_fall")
+    steps, levels = arcs.start(static, fall, fall.sides[0])
+    assert steps == arcs.preamble(static, fall, fall.sides[0])
+    assert levels == {"A": 0, "B": 0, "C": 0}
+
+
 def test_deck_from_held_levels_has_no_preamble():
     function = logic.load(ROOT / "cells" / "th22m_1")
     arc = next(arc for arc in arcs.arcs(function) if arc.name == "A_fall")

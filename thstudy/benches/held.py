@@ -87,7 +87,7 @@ def deck(function: logic.Function, ports, header: Path, cell_netlist: Path, load
     ]
     lines.append(".param " + " ".join(f"from_{name}=0 to_{name}=0" for name in function.pins))
     lines += [
-        f"Xdut {' '.join(ports)} {function.cell}",
+        run.instance(ports, function.cell),
         "Vvdd VDD 0 {vdd}",
         "Vvss VSS 0 0",
         f"Cload {function.output} 0 {load_pf:.6g}p",

@@ -87,21 +87,30 @@ def preamble(function: Function, arc: Arc, side: tuple) -> list[tuple[str, int]]
     return steps
 
 
+def start(function: Function, arc: Arc, side: tuple) -> tuple[list[tuple[str, int]], dict]:
+    """The input steps of a run and every pin's level at its operating point.
+
+    A sleep-gated cell's X follows its levels, so its run starts settled in the levels before the
+    edge and takes no step. A static cell stores X, so its run starts with every pin low and
+    reaches them by its preamble.
+    """
+    if function.sleep:
+        return [], held(function, arc, side)
+    return preamble(function, arc, side), {name: 0 for name in function.pins}
+
+
 def check(function: Function, arc: Arc, side: tuple) -> None:
     """The start of the run leaves X at the start of the measured edge, and the edge switches it."""
     if arc.pin in dict(side):
         raise ValueError(f"{function.cell} {arc.name}: the side state {side} sets the measured pin")
-    if function.sleep:
-        levels = held(function, arc, side)
-        stored = function.settled(levels, 0)
-    else:
-        levels = {name: 0 for name in function.pins}
-        stored = 0
-        for name, level in preamble(function, arc, side):
-            levels[name] = level
-            stored = function.settled(levels, stored)
+    steps, levels = start(function, arc, side)
+    levels = dict(levels)
+    stored = function.settled(levels, 0)
+    for name, level in steps:
+        levels[name] = level
+        stored = function.settled(levels, stored)
     if any(levels[name] != level for name, level in side):
-        raise ValueError(f"{function.cell} {arc.name}: the preamble misses the side state {side}")
+        raise ValueError(f"{function.cell} {arc.name}: the start of the run misses the side state {side}")
     before = 1 if arc.output_edge == "fall" else 0
     levels[arc.pin] = 1 if arc.edge == "rise" else 0
     after = function.settled(levels, stored)

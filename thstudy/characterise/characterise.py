@@ -80,12 +80,7 @@ def measure_arc(job: Job, arc: arc_list.Arc, side: tuple, points: list[run.Point
 def measure_points(job: Job, arc: arc_list.Arc, side: tuple, points: list[run.Point], label: str) -> list[dict]:
     function, corner = job.function, job.corner
     arc_list.check(function, arc, side)
-    # a sleep-gated cell starts settled in the levels before the edge, a static one stores X
-    # and reaches them by its preamble
-    if function.sleep:
-        steps, start = [], arc_list.held(function, arc, side)
-    else:
-        steps, start = arc_list.preamble(function, arc, side), None
+    steps, start = arc_list.start(function, arc, side)
     folder = run.fresh_folder(*job.folder_parts, f"{arc.name}_{side_label(side)}_{label}")
     title = f"{function.cell} {arc.name} side {side_label(side)} {corner.name}"
     deck = run.arc_deck(title, job.netlist, function.cell, function.ports, function.pins, function.output,
