@@ -95,7 +95,7 @@ The chain meets the 0.3 VDD limit, at the typical corner by 0.003 VDD, and no re
 
 `th44_1` first closed at 12 sites in 5 s, but a probe of OpenROAD's pin access, with the cell alone at each of the seven phases between the 0.48 um sites and the 0.42 um Metal2 tracks and in four orientations, found no access point for X at 16 of the 28 placements and for A at 4, because the cell's own Metal2 jumpers stood where the router lands on the pin. The plan is therefore searched with `--pins clear`, which holds Metal2 half a track pitch each side of every pin's landing, and the redrawn cell has access on every pin at all 28 placements. `th44m_1` has no jumpers and passed the probe as drawn, as did the four central cells.
 
-The figures below come from `signoff run signoff/library.toml` under `taskset -c 0,1` on the cells of commit 25c277f, in which every check but `rebuilt` passed (`rebuilt` failed on LEF files of the drawn test cases in `build/lef`, which have since moved to `build/drawn/lef`). The corner of each figure is given with it. Delays are A to X at 0.0966 ns and 23.4 fF from the committed Liberty (`views/lib`), which `make characterise models` writes. Energy is one DATA-NULL cycle at 5 fF, and leakage is VDD current in NULL by the supply route, which the device route matches within 2e-5%.
+The figures below but the delays come from `signoff run signoff/library.toml` under `taskset -c 0,1` on the cells of commit 25c277f, in which every check but `rebuilt` passed (`rebuilt` failed on LEF files of the drawn test cases in `build/lef`, which have since moved to `build/drawn/lef`). The corner of each figure is given with it. Delays are A to X at 0.0966 ns and 23.4 fF from the Liberty in `views/lib`, which `make characterise models` wrote in commit 200af58. Energy is one DATA-NULL cycle at 5 fF, and leakage is VDD current in NULL by the supply route, which the device route matches within 2e-5%.
 
 | Figure | Corner | `th44_1` | `th44m_1` | Sleep-gated over static |
 |---|---|---|---|---|
@@ -133,7 +133,7 @@ TH24comp, (A + B)(C + D), is the gate that Early Completion is built from, and T
 | `thxor0_1` | 20 (20) | 17 | 30.84 | 1.48 |
 | `thxor0m_1` | 15 (15) | 11 | 19.96 | none |
 
-The figures below come from `signoff run signoff/library.toml` on the cells of commit c41297f, which ended in SIGNOFF OPEN with every check passed but two rows of `spec`, the chain peaks below, both in `signoff/pending`. Delays are A to X at 0.0966 ns and 23.4 fF from the committed Liberty (`views/lib`), which `make characterise models` writes. Energy is one DATA-NULL cycle at 5 fF, and leakage is VDD current in NULL by the supply route, which the device route matches within 2e-5%.
+The figures below but the delays come from `signoff run signoff/library.toml` on the cells of commit c41297f, which ended in SIGNOFF OPEN with every check passed but two rows of `spec`, the chain peaks below, both in `signoff/pending`. Delays are A to X at 0.0966 ns and 23.4 fF from the Liberty in `views/lib`, which `make characterise models` wrote in commit 200af58. Energy is one DATA-NULL cycle at 5 fF, and leakage is VDD current in NULL by the supply route, which the device route matches within 2e-5%.
 
 | Figure | Corner | `th24comp_1` | `th24compm_1` | `thxor0_1` | `thxor0m_1` |
 |---|---|---|---|---|---|
